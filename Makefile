@@ -1,0 +1,30 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIGS := primitives transconductor
+
+.PHONY: all layouts check test signoff clean
+
+all: layouts
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+layouts: $(VENV)/installed
+	$(PY) designs/primitives/samples.py build
+	$(PY) designs/transconductor/layout.py build
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q
+
+# every configuration runs even after a failure, and the open items are printed last
+signoff: layouts
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	echo; echo "open items (signoff/pending):"; grep -Ev '^\s*(#|$$)' signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+import sys
+
+import klayout.db as db
+
+import oshmirror
+
+
+def main(folder="build"):
+    layout = db.Layout()
+    oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, dummies=1, name="sample_nfet").write(folder)
+    oshmirror.mos_finger(layout, kind="pfet", w=2.0, l=0.5, fingers=3, dummies=1, name="sample_pfet").write(folder)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,63 @@
+import sys
+
+import klayout.db as db
+
+import oshmirror
+from oshmirror.route import channel_row
+
+# fingers, width of one finger and length in um, as in the schematics
+FVF = {
+    "M1": ("nfet", 1, 5.0, 4.0),
+    "M2": ("nfet", 1, 3.0, 4.0),
+    "M3": ("pfet", 2, 5.0, 4.0),
+}
+QUAD = ("nfet", 2, 5.0, 4.0)
+
+
+def device(layout, name, size):
+    kind, fingers, width, length = size
+    return oshmirror.mos_finger(layout, kind=kind, w=width, l=length, fingers=fingers, dummies=1, name=name)
+
+
+def fvf(layout):
+    children = [(instance, device(layout, f"fvf_{instance.lower()}", FVF[instance])) for instance in ("M3", "M1", "M2")]
+    connections = {
+        "IN": [("M1", "G")],
+        "OUT": [("M1", "S"), ("M2", "D")],
+        "X": [("M1", "D"), ("M2", "G"), ("M3", "D")],
+        "VBP": [("M3", "G")],
+        "VDD": [("M3", "S"), ("M3", "B")],
+        "VSS": [("M1", "B"), ("M2", "S"), ("M2", "B")],
+    }
+    return channel_row(layout, "fvf", children, connections, ["IN", "OUT", "VBP", "VDD", "VSS"])
+
+
+def mult4q(layout, follower):
+    quad = {index: device(layout, f"mult4q_q{index}", QUAD) for index in range(1, 5)}
+    children = [("F1", follower), ("Q1", quad[1]), ("Q2", quad[2]), ("F2", follower),
+                ("F3", follower), ("Q3", quad[3]), ("Q4", quad[4]), ("F4", follower)]
+    followers = ("F1", "F2", "F3", "F4")
+    connections = {
+        "VACP": [("Q1", "G"), ("Q2", "G")],
+        "VACN": [("Q3", "G"), ("Q4", "G")],
+        "VDCP": [("F2", "IN"), ("F3", "IN")],
+        "VDCN": [("F1", "IN"), ("F4", "IN")],
+        "VBP": [(name, "VBP") for name in followers],
+        **{f"I{index}": [(f"Q{index}", "D")] for index in range(1, 5)},
+        **{f"S{index}": [(f"F{index}", "OUT"), (f"Q{index}", "S")] for index in range(1, 5)},
+        "VDD": [(name, "VDD") for name in followers],
+        "VSS": [(name, "VSS") for name in followers] + [(f"Q{index}", "B") for index in range(1, 5)],
+    }
+    ports = ["VACP", "VACN", "VDCP", "VDCN", "VBP", "I1", "I2", "I3", "I4", "VDD", "VSS"]
+    return channel_row(layout, "mult4q", children, connections, ports)
+
+
+def main(folder="build"):
+    layout = db.Layout()
+    follower = fvf(layout)
+    follower.write(folder)
+    mult4q(layout, follower).write(folder)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,29 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def listed_misses():
+    """{node id: reason} for each tests:miss row of signoff/pending."""
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        found = re.match(r"tests:miss:(\S+)\s+(.*)", line.strip())
+        if found:
+            rows[found[1]] = found[2]
+    return rows
+
+
+def pytest_collection_modifyitems(config, items):
+    misses = listed_misses()
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=True))
+
+
+@pytest.fixture
+def layout():
+    import klayout.db as db
+    return db.Layout()

@@ -1,0 +1,30 @@
+import subprocess
+import sys
+
+import pytest
+
+
+def run(*arguments, cwd):
+    return subprocess.run([sys.executable, "-m", "oshmirror", *arguments], cwd=cwd, capture_output=True, text=True)
+
+
+def test_writes_three_files(tmp_path):
+    result = run("mos_finger", "--kind", "pfet", "--w", "2", "--l", "0.5", "--fingers", "2", "--name", "cli_pfet",
+                 "--out", str(tmp_path), cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["cli_pfet.gds", "cli_pfet.pins", "cli_pfet.spice"]
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["mos_finger", "--l", "0.45"], "l: 0.45 um is below 0.5 um (poly.13)"),
+    (["mos_finger", "--fingers", "0"], "fingers: 0 is below 1"),
+    (["mos_finger", "--w", "wide"], "--w"),
+    (["guard_ring", "--box", "0", "0", "0.4", "1"], "box: "),
+    (["resistor"], "resistor"),
+])
+def test_bad_input_exits_two_with_one_line(tmp_path, arguments, words):
+    result = run(*arguments, "--out", str(tmp_path), cwd=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1 and words in result.stderr
+    assert not any(tmp_path.iterdir())

@@ -1,0 +1,26 @@
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def statements(text):
+    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def samples(folder):
+    spec = importlib.util.spec_from_file_location("samples", ROOT / "designs" / "primitives" / "samples.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.main(folder)
+
+
+@pytest.mark.parametrize("name", ["sample_nfet", "sample_pfet"])
+def test_primitive_writes_the_expected_subcircuit(tmp_path, name):
+    samples(tmp_path)
+    written = (tmp_path / "spice" / f"{name}.spice").read_text()
+    expected = (ROOT / "designs" / "primitives" / f"{name}.spice").read_text()
+    assert statements(written) == statements(expected)
