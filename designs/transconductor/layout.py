@@ -7,11 +7,11 @@ from oshmirror.route import channel_row
 
 # fingers, width of one finger and length in um, as in the schematics
 FVF = {
-    "M1": ("nfet", 1, 5.0, 4.0),
-    "M2": ("nfet", 1, 3.0, 4.0),
-    "M3": ("pfet", 2, 5.0, 4.0),
+    "M1": ("nfet", 1, 4.0, 4.0),
+    "M2": ("nfet", 1, 7.5, 8.0),
+    "M3": ("pfet", 8, 10.0, 2.0),
 }
-QUAD = ("nfet", 2, 5.0, 4.0)
+QUAD = ("nfet", 2, 4.0, 4.0)
 
 
 def device(layout, name, size):

@@ -1,0 +1,75 @@
+# oshmirror
+
+oshmirror is a Python library of layout primitives for the SKY130 5 V devices (sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__res_high_po). The kit's PCells do not load, so the library draws its own devices with klayout.db. It is proved on the output transconductor of the non-linear feedback current driver of the current driver paper ("A Non-Linear Feedback Current Driver With Automatic Phase Compensation for Bioimpedance Applications", Sections II and III), run from one 5 V supply with a 2.5 V mid-rail reference in place of the paper's ground, and later on a 4-bit amplitude DAC.
+
+## Design
+
+Every transistor is a `mos_finger` cell: equal fingers side by side on one diffusion, dummy fingers at both ends whose gate and both sides sit on the neighbouring source or drain, and a closed guard ring (a P-tap ring to VSS for the nfet, an N-well ring with its N-tap to VDD for the pfet). The drawing carries the thick-oxide marker, the implants and, for the nfet, the tip implant hvntm. Each device brings D, G, S and B to its top edge as metal 2 stubs. A block places its cells in a row and joins them in a channel above it, one metal 3 track for each net and one metal 2 stub for each pin, so no two nets can cross on one layer. A block's own ports are metal 2 stubs on its top edge again, so blocks nest the same way.
+
+| cell | contents |
+|---|---|
+| fvf | flipped voltage follower that sinks current at OUT: nfet follower M1, nfet shunt M2, pfet current source M3 |
+| mult4q | square-law four-quadrant multiplier: four quad nfets, each with its source on its own fvf |
+
+Ports of the cells:
+
+| cell | port | description |
+|---|---|---|
+| fvf | IN | follower gate |
+| fvf | OUT | low-impedance output, sinks the load current |
+| fvf | VBP | gate of the pfet current source |
+| mult4q | VACP, VACN | sine input about VREF, on the quad gates |
+| mult4q | VDCP, VDCN | DC control input about VREF, through the fvf buffers onto the quad sources |
+| mult4q | VBP | bias of the four fvf current sources |
+| mult4q | I1 to I4 | quad drains, (I1 + I3) - (I2 + I4) = 2K (VACP - VACN)(VDCP - VDCN) |
+| both | VDD, VSS | 5.0 V and 0 V, VSS is the substrate |
+
+The schematics in designs/transconductor/ are hand-written SPICE at provisional sizes, which the sizing study will replace. They are never generated from the layout code, so LVS compares two independent descriptions. The current amplifier, the common-mode feedback and the top cell are not designed yet.
+
+## Library
+
+```python
+import klayout.db as db
+import oshmirror
+
+layout = db.Layout()
+device = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, dummies=1)
+device.write("build")   # build/gds/NAME.gds, build/spice/NAME.spice, build/pins/NAME.pins
+```
+
+| function | parameters |
+|---|---|
+| `mos_finger(layout, kind, w, l, fingers, dummies, ring, name)` | kind nfet or pfet, w of one finger and l in um, dummies at each end, ring ptap for the nfet and nwell for the pfet |
+| `guard_ring(layout, kind, box, name)` | kind ptap or nwell, box (left, bottom, right, top) in um that the ring encloses |
+
+A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files, and a bad parameter exits with status 2 and one line. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules.
+
+## Use
+
+On a fresh machine:
+
+```
+make          # builds every layout, netlist and pin list into build/
+make check    # the tests, signoff run of every configuration, then the open items
+```
+
+The Makefile installs the package and its test extra into build/venv. The tools it needs are on the machine: Python 3.10 or newer, GNU make, and `signoff`, which runs the kit's KLayout DRC deck, Magic's DRC and extraction, netgen LVS and the benches. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the one list of unmet figures and unbuilt parts, which `make check` prints at the end.
+
+| configuration | cells |
+|---|---|
+| signoff/primitives.toml | sample_nfet and sample_pfet; the mirror, pair, resistor and ring samples are not drawn yet |
+| signoff/transconductor.toml | fvf and mult4q; iamp, cmfb and transconductor are not designed yet |
+
+The limits files beside them are locked copies and are never edited.
+
+## CI time
+
+Measured on this machine (8 cores), from a clean build folder, and with the same commands under `taskset -c 0,1` for two cores.
+
+| step | command | 8 cores | 2 cores |
+|---|---|---|---|
+| build | `make` | | |
+| tests | `make test` | | |
+| sign-off | `signoff run signoff/transconductor.toml` | | |
+| sign-off | `signoff run signoff/primitives.toml` | | |
+| all | `bash .ci/run` | | |
