@@ -1,7 +1,7 @@
 Design review
 =============
 
-The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review, and cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated.
+The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn.
 
 Where the test or run that covers a finding is not built yet, the table names the step of the plan's order of work that adds it (the oshmirror architecture, Order of work). In order, the steps are the skeleton with fvf and mult4q (1), the sizing study (2), the remaining primitives and the structural check (3), the transconductor schematics and benches (4), the transconductor layout and extraction with the spec faults (5), dac4 (6), and characterisation with the crossing runs (7).
 
@@ -63,11 +63,16 @@ Where the test or run that covers a finding is not built yet, the table names th
      - The request wants the DAC currents to flow into resistors matched to R_S, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)), but the plan's sense resistors are ideal 1 kohm bench elements outside any signed-off cell. With poly 15 % high, code 15 gives V_cont = 0.329 V in place of 0.286 V and I_peak = 1.03 mA in place of 0.90 mA, and no row notices.
      - Medium
      - The two sense resistors are drawn from the same res_high_po unit segments as the DAC resistors, in a signed-off cell. That cell is the sense load in the benches, and the resistor corners are included.
-     - Not built yet. The dac4 step (6) and the transconductor benches of step 4 carry it, and it is held in signoff/pending under the DAC array row (``unbuilt:dac4:array``).
+     - The cell rsense is listed in the transconductor configuration, where drc, lvs and pex will check it once it is drawn by the resistor array of step 3 (pending row ``unbuilt:transconductor:rsense``). Every transconductor bench of step 4 loads SNSP and SNSN with it, and the crossing runs of step 7 put the resistor corners high and low against the transistor corners.
    * - S2, signal polarity at OUTP and SNSP
      - The port table does not give the direction of the current at OUTP and SNSP for positive V_AC and V_DC. A sense copy with SNSP and SNSN crossed passes all rows, because ``drive_sense_pct`` formed from magnitudes reads 0 %, while the loop it is meant for would run away.
      - High
-     - The port table is to state that, for positive V_AC and V_DC, current flows out of OUTP into the load and out of SNSP into its sense resistor. The ac bench forms both gains with their sign (the real part at 500 kHz) and fails when either is negative at positive V_DC.
-     - Not built yet. The ac bench of step 4 carries it, and it is held in signoff/pending under the ac bench row (``unbuilt:bench:ac``).
+     - The port table of the plan states that, for positive V_AC and V_DC, current flows out of OUTP into the load and out of SNSP into its sense resistor. The ac bench forms both gains with their sign (the real part at 500 kHz), and the binding rows ``drive_polarity`` and ``sense_polarity`` require each to be at least 0 at the positive control setting.
+     - Both rows are in the locked transconductor limits and open in signoff/pending until the ac bench of step 4 measures them. With the ac bench comes a run on a copy of the schematic with SNSP and SNSN crossed, which must fail ``sense_polarity`` and ``drive_sense_corners``.
+   * - P1, the primitives configuration with stretch rows only
+     - Every locked row of the primitives configuration was a stretch row, and signoff's spec check ends in error when no binding row is measured, so that configuration could never pass even with its match bench written.
+     - Medium
+     - The mirror ratio row ``mirror_ratio`` is binding, within 1 % at every corner, because a mirror drawn at 1:N must deliver N before any block relies on it.
+     - The row is in the locked primitives limits and open in signoff/pending (``primitives:spec:mirror_ratio``) until the sample mirror and its match bench are built in step 3.
 
 Later work that changes the architecture gets the same kind of review, and its findings are added to this table.
