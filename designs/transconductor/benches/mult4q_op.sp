@@ -1,5 +1,6 @@
 mult4q operating point, headroom and gain at tt 27 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ngspice expands PDK_ROOT from the environment
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../fvf.spice
 .include ../mult4q.spice
 .temp 27

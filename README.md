@@ -24,6 +24,17 @@ Ports of the cells:
 | mult4q | I1 to I4 | quad drains, (I1 + I3) - (I2 + I4) = 2K (VACP - VACN)(VDCP - VDCN) |
 | both | VDD, VSS | 5.0 V and 0 V, VSS is the substrate |
 
+The multiplier's operating point at tt 27 C, from `ngspice -b mult4q_op.sp` run in designs/transconductor/benches/ on the schematic with PDK_ROOT set (quad drains held at 3.7 V, fvf bias 25 uA, V_AC up to 0.5 V and V_DC up to 0.55 V differential):
+
+| figure | value |
+|---|---|
+| quad current at idle, four devices | 222 uA |
+| fvf current at idle, four buffers | 107 uA |
+| gain, mixed derivative of (I1 + I3) - (I2 + I4) | 142 uA/V^2 |
+| least V_DS - V_DSAT of the fvf followers M1 | 0.13 V |
+| least V_DS - V_DSAT of the fvf current sources M3 | 0.16 V |
+| least quad overdrive | 0.22 V |
+
 The schematics in designs/transconductor/ are hand-written SPICE at provisional sizes, which the sizing study will replace. They are never generated from the layout code, so LVS compares two independent descriptions. The current amplifier, the common-mode feedback and the top cell are not designed yet.
 
 ## Library
@@ -58,7 +69,7 @@ The Makefile installs the package and its test extra into build/venv. The tools 
 | configuration | cells |
 |---|---|
 | signoff/primitives.toml | sample_nfet and sample_pfet; the mirror, pair, resistor and ring samples are not drawn yet |
-| signoff/transconductor.toml | fvf and mult4q; iamp, cmfb and transconductor are not designed yet |
+| signoff/transconductor.toml | fvf and mult4q; iamp, cmfb, transconductor and rsense are not designed yet |
 
 The limits files beside them are locked copies and are never edited.
 
