@@ -75,12 +75,14 @@ The limits files beside them are locked copies and are never edited.
 
 ## CI time
 
-Measured on this machine (8 cores), from a clean build folder, and with the same commands under `taskset -c 0,1` for two cores.
+CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine (8 cores) on 2026-12-22, and again with the same commands under `taskset -c 0,1` for two cores. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty and CI=true.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | | |
-| tests | `make test` | | |
-| sign-off | `signoff run signoff/transconductor.toml` | | |
-| sign-off | `signoff run signoff/primitives.toml` | | |
-| all | `bash .ci/run` | | |
+| build | `make` | 14 s | 14 s |
+| tests | `make test` | 1 s | 1 s |
+| sign-off | `signoff run signoff/transconductor.toml` | 5 s | 5 s |
+| sign-off | `signoff run signoff/primitives.toml` | 4 s | 3 s |
+| all | `bash .ci/run` | 24 s | 30 s |
+
+No bench runs in CI yet, so these times hold DRC, LVS and extraction of four small cells only. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one tran run when those benches exist.
