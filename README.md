@@ -35,7 +35,9 @@ The multiplier's operating point at tt 27 C, from `ngspice -b mult4q_op.sp` run 
 | least V_DS - V_DSAT of the fvf current sources M3 | 0.16 V |
 | least quad overdrive | 0.22 V |
 
-The schematics in designs/transconductor/ are hand-written SPICE at provisional sizes, which the sizing study will replace. They are never generated from the layout code, so LVS compares two independent descriptions. The current amplifier, the common-mode feedback and the top cell are not designed yet.
+The schematics in designs/transconductor/ are hand-written SPICE at provisional sizes, which the sizing study will replace. They are never generated from the layout code, so LVS compares two independent descriptions.
+
+The current amplifier, the common-mode feedback, the sense resistors and the top cell are not designed yet, and two rules already bind them. For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor sources current out of OUTP into the load and out of SNSP into its sense resistor, and the rows drive_polarity and sense_polarity fail when either current is reversed. The sense resistors R_S are a signed-off cell, rsense, drawn from the same res_high_po unit segment as the DAC's resistors, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)). Every transconductor bench loads SNSP and SNSN with rsense.
 
 ## Library
 
