@@ -4,12 +4,9 @@ XF1 VDCN S1 VBP VDD VSS fvf
 XF2 VDCP S2 VBP VDD VSS fvf
 XF3 VDCP S3 VBP VDD VSS fvf
 XF4 VDCN S4 VBP VDD VSS fvf
-* 2 fingers of 4 um
+* quad, 2 fingers of 4 um each
 XQ1 I1 VACP S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4
-* 2 fingers of 4 um
 XQ2 I2 VACP S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4
-* 2 fingers of 4 um
 XQ3 I3 VACN S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4
-* 2 fingers of 4 um
 XQ4 I4 VACN S4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4
 .ends mult4q
