@@ -116,7 +116,7 @@ def draw_row(cell, kind, width, length, nets, gate_nets, source="S", bar=None, p
             continue
         left = columns[gate] + HALF + R["licon.11"]
         right = left + length
-        centre = (left + right) // 2
+        centre = left + snap(length // 2)
         contact = cell.rectangle("licon", centre - HALF, pad_bottom, centre + HALF, pad_top)
         cell.rectangle("poly", left, pad_bottom - R["licon.8"], right, width + R["poly.8"])
         cell.region("npc", db.Region(contact.enlarged(R["licon.15"], R["licon.15"])))
@@ -131,7 +131,7 @@ def draw_row(cell, kind, width, length, nets, gate_nets, source="S", bar=None, p
             if net != pads or dummies[gate]:
                 continue
             left = columns[gate] + HALF + R["licon.11"]
-            centre = left + length // 2
+            centre = left + snap(length // 2)
             pad_xs.append(centre)
             cell.rectangle("poly", left, -R["poly.8"], left + length, contact_bottom + CONTACT + R["licon.8"])
             contact = cell.rectangle("licon", centre - HALF, contact_bottom, centre + HALF, contact_bottom + CONTACT)

@@ -96,3 +96,16 @@ def test_files_are_written(layout, tmp_path):
     read = db.Layout()
     read.read(str(files["gds"]))
     assert read.top_cell().name == "written"
+
+
+@pytest.mark.parametrize("draw", [
+    lambda layout: oshmirror.mos_finger(layout, kind="nfet", w=2.0, l=1.485, fingers=2, dummies=1),
+    lambda layout: oshmirror.pair(layout, kind="pfet", w=2.0, l=0.645, fingers=4, dummies=1),
+    lambda layout: oshmirror.mirror(layout, kind="nfet", w=2.0, l=1.545, ratio=(2, 2), dummies=1),
+], ids=["mos_finger", "pair", "mirror"])
+def test_gate_length_off_the_10_nm_grid_keeps_contacts_on_the_grid(layout, draw):
+    cell = draw(layout)
+    for (number, datatype), region in layers(cell).items():
+        for polygon in region.merged().each():
+            for point in polygon.each_point_hull():
+                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (number, datatype, point)
