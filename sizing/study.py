@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -15,15 +14,12 @@ import numpy as np
 from .analysis import (StudyError, choose_length, equation7_hd3, fit_law, harmonic_ratio, harmonic_sign, law_at,
                        middlebrook, mixed_derivative, phase_margin, read_figures, read_table, settled, slope_variation,
                        spectrum, total_distortion)
+from .bench import CORNERS, QUAD, ROOT, cell_netlists, instance_size
+from .report import proofs_hold, write
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGNS = ROOT / "designs" / "transconductor"
-CORNERS = {"tt_27C": ("tt", 27)} | {f"{process}_{temp}C": (process, temp)
-                                     for process in ("tt", "ss", "ff", "sf", "fs") for temp in (0, 70)}
 DEVICE_CORNERS = ("tt_27C", "ss_0C", "ss_70C", "ff_0C", "ff_70C")
 PROOF_CORNERS = ("tt_27C", "ss_70C", "ff_0C")
 PHASE_POINTS = 64
-QUAD = ("XQ1", "XQ2", "XQ3", "XQ4")
 BUFFER_DEVICES = (("xm1", "nfet"), ("xm2", "nfet"), ("xm3", "pfet"), ("xm4", "nfet"), ("xm5", "nfet"))
 PROBE = {"vgs_stop": 3.0, "vgs_step": 0.01, "source_start": 0.4, "source_stop": 1.6, "source_step": 0.05}
 GAIN = {"span": 0.02, "step": 0.01}
@@ -45,48 +41,6 @@ def models():
     if not path.is_file():
         raise StudyError(f"no sky130A model library at {path}")
     return path
-
-
-def instance_size(netlist, instance):
-    """w and l in um of one instance line of a netlist"""
-    for line in netlist.splitlines():
-        fields = line.split()
-        if fields and fields[0].upper() == instance.upper():
-            values = dict(field.split("=", 1) for field in fields if "=" in field)
-            try:
-                return {"w": float(values["w"]), "l": float(values["l"])}
-            except (KeyError, ValueError):
-                raise StudyError(f"{instance} has no numeric w and l: {line.strip()}") from None
-    raise StudyError(f"no instance {instance} in the netlist")
-
-
-def resize(netlist, instances, length):
-    """The netlist with the named instances at a new length and their old W/L."""
-    wanted = {name.upper() for name in instances}
-    found = set()
-    lines = []
-    for line in netlist.splitlines():
-        fields = line.split()
-        if fields and fields[0].upper() in wanted:
-            size = instance_size(line, fields[0])
-            width = round(size["w"] * length / size["l"], 3)
-            line = re.sub(r"\bw=\S+", f"w={width:g}", line)
-            line = re.sub(r"\bl=\S+", f"l={length:g}", line)
-            found.add(fields[0].upper())
-        lines.append(line)
-    if found != wanted:
-        raise StudyError(f"instances not in the netlist: {', '.join(sorted(wanted - found))}")
-    return "\n".join(lines) + "\n"
-
-
-def cell_netlists(length=None):
-    """fvf and mult4q as drawn, or with the quad and the follower moved to another length"""
-    follower = (DESIGNS / "fvf.spice").read_text()
-    multiplier = (DESIGNS / "mult4q.spice").read_text()
-    if length is not None:
-        follower = resize(follower, ["XM1"], length)
-        multiplier = resize(multiplier, QUAD, length)
-    return {"fvf.spice": follower, "mult4q.spice": multiplier}
 
 
 @dataclass
@@ -495,10 +449,9 @@ def main(argv=None):
     except StudyError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    from . import report
-    text = report.write(results, Path(arguments.doc))
+    text = write(results, Path(arguments.doc))
     print(text)
-    return 0 if report.proofs_hold(results) else 1
+    return 0 if proofs_hold(results) else 1
 
 
 if __name__ == "__main__":

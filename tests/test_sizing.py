@@ -7,8 +7,8 @@ import pytest
 from sizing.analysis import (Law, StudyError, choose_length, equation7_hd3, fit_law, gain_agrees, harmonic_ratio,
                              harmonic_sign, law_at, middlebrook, mixed_derivative, phase_margin, read_figures,
                              read_table, settled, slope_variation, spectrum, total_distortion, within_factor)
-from sizing.study import (analyse_bandwidth, analyse_loop, analyse_point, analyse_step, design_point, execute,
-                          instance_size, open_loop, resize, Run)
+from sizing.bench import instance_size, resize
+from sizing.study import analyse_bandwidth, analyse_loop, analyse_point, analyse_step, design_point, execute, open_loop, Run
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 VGS = np.arange(0, 3.0001, 0.005)
