@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := primitives transconductor
 # every drawn cell that holds devices
-STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_pair fvf mult4q
+STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_pair mirror_copies mirror_pfet fvf mult4q
 
 .PHONY: all layouts check test structure signoff sizing clean
 

@@ -5,9 +5,10 @@ import klayout.db as db
 
 from . import tech
 from .cell import new_cell
-from .mos import RINGS, enclose
+from .mos import LATCHUP, RINGS, enclose, refuse_out_of_reach
 from .parameters import choice, count, nanometres
-from .rows import MODELS, draw_row, instance_lines, join_right, length_text, pitch
+from .ring import TAP, draw_strip
+from .rows import BUS, CLEARANCE, MODELS, draw_row, inner_box, instance_lines, join_right, length_text, pitch
 
 R = tech.RULES
 ROW_GAP = R["hvntm.2"]
@@ -22,6 +23,7 @@ def mirror(layout, kind="nfet", w=5.0, l=2.0, ratio=(1, 10), dummies=1, ring=Non
     A unit is two fingers of w/l um that share a drain. ratio counts the units of each branch, the first being
     the diode-connected input, so (1, 10) is a 1:10 mirror and (1, 10, 10) gives two copies of one input. The
     ports are IN (input drain and the common gate), OUT1, OUT2 and so on, S and B, as metal 2 stubs on the top edge.
+    Where the rows would be out of latch-up reach of the ring (LU.2, LU.3), tap strips cross the ring between them.
     """
     kind = choice("kind", kind, tuple(MODELS))
     width = nanometres("w", w, R["difftap.2"], "difftap.2")
@@ -49,23 +51,77 @@ def mirror(layout, kind="nfet", w=5.0, l=2.0, ratio=(1, 10), dummies=1, ring=Non
     blank = (["S"] * len(plans[0][0]), ["S"] * len(plans[0][1]))
     plans = [blank] * dummies + plans + [blank] * dummies
 
-    # rows bottom to top, each its own cell
-    placed, offset, lines, index = [], 0, [], 1
-    for number, (nets, gate_nets) in enumerate(plans):
-        child = new_cell(layout, f"{name}_row{number}")
-        drawn = draw_row(child, kind, width, length, nets, gate_nets, source="S", bar="IN")
-        bottom = child.bbox().bottom
-        device.place(child, 0, offset - bottom)
-        placed.append((drawn, offset - bottom))
-        offset += child.bbox().height() + ROW_GAP
-        row_lines, index = instance_lines(nets, gate_nets, MODELS[kind], width, length, index, f"XDUMMY{number}_")
-        lines += row_lines
+    # rows bottom to top, each its own cell, with tap strips where the ring alone is out of reach
+    try:
+        children, lines, index = [], [], 1
+        for number, (nets, gate_nets) in enumerate(plans):
+            child = new_cell(layout, f"{name}_row{number}")
+            children.append((child, draw_row(child, kind, width, length, nets, gate_nets, source="S", bar="IN")))
+            row_lines, index = instance_lines(nets, gate_nets, MODELS[kind], width, length, index, f"XDUMMY{number}_")
+            lines += row_lines
+        offsets, strips = _stack([child for child, _ in children], width, kind)
+        placed = []
+        for (child, drawn), offset in zip(children, offsets):
+            device.place(child, 0, offset)
+            placed.append((drawn, offset))
+        buses, top = join_right(device, placed, branches + ["S"])
+        box = inner_box(device)
+        enclose(device, ring, {net: (x, top) for net, x in buses.items()}, box)
+        for bottom in strips:
+            draw_strip(device, ring, box.left, box.right, bottom)
+    except ValueError:
+        for child, _ in children:
+            layout.delete_cell_rec(child.cell.cell_index())
+        layout.delete_cell_rec(device.cell.cell_index())
+        raise
+    refuse_out_of_reach(device, kind, width)
 
-    buses, top = join_right(device, placed, branches + ["S"])
-    enclose(device, ring, {net: (x, top) for net, x in buses.items()})
     device.subcircuit = "\n".join([f".subckt {name} {' '.join(branches)} S B"] + lines + [".ends", ""])
     device.kind, device.ratio = kind, counts
     return device
+
+
+def _stack(children, width, kind):
+    """Offsets of the row cells, bottom to top, and the bottoms of the tap strips between them.
+
+    Rows stand ROW_GAP apart until a row would hold diffusion beyond the latch-up reach of the tap below its
+    band and of a strip above it; a strip then goes in below that row. The top band ends at the ring, which
+    stands above the buses' turn to the ports."""
+    rule = LATCHUP[kind]
+    reach = R[rule]
+    keeps = [inner_box(child) for child in children]
+    boxes = [child.bbox() for child in children]
+
+    def reached(rows, below, above):
+        for row in rows:
+            low, high = max(offsets[row], below + reach), min(offsets[row] + width, above - reach)
+            if low < high:
+                return False
+        return True
+
+    def strip_above(row):
+        return offsets[row] + keeps[row].top
+
+    offsets, strips = [-boxes[0].bottom], []
+    below, start = offsets[0] + keeps[0].bottom - TAP // 2, 0
+    last = len(children) - 1
+    for row in range(1, len(children)):
+        offsets.append(offsets[row - 1] + boxes[row - 1].top + ROW_GAP - boxes[row].bottom)
+        for attempt in ("band", "alone"):
+            if row == last:
+                above = offsets[row] + boxes[row].top + CLEARANCE + BUS + TAP // 2
+            else:
+                above = strip_above(row) + TAP // 2
+            if reached(range(start, row + 1), below, above):
+                break
+            if attempt == "alone":
+                raise ValueError(f"w: {length_text(width)} um rows reach beyond {reach / 1000:g} um of a tap "
+                                 f"even between two strips ({rule})")
+            bottom = strip_above(row - 1)
+            strips.append(bottom)
+            offsets[row] = max(offsets[row], bottom + TAP - keeps[row].bottom)
+            below, start = bottom + TAP // 2, row
+    return offsets, strips
 
 
 def _ratio(ratio):

@@ -3,11 +3,12 @@ import klayout.db as db
 from . import tech
 from .cell import new_cell
 from .parameters import choice, count, nanometres
-from .ring import draw_ring
+from .ring import draw_ring, out_of_reach
 from .rows import MODELS, VIA, draw_row, inner_box, instance_lines, length_text
 
 R = tech.RULES
 RINGS = {"nfet": "ptap", "pfet": "nwell"}
+LATCHUP = {"nfet": "LU.2", "pfet": "LU.3"}
 STUB = 300
 
 
@@ -26,6 +27,7 @@ def mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=1, dummies=1, ring=Non
     name = name or f"{kind}_w{length_text(width).replace('.', 'p')}_l{length_text(length).replace('.', 'p')}_f{fingers}_d{dummies}"
     device = new_cell(layout, name)
     _draw(device, kind, width, length, fingers, dummies, ring)
+    refuse_out_of_reach(device, kind, width)
     return device
 
 
@@ -66,3 +68,15 @@ def enclose(device, ring, stubs, box=None):
         device.port(port, "met2", db.Box(stub.left, guard.outer.top, stub.right, top))
     device.ring = guard
     return guard
+
+
+def refuse_out_of_reach(device, kind, width):
+    """Remove a drawn device and raise ValueError when its diffusion is out of latch-up reach of its taps.
+
+    The channel counts as diffusion here, which Magic's LU.2 and LU.3 do not, so the limit is a little tighter
+    than the kit's deck."""
+    rule = LATCHUP[kind]
+    if not out_of_reach(device, kind).is_empty():
+        device.layout.delete_cell_rec(device.cell.cell_index())
+        raise ValueError(f"w: {length_text(width)} um leaves diffusion more than {R[rule] / 1000:g} um from every "
+                         f"tap contact ({rule})")

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from . import tech
 from .cell import new_cell
-from .mos import RINGS, enclose
+from .mos import RINGS, enclose, refuse_out_of_reach
 from .parameters import choice, count, nanometres
 from .rows import MODELS, draw_row, instance_lines, join_right, length_text
 
@@ -40,6 +40,7 @@ def pair(layout, kind="nfet", w=5.0, l=1.0, fingers=4, dummies=1, ring=None, nam
     row = draw_row(device, kind, width, length, nets, gate_nets, source="S", bar="GA", pads="GB")
     buses, top = join_right(device, [(row, 0)], ["DA", "DB", "GA", "GB", "S"])
     enclose(device, ring, {net: (x, top) for net, x in buses.items()})
+    refuse_out_of_reach(device, kind, width)
     lines, _ = instance_lines(nets, gate_nets, MODELS[kind], width, length)
     device.subcircuit = "\n".join([f".subckt {name} DA DB GA GB S B"] + lines + [".ends", ""])
     device.kind, device.pattern = kind, pattern

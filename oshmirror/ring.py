@@ -81,3 +81,39 @@ def draw_ring(layout, kind, box, name, port="B"):
     ring.outer = outer
     ring.marker = marker
     return ring
+
+
+def draw_strip(cell, kind, left, right, bottom):
+    """A tap bar from x = left to right, bottom at y, with the cross-section of a ring side.
+
+    Its ends abut the ring drawn about (left, ..., right, ...), so the bar is tied to the ring through the tap,
+    the local interconnect and metal 1 alike."""
+    top = bottom + TAP
+    tap = cell.rectangle("tap", left, bottom, right, top)
+    implant, enclosure = ("psdm", R["psd.5a"]) if kind == "ptap" else ("nsdm", R["nsd.5a"])
+    cell.region(implant, db.Region(tap.enlarged(enclosure, enclosure)))
+    offset = R["licon.5c"]
+    for x in cuts(left + R["licon.2"], right - R["licon.2"], R["licon.1"], R["licon.2"]):
+        cell.rectangle("licon", x, bottom + offset, x + R["licon.1"], top - offset)
+    cell.rectangle("li", left - LI_INSET, bottom + LI_INSET, right + LI_INSET, top - LI_INSET)
+    for x in cuts(left + R["ct.2"], right - R["ct.2"], R["ct.1"], R["ct.2"]):
+        cell.rectangle("mcon", x, bottom + offset, x + R["ct.1"], top - offset)
+    cell.rectangle("met1", left, bottom, right, top)
+    return tap
+
+
+def out_of_reach(cell, kind):
+    """The diffusion of an nfet or pfet cell farther than LU.2 or LU.3 from every contact on a tap of its own
+    kind, measured as Magic does, in x and y apart from the contact's centre."""
+    def region(name):
+        return db.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[name])))
+
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"kind: {kind!r} is not one of nfet, pfet")
+    diffusion_implant, tap_implant, rule = ("nsdm", "psdm", "LU.2") if kind == "nfet" else ("psdm", "nsdm", "LU.3")
+    taps = region("tap") & region(tap_implant)
+    reach = R[rule] - R["licon.1"] // 2
+    covered = db.Region()
+    for contact in region("licon").inside(taps).each():
+        covered.insert(contact.bbox().enlarged(reach, reach))
+    return (region("diff") & region(diffusion_implant)) - covered

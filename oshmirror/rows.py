@@ -20,6 +20,8 @@ VIA2_PAD = VIA2 + 2 * R["via2.4"]
 LEVEL = max(STRAP, VIA2_PAD) + R["m2.2"]
 BUS = VIA2 + 2 * R["m3.4"]
 BUS_PITCH = BUS + R["m3.2"]
+# from the rows to the buses at their right and to the ports above them
+CLEARANCE = 700
 
 
 def length_text(nm):
@@ -199,7 +201,7 @@ def via2(cell, x, y):
                    y + VIA2_PAD - VIA2_PAD // 2)
 
 
-def join_right(cell, rows, order, clearance=700):
+def join_right(cell, rows, order, clearance=CLEARANCE):
     """Metal 3 buses right of placed rows, one for each net in order, fed from every row's straps and bars.
 
     rows holds (Row, y offset). Returns the x of each bus and the y at which every bus may turn up to a port."""

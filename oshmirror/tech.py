@@ -122,5 +122,8 @@ RULES = {
     "licon.1b": 190,       # slot width
     "licon.1c": 2000,      # slot length
     "P+ poly.1a": 350,     # Magic's least xhrpoly width, which it checks along the body too
+    # latch-up, from the centre of a tap contact
+    "LU.2": 15000,         # n+ diffusion to a P-tap
+    "LU.3": 15000,         # p+ diffusion to an N-tap
 }
 

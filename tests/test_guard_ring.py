@@ -3,6 +3,8 @@ import pytest
 
 import oshmirror
 from oshmirror import tech
+from oshmirror.cell import new_cell
+from oshmirror.ring import out_of_reach
 
 
 @pytest.mark.parametrize("arguments, parameter", [
@@ -61,3 +63,40 @@ def test_ring_is_one_net_under_its_pin(layout, kind):
     assert len(nets) == 1
     pin = ring.ports["B"].box.center()
     assert extractor.probe_net(regions["met1"], pin).cluster_id in nets
+
+
+def contact_and_diffusion(layout, kind, right, top=100):
+    """one tap contact centred on the origin and a diffusion box ending at x = right, y = top"""
+    cell = new_cell(layout, "probe")
+    tap_implant, diffusion_implant = ("psdm", "nsdm") if kind == "nfet" else ("nsdm", "psdm")
+    for name, box in (("tap", db.Box(-145, -145, 145, 145)), (tap_implant, db.Box(-270, -270, 270, 270)),
+                      ("licon", db.Box(-85, -85, 85, 85)), ("diff", db.Box(right - 1000, 0, right, top)),
+                      (diffusion_implant, db.Box(right - 1125, -125, right + 125, top + 125))):
+        cell.rectangle(name, box.left, box.bottom, box.right, box.top)
+    return cell
+
+
+# Magic grows the contact by 14.915 um, so the reach is 15 um from its centre in x and in y
+@pytest.mark.parametrize("kind, right, top, reached", [
+    ("nfet", 15000, 100, True),
+    ("nfet", 15005, 100, False),
+    ("pfet", 15000, 100, True),
+    ("pfet", 15005, 100, False),
+    ("nfet", 15000, 15000, True),
+    ("nfet", 15000, 15005, False),
+])
+def test_latch_up_reach_against_the_hand_figure(layout, kind, right, top, reached):
+    cell = contact_and_diffusion(layout, kind, right, top)
+    assert out_of_reach(cell, kind).is_empty() == reached
+
+
+def test_latch_up_reach_counts_only_taps_of_the_other_implant(layout):
+    cell = contact_and_diffusion(layout, "nfet", 5000)
+    assert out_of_reach(cell, "nfet").is_empty()
+    cell.shapes("psdm").clear()
+    assert not out_of_reach(cell, "nfet").is_empty()
+
+
+def test_latch_up_reach_refuses_an_unknown_kind(layout):
+    with pytest.raises(ValueError, match="^kind: "):
+        out_of_reach(contact_and_diffusion(layout, "nfet", 5000), "xfet")

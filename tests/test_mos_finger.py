@@ -109,3 +109,10 @@ def test_gate_length_off_the_10_nm_grid_keeps_contacts_on_the_grid(layout, draw)
         for polygon in region.merged().each():
             for point in polygon.each_point_hull():
                 assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (number, datatype, point)
+
+
+def test_fingers_out_of_latch_up_reach_are_refused(layout):
+    with pytest.raises(ValueError, match=r"^w: .*LU\.2"):
+        oshmirror.mos_finger(layout, kind="nfet", w=30.0, l=2.0, fingers=40, dummies=1)
+    # cells() still counts the slots of deleted cells
+    assert not list(layout.each_cell())

@@ -41,3 +41,12 @@ def test_drawn_pairs_pass_the_structural_check(layout, tmp_path, kind, fingers, 
     cell = oshmirror.pair(layout, kind=kind, w=1.0, l=0.5, fingers=fingers, pattern=pattern, dummies=dummies, name="pair")
     lines, passed = check_file(cell.write(tmp_path)["gds"])
     assert passed, lines
+
+
+# 27.04 um is the widest finger of this pair whose middle stays within LU.3 of the ring
+def test_fingers_just_out_of_latch_up_reach_are_refused(layout):
+    oshmirror.pair(layout, kind="pfet", w=27.04, l=2.0, fingers=12, dummies=1)
+    with pytest.raises(ValueError, match=r"^w: .*LU\.3"):
+        oshmirror.pair(layout, kind="pfet", w=27.05, l=2.0, fingers=12, dummies=1, name="wider")
+    # cells() still counts the slots of deleted cells
+    assert not any(cell.name.startswith("wider") for cell in layout.each_cell())

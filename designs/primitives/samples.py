@@ -17,6 +17,12 @@ RESISTOR_CASES = [
     ("resistor_many", dict(width=1.41, length=10.0, count=8, dummies=2)),
 ]
 
+# mirror cases at the sizes of the current amplifier: an nfet input with two 1:10 copies, and a pfet 1:10
+MIRROR_CASES = [
+    ("mirror_copies", dict(kind="nfet", w=10.0, l=2.0, ratio=(1, 10, 10), dummies=1)),
+    ("mirror_pfet", dict(kind="pfet", w=7.0, l=2.0, ratio=(1, 10), dummies=1)),
+]
+
 
 def main(folder="build"):
     layout = db.Layout()
@@ -29,6 +35,8 @@ def main(folder="build"):
     oshmirror.guard_ring(layout, kind="nwell", box=(0.0, 0.0, 4.0, 3.0), name="sample_nwell_ring").write(folder)
     for name, arguments in RESISTOR_CASES:
         oshmirror.resistor_array(layout, name=name, **arguments).write(folder)
+    for name, arguments in MIRROR_CASES:
+        oshmirror.mirror(layout, name=name, **arguments).write(folder)
 
 
 if __name__ == "__main__":
