@@ -95,6 +95,12 @@ def _draw(array, width, length, count, dummies, ring):
         stubs[f"B{number}"] = (bus, turn - VIA2_PAD // 2)
 
     box = inner_box(array) + poly.enlarged(R["poly.9"], R["poly.9"]) + array.bbox()
+    # Segments wider than HugeM make huge metal 1: the straps down to the lower tracks, and the dummy ties with
+    # the ring they join. The ring then keeps m1.3b and m1.3a from the other metal 1 in place of m1.2; the
+    # segments already stand poly.9 apart.
+    if width > R["HugeM"]:
+        metal = db.Region(array.cell.begin_shapes_rec(array.layout.layer(*tech.LAYERS["met1"])))
+        box += metal.sized(max(R["m1.3a"], R["m1.3b"])).bbox()
     # psdm fills the ring to meet the ring's own, which poly.9 leaves under psd.2 away
     array.rectangle("psdm", box.left, box.bottom, box.right, box.top)
     ports = [port for number in range(1, count + 1) for port in (f"A{number}", f"B{number}")]

@@ -83,9 +83,12 @@ RULES = {
     "ct.2": 190,
     "m1.1": 140,
     "m1.2": 140,
+    "m1.3a": 280,          # metal 1 attached to huge metal 1, within 0.28 um of it, to metal 1
+    "m1.3b": 280,          # huge metal 1 to metal 1
     "m1.4": 30,
     "m1.5": 60,            # enclosure of mcon in one direction
     "m1.6": 83000,         # area, nm^2
+    "HugeM": 3000,         # huge metal is wider than this in both directions
     # via and metal 2
     "via.1a": 150,
     "via.2": 170,

@@ -10,10 +10,31 @@ import oshmirror
 from oshmirror import tech
 
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+HUGE = tech.RULES["HugeM"]
+WIDE_SPACE = max(tech.RULES["m1.3a"], tech.RULES["m1.3b"])
+REVIEWED = dict(width=5.73, length=34.8, count=6, dummies=1, ring="ptap")
 
 
 def region(cell, layer):
     return db.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[layer])))
+
+
+def huge(metal):
+    """The parts of merged metal wider than HugeM in both directions."""
+    return metal.sized(-(HUGE // 2)).sized(HUGE // 2) & metal
+
+
+def crowded(metal):
+    """Edge pairs closer than m1.3a and m1.3b between the huge part of a metal polygon, with all that is attached
+    to it up to that distance, and any other polygon."""
+    metal = metal.merged()
+    pairs = db.EdgePairs()
+    for polygon in metal.each():
+        own = db.Region(polygon)
+        wide = huge(own)
+        if not wide.is_empty():
+            pairs += (own & wide.sized(WIDE_SPACE)).separation_check(metal - own, WIDE_SPACE)
+    return pairs
 
 
 def run(*arguments, cwd):
@@ -65,6 +86,90 @@ def test_subcircuit_has_one_line_per_segment(layout):
         ".subckt lines A1 B1 A2 B2 A3 B3 B", *dummies[:2], f"XR1 A1 B1 B {device}", f"XR2 A2 B2 B {device}",
         f"XR3 A3 B3 B {device}", *dummies[2:], ".ends"]
     assert "m=" not in cell.subcircuit
+
+
+@pytest.mark.parametrize("neighbour, near", [
+    ((4270, 0, 5000, 1000), True),
+    ((4280, 0, 5000, 1000), False),
+    ((1400, 4300, 2000, 5000), True),
+    ((1400, 4600, 2000, 5000), False),
+])
+def test_crowding_is_seen_beside_huge_metal_and_what_leaves_it(neighbour, near):
+    """A 4 um square carrying a 0.2 um arm upwards, and a neighbour beside the square or 0.2 um beside the arm,
+    where the arm is within m1.3a of the square or well above it."""
+    metal = db.Region(db.Box(0, 0, 4000, 4000)) + db.Region(db.Box(1000, 4000, 1200, 6000))
+    metal += db.Region(db.Box(*neighbour))
+    assert (not crowded(metal).is_empty()) == near
+
+
+@pytest.mark.parametrize("arguments", [
+    REVIEWED,
+    dict(width=5.73, length=10.0, count=5, dummies=1),
+    dict(width=5.73, length=0.51, count=6, dummies=2),
+    dict(width=5.73, length=40.0, count=8, dummies=0),
+], ids=["reviewed", "five", "least_length", "eight"])
+def test_huge_metal_1_keeps_its_spacing(layout, arguments):
+    cell = oshmirror.resistor_array(layout, **arguments)
+    metal = region(cell, "met1").merged()
+    assert not huge(metal).is_empty()
+    pairs = crowded(metal)
+    assert pairs.is_empty(), [str(pair.bbox().to_dtype(layout.dbu)) for pair in pairs.each()]
+
+
+@pytest.mark.parametrize("width", WIDTHS)
+def test_upper_metals_have_no_huge_part(layout, width):
+    """m2.3a, m2.3b, m3.3c and m3.3d bind only on huge metal, which the straps, stubs and buses never make."""
+    cell = oshmirror.resistor_array(layout, width=width, length=40.0, count=8, dummies=2)
+    for layer in ("met2", "met3"):
+        assert huge(region(cell, layer).merged()).is_empty(), layer
+
+
+@pytest.mark.parametrize("arguments, netlist", [
+    (REVIEWED, """\
+.subckt res_w5p73_l34p8_c6_d1 A1 B1 A2 B2 A3 B3 A4 B4 A5 B5 A6 B6 B
+XDUMMY1 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+XR1 A1 B1 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+XR2 A2 B2 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+XR3 A3 B3 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+XR4 A4 B4 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+XR5 A5 B5 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+XR6 A6 B6 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+XDUMMY2 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=34.8
+.ends
+"""),
+    (dict(width=5.73, length=40.0, count=8, dummies=2), """\
+.subckt res_w5p73_l40_c8_d2 A1 B1 A2 B2 A3 B3 A4 B4 A5 B5 A6 B6 A7 B7 A8 B8 B
+XDUMMY1 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XDUMMY2 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR1 A1 B1 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR2 A2 B2 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR3 A3 B3 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR4 A4 B4 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR5 A5 B5 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR6 A6 B6 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR7 A7 B7 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XR8 A8 B8 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XDUMMY3 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+XDUMMY4 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=40
+.ends
+"""),
+    (dict(width=2.85, length=7.52, count=2, dummies=1), """\
+.subckt res_w2p85_l7p52_c2_d1 A1 B1 A2 B2 B
+XDUMMY1 B B B sky130_fd_pr__res_high_po_2p85 w=2.85 l=7.52
+XR1 A1 B1 B sky130_fd_pr__res_high_po_2p85 w=2.85 l=7.52
+XR2 A2 B2 B sky130_fd_pr__res_high_po_2p85 w=2.85 l=7.52
+XDUMMY2 B B B sky130_fd_pr__res_high_po_2p85 w=2.85 l=7.52
+.ends
+"""),
+    (dict(width=0.35, length=0.51, count=1, dummies=0), """\
+.subckt res_w0p35_l0p51_c1_d0 A1 B1 B
+XR1 A1 B1 B sky130_fd_pr__res_high_po_0p35 w=0.35 l=0.51
+.ends
+"""),
+], ids=["reviewed", "eight", "sample", "least"])
+def test_written_netlist_is_unchanged(layout, tmp_path, arguments, netlist):
+    cell = oshmirror.resistor_array(layout, **arguments)
+    assert cell.write(tmp_path)["spice"].read_text() == netlist
 
 
 def test_resistance_against_the_kit_model(tmp_path):
