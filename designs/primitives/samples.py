@@ -5,7 +5,8 @@ import klayout.db as db
 import oshmirror
 
 # resistor_array cases that sign-off draws and checks beside the samples: every width class, the least
-# length, one segment without dummies and many with two
+# length, one segment without dummies, many with two, and long segments of the widest class with straps of
+# huge metal 1
 RESISTOR_CASES = [
     ("resistor_w0p35", dict(width=0.35, length=10.0, count=2, dummies=1)),
     ("resistor_w0p69", dict(width=0.69, length=10.0, count=2, dummies=1)),
@@ -15,6 +16,7 @@ RESISTOR_CASES = [
     ("resistor_least", dict(width=0.35, length=0.51, count=2, dummies=1)),
     ("resistor_single", dict(width=0.35, length=10.0, count=1, dummies=0)),
     ("resistor_many", dict(width=1.41, length=10.0, count=8, dummies=2)),
+    ("resistor_wide", dict(width=5.73, length=34.8, count=6, dummies=1, ring="ptap")),
 ]
 
 # mirror cases at the sizes of the current amplifier: an nfet input with two 1:10 copies, and a pfet 1:10
