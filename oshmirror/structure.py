@@ -1,6 +1,7 @@
 import argparse
 import dataclasses
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +13,8 @@ CUTS = {"licon": ("poly", "sd", "tap", "li"), "mcon": ("li", "met1"), "via": ("m
         "via2": ("met2", "met3")}
 RINGS = {"nfet": "ptap", "pfet": "ntap"}
 RING_NAMES = {"ptap": "a P-tap ring", "ntap": "an N-tap ring", None: "a tap ring that is neither P-tap nor N-tap"}
+AXES = ("x", "y")
+SIDES = (("left", -1, 0), ("right", 1, 0), ("bottom", 0, -1), ("top", 0, 1))
 
 
 @dataclasses.dataclass
@@ -19,7 +22,9 @@ class Gate:
     box: db.Box
     kind: str | None
     poly: int | None
-    sides: tuple
+    probes: tuple
+    axis: int | None
+    sides: tuple = (None, None)
     hole: int | None = None
 
     @property
@@ -31,12 +36,24 @@ class Gate:
 class Row:
     box: db.Box
     gates: list
+    axis: int
+    mixed: bool
+
+    def span(self):
+        return (min(_low(gate.box, self.axis) for gate in self.gates),
+                max(_high(gate.box, self.axis) for gate in self.gates))
+
+
+@dataclasses.dataclass
+class Ring:
+    polygon: db.Polygon
+    kind: str | None
 
 
 @dataclasses.dataclass
 class Hole:
     polygon: db.Polygon
-    kind: str | None
+    ring: int
 
 
 class Parser(argparse.ArgumentParser):
@@ -81,13 +98,16 @@ def check_cell(layout, cell):
     layers["sd"] = layers["diff"] - gates
     place = _Place(layout.dbu)
     nets = _Nets(cell.name, layout.dbu, layers)
-    holes = _holes(layers)
+    rings = _rings(layers)
+    holes = [Hole(db.Polygon(list(ring.polygon.each_point_hole(index))), number)
+             for number, ring in enumerate(rings) for index in range(ring.polygon.holes())]
     rows = _rows(layers, nets, holes)
     faults = []
     for row in rows:
-        faults += _row_ends(row, place) + _ring_faults(row, holes, place)
-    faults += _mirror_faults(rows, holes, place)
-    counts = (len(rows), sum(len(row.gates) for row in rows), len(_closed_taps(layers)))
+        faults += _row_ends(row, place) + _ring_faults(row, holes, rings, place)
+    faults += _contact_faults(rows, holes, rings, layers["licon"], place)
+    faults += _array_faults(rows, holes, rings, place)
+    counts = (len(rows), sum(len(row.gates) for row in rows), len(rings))
     return list(dict.fromkeys(faults)), counts
 
 
@@ -98,6 +118,9 @@ class _Place:
     def __call__(self, box):
         centre = box.center()
         return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f}) um"
+
+    def span(self, low, high):
+        return f"{low * self.dbu:.3f} to {high * self.dbu:.3f} um"
 
 
 class _Nets:
@@ -125,6 +148,18 @@ def _region(layout, cell, name):
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
 
+def _low(box, axis):
+    return box.left if axis == 0 else box.bottom
+
+
+def _high(box, axis):
+    return box.right if axis == 0 else box.top
+
+
+def _centre(box, axis):
+    return (_low(box, axis) + _high(box, axis)) / 2
+
+
 def _inside(polygon):
     """A point inside polygon: the mean of the corners of its first convex part."""
     points = list(polygon.decompose_convex()[0].each_point())
@@ -135,21 +170,31 @@ def _covered(polygon, region):
     return (db.Region(polygon) - region).is_empty()
 
 
-def _closed_taps(layers):
-    return [polygon for polygon in layers["tap"].merged().each() if polygon.holes()]
+def _rings(layers):
+    """Closed tap polygons and their kind.
 
-
-def _holes(layers):
-    holes = []
-    for tap in _closed_taps(layers):
+    The merge keeps shapes that touch only at a corner apart, so a ring must close through overlap or abutment
+    along an edge; KLayout's default merge would join kissing corners into a hole.
+    """
+    rings = []
+    for tap in layers["tap"].merged(True, 0).each():
+        if not tap.holes():
+            continue
         if _covered(tap, layers["psdm"]) and (layers["nwell"] & db.Region(tap)).is_empty():
             kind = "ptap"
         elif _covered(tap, layers["nsdm"]) and _covered(tap, layers["nwell"]):
             kind = "ntap"
         else:
             kind = None
-        holes += [Hole(db.Polygon(list(tap.each_point_hole(index))), kind) for index in range(tap.holes())]
-    return holes
+        rings.append(Ring(tap, kind))
+    return rings
+
+
+def _probes(box, nets):
+    """The source/drain nets just beyond the gate's two sides across x and across y."""
+    middle = box.center()
+    return ((nets.at("sd", db.Point(box.left - 1, middle.y)), nets.at("sd", db.Point(box.right + 1, middle.y))),
+            (nets.at("sd", db.Point(middle.x, box.bottom - 1)), nets.at("sd", db.Point(middle.x, box.top + 1))))
 
 
 def _rows(layers, nets, holes):
@@ -158,17 +203,29 @@ def _rows(layers, nets, holes):
         gates = []
         for polygon in (db.Region(diffusion) & layers["poly"]).each():
             box = polygon.bbox()
-            middle = box.center().y
-            # just outside the gate's left and right edges, on the source/drain
-            sides = (nets.at("sd", db.Point(box.left - 1, middle)), nets.at("sd", db.Point(box.right + 1, middle)))
-            gate = Gate(box, _kind(polygon, layers), nets.at("poly", _inside(polygon)), sides)
+            probes = _probes(box, nets)
+            hits = [sum(net is not None for net in pair) for pair in probes]
+            axis = None if hits[0] == hits[1] else hits.index(max(hits))
+            gate = Gate(box, _kind(polygon, layers), nets.at("poly", _inside(polygon)), probes, axis)
             containing = [index for index, hole in enumerate(holes)
                           if box.inside(hole.polygon.bbox()) and _covered(polygon, db.Region(hole.polygon))]
             if containing:
                 gate.hole = min(containing, key=lambda index: holes[index].polygon.area())
             gates.append(gate)
-        if gates:
-            rows.append(Row(diffusion.bbox(), sorted(gates, key=lambda gate: gate.box.center().x)))
+        if not gates:
+            continue
+
+        # the row runs along the axis that most of its gates have source/drain on
+        axes = Counter(gate.axis for gate in gates if gate.axis is not None)
+        if axes:
+            axis = axes.most_common(1)[0][0]
+        else:
+            box = diffusion.bbox()
+            axis = 0 if box.width() >= box.height() else 1
+        for gate in gates:
+            gate.sides = gate.probes[axis]
+        gates.sort(key=lambda gate: _centre(gate.box, axis))
+        rows.append(Row(diffusion.bbox(), gates, axis, len(axes) > 1))
     return rows
 
 
@@ -184,6 +241,9 @@ def _kind(polygon, layers):
 def _row_ends(row, place):
     if all(gate.dummy for gate in row.gates):
         return []
+    if row.mixed:
+        return [f"row ends: row at {place(row.box)} holds gates with source/drain across x and across y, "
+                f"so its ends cannot be judged"]
     faults = []
     for end, gate in (("starts", row.gates[0]), ("ends", row.gates[-1])):
         if gate.dummy:
@@ -199,7 +259,7 @@ def _row_ends(row, place):
     return faults
 
 
-def _ring_faults(row, holes, place):
+def _ring_faults(row, holes, rings, place):
     faults = []
     for gate in row.gates:
         if gate.kind is None:
@@ -209,29 +269,99 @@ def _ring_faults(row, holes, place):
         wanted = RING_NAMES[RINGS[gate.kind]]
         if gate.hole is None:
             faults.append(f"guard ring: {gate.kind} row at {place(row.box)} is in no hole of {wanted}")
-        elif holes[gate.hole].kind != RINGS[gate.kind]:
-            hole = holes[gate.hole]
+            continue
+        hole = holes[gate.hole]
+        kind = rings[hole.ring].kind
+        if kind != RINGS[gate.kind]:
             faults.append(f"guard ring: {gate.kind} row at {place(row.box)} is in the hole at "
-                          f"{place(hole.polygon.bbox())} of {RING_NAMES[hole.kind]}, not of {wanted}")
+                          f"{place(hole.polygon.bbox())} of {RING_NAMES[kind]}, not of {wanted}")
     return faults
 
 
-def _mirror_faults(rows, holes, place):
+def _contact_faults(rows, holes, rings, licon, place):
+    """Every hole of a ring that guards a gate needs a contact on the tap beyond each of its four sides."""
+    guarding = sorted({holes[gate.hole].ring for row in rows for gate in row.gates if gate.hole is not None})
     faults = []
-    for index, hole in enumerate(holes):
-        inside = [row for row in rows if any(gate.hole == index for gate in row.gates)]
-        active = [gate for row in inside for gate in row.gates if gate.hole == index and not gate.dummy]
-        if not active or len({gate.poly for gate in active}) != 1:
-            continue
-        if len({net for gate in active for net in gate.sides if net is not None}) < 3:
-            continue
-        heights = [row.box.center().y for row in inside]
-        for end, height in (("lowest", min(heights)), ("highest", max(heights))):
-            for row in inside:
-                if row.box.center().y == height and not all(gate.dummy for gate in row.gates):
-                    faults.append(f"mirror dummy rows: {end} row at {place(row.box)} of the mirror in the ring hole "
-                                  f"at {place(hole.polygon.bbox())} holds gates that are not dummies")
+    for number in guarding:
+        ring = rings[number]
+        tap = db.Region(ring.polygon)
+        reach = max(ring.polygon.bbox().width(), ring.polygon.bbox().height())
+        for hole in (hole for hole in holes if hole.ring == number):
+            inside = db.Region(hole.polygon)
+            for side, dx, dy in SIDES:
+                if not _contacted(tap, inside, licon, dx, dy, reach):
+                    faults.append(f"guard ring: ring at {place(ring.polygon.bbox())} has no contact (licon) on "
+                                  f"the {side} side of its hole at {place(hole.polygon.bbox())}")
     return faults
+
+
+def _contacted(tap, inside, licon, dx, dy, reach):
+    # a 1 nm band beyond the hole's sides that face this way, swept outwards over the tap; only the tap pieces
+    # that meet the band count, so a strip's contacts are not taken for the ring's far side beyond the next hole
+    border = (inside.moved(dx, dy) - inside) & tap
+    swept = db.Region()
+    for polygon in border.each():
+        box = polygon.bbox()
+        swept.insert(db.Box(box.left - reach * (dx < 0), box.bottom - reach * (dy < 0),
+                            box.right + reach * (dx > 0), box.top + reach * (dy > 0)))
+    pieces = (tap & swept).merged(True, 0)
+    return not (licon & pieces.overlapping(border)).is_empty()
+
+
+def _in_ring(gate, holes, number):
+    return gate.hole is not None and holes[gate.hole].ring == number
+
+
+def _array_reason(active_rows, gates):
+    """Why a ring's devices need dummy rows at both ends, or None."""
+    if len(active_rows) >= 2:
+        return f"holds {len(active_rows)} rows with active gates"
+    for poly in dict.fromkeys(gate.poly for gate in gates if gate.poly is not None):
+        sides = {net for gate in gates if gate.poly == poly for net in gate.sides if net is not None}
+        if len(sides) >= 3:
+            return f"holds a mirror, active gates on one gate net with {len(sides)} source and drain nets"
+    return None
+
+
+def _array_faults(rows, holes, rings, place):
+    faults = []
+    for number, ring in enumerate(rings):
+        inside = [row for row in rows if any(_in_ring(gate, holes, number) for gate in row.gates)]
+        active = [row for row in inside if any(_in_ring(gate, holes, number) and not gate.dummy for gate in row.gates)]
+        gates = [gate for row in active for gate in row.gates if _in_ring(gate, holes, number) and not gate.dummy]
+        reason = _array_reason(active, gates)
+        if reason is None:
+            continue
+        where = f"in the ring at {place(ring.polygon.bbox())}, which {reason},"
+        axes = {row.axis for row in inside}
+        if len(axes) > 1:
+            faults.append(f"mirror dummy rows: the rows {where} run along both x and y, so its ends cannot be judged")
+            continue
+        axis = axes.pop()
+        across = 1 - axis
+        low = min(row.span()[0] for row in active)
+        high = max(row.span()[1] for row in active)
+        for end, pick in (("lowest", min), ("highest", max)):
+            level = pick(_centre(row.box, across) for row in inside)
+            ends = [row for row in inside if _centre(row.box, across) == level]
+            busy = [row for row in ends if not all(gate.dummy for gate in row.gates)]
+            for row in busy:
+                faults.append(f"mirror dummy rows: {end} row at {place(row.box)} {where} "
+                              f"holds gates that are not dummies")
+            if not busy and not _spans(sorted(row.span() for row in ends), low, high):
+                spans = ", ".join(place.span(*row.span()) for row in ends)
+                faults.append(f"mirror dummy rows: {end} row at {place(ends[0].box)} {where} spans {spans} "
+                              f"along {AXES[axis]}, short of the active rows' {place.span(low, high)}")
+    return faults
+
+
+def _spans(intervals, low, high):
+    reached = low
+    for start, stop in intervals:
+        if start > reached:
+            break
+        reached = max(reached, stop)
+    return reached >= high
 
 
 def main(argv=None):
