@@ -70,7 +70,7 @@ The mirror places its units on the grid nearest to square on which every branch 
 
 A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise), and a bad parameter exits with status 2 and one line.
 
-`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), or when a mirror (active gates on one gate net with three or more source and drain nets in one ring) lacks a dummy row at its bottom or top. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules.
+`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules.
 
 ## Use
 
