@@ -114,7 +114,7 @@ def open_ring(layout, top):
 def test_library_cells_pass(gds):
     lines, passed = check_file(gds / "sample_nfet.gds")
     assert (lines, passed) == (["sample_nfet: pass (1 rows, 4 devices, 1 rings)"], True)
-    for name in ("sample_pfet", "sample_mirror", "sample_pair", "fvf", "mult4q"):
+    for name in ("sample_pfet", "sample_mirror", "sample_pair", "mirror_copies", "mirror_pfet", "fvf", "mult4q"):
         lines, passed = check_file(gds / f"{name}.gds")
         assert passed and len(lines) == 1 and lines[0].startswith(f"{name}: pass ("), lines
 
@@ -539,3 +539,12 @@ def test_placed_mirror_with_tap_strips_passes(tmp_path, transform):
 def test_mirror_with_tap_strips_fails(tmp_path, rows, faults):
     lines, passed = check_file(fake_mirror(tmp_path / "stripped.gds", rows))
     assert (lines, passed) == ([f"fake_mirror: {fault}" for fault in faults], False)
+
+
+def test_mirror_with_strips_fails_without_its_top_dummy_row(gds, tmp_path):
+    def change(layout, top):
+        rows = sorted((instance for instance in top.each_inst() if "_row" in instance.cell.name),
+                      key=lambda instance: instance.bbox().bottom)
+        rows[-1].delete()
+    lines, passed = check_file(edited(gds / "mirror_copies.gds", tmp_path / "copies.gds", change))
+    assert not passed and any("mirror_copies: mirror dummy rows: highest row" in line for line in lines), lines

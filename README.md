@@ -68,9 +68,11 @@ device.write("build")   # build/gds/NAME.gds, build/spice/NAME.spice, build/pins
 
 The mirror places its units on the grid nearest to square on which every branch has its centroid at the centre: slots are taken in pairs mirrored through the centre, from the centre outwards, so that the branches interleave, and a branch with an odd count holds the centre slot. Only one branch can do so, so a ratio such as 1:3 is refused. Slots left empty become dummies at row ends. Its ports are IN (the input's drain and the common gate), OUT1, OUT2 and so on, S and B. The pair's ports are DA, DB, GA, GB, S and B. Both join their rows through metal 3 buses at their right edge, inside the ring.
 
+Every diffusion must lie within 15 um of a contact on a tap of the other type (LU.2 for N-diffusion and a P-tap, LU.3 for P-diffusion and an N-tap), measured in x and y apart from the contact's centre, as Magic does. The library counts the channel as diffusion, which Magic does not, so its limit is a little tighter than the kit's deck. Where the ring alone would leave a middle row of a mirror out of reach, the mirror puts a tap strip across the ring between two rows, drawn with the cross-section of a ring side and abutting the ring at both ends, so the strip is part of the ring and adds nothing to the subcircuit. Strips are placed from the bottom up, each as late as the rows allow. At l = 2 um a 1:10 nfet mirror needs its first strip at units of 4.33 um, and mirror_copies (nfet 1:10:10 of 10/2 um units) carries two. A device whose fingers are too wide to be reached even between two strips (a 12-finger pfet pair at l = 2 um beyond w = 27.04 um, for example) is refused with a ValueError that names w and the rule.
+
 A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise), and a bad parameter exits with status 2 and one line.
 
-`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules.
+`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
 ## Use
 
@@ -86,7 +88,7 @@ The Makefile installs the package and its test extra into build/venv, and `make 
 
 | configuration | cells |
 |---|---|
-| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), each held to the netlist the array writes. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the mirror's ratio error with its output held at the input's voltage, the pair's offset and the difference of two neighbouring resistor segments, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
+| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), and two mirror cases at the current amplifier's sizes (mirror_copies, nfet 1:10:10 of 10/2 um units, and mirror_pfet, pfet 1:10 of 7/2 um units), each case held to the netlist its primitive writes. sample_mirror is extracted with the resistance of its wiring, so the mirror ratio row includes the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the mirror's ratio error with its output held at the input's voltage, the pair's offset and the difference of two neighbouring resistor segments, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
 | signoff/transconductor.toml | fvf, mult4q and rsense; iamp, cmfb and transconductor are not designed yet |
 
 The limits files beside them are locked copies and are never edited.
