@@ -1,7 +1,7 @@
 Design review
 =============
 
-The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners.
+The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners. L1 to L5 come from a review of the landed primitives, which drew random parameter sets that the tests never saw, ran them through signoff's DRC and LVS, and probed the structural check with edited copies of the built cells. L6 was found while mending L1, by a second random draw.
 
 Where the test or run that covers a finding is not built yet, the table names the step of the plan's order of work that adds it (the oshmirror architecture, Order of work). In order, the steps are the skeleton with fvf and mult4q (1), the sizing study (2), the remaining primitives and the structural check (3), the transconductor schematics and benches (4), the transconductor layout and extraction with the spec faults (5), dac4 (6), and characterisation with the crossing runs (7).
 
@@ -89,5 +89,35 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Low
      - The larger M4 current raises X, and the study runs the quasi-static sine at all eleven corners with the margins of all five fvf devices. The least margin of M1 is 0.13 V at sf 70 C and 1.8 mA p-p.
      - The margins table of the sizing report, at both amplitudes and all eleven corners.
+   * - L1, latch-up reach in large mirrors
+     - 6 of 12 randomly drawn mirrors failed Magic's LU.2 or LU.3, among them ``mirror(kind="nfet", w=9.76, l=2.78, ratio=(1, 10, 10))`` with 24 errors, which is the current amplifier's own shape. The outer ring alone cannot keep the middle rows of a large array within 15 um of a tap contact.
+     - High
+     - Where the ring would leave a row out of reach, the mirror puts a tap strip across the ring between two rows, abutting the ring at both ends, so the subcircuit is unchanged. Every primitive computes the reach from its tap contacts after drawing (the channel counted as diffusion, which makes the limit a little tighter than Magic's) and refuses, with nothing left in the layout, a w that no strip can reach. LU.2 and LU.3 are in oshmirror/tech.py.
+     - ``tests/test_mirror.py`` draws a 1:10 nfet mirror at units of 4.32 um (no strip) and 4.33 um (one strip, out of reach without it), four large mirrors, and checks that a strip leaves the subcircuit alone and joins the ring. ``tests/test_guard_ring.py`` holds the reach against the hand figure of a contact and a diffusion 15.000 and 15.005 um away. mirror_copies (nfet 1:10:10 of 10/2 um units, two strips) and mirror_pfet (pfet 1:10 of 7/2 um units) pass drc, lvs and pex in ``signoff run signoff/primitives.toml``. A draw of 28 mirrors, 12 devices and 12 pairs (24 of the mirrors random with seeds 7 and 11, the script not kept) passed signoff's drc and lvs once, outside CI.
+   * - L2, wide metal 1 in the resistor array
+     - ``resistor_array(width=5.73, length=34.8, count=6, dummies=1)`` failed KLayout's m1.3ab and Magic's met1.3b, because its straps are metal 1 wider than 3 um and the ring stood 0.14 um from them.
+     - Medium
+     - For the 5.73 um class the ring keeps m1.3a and m1.3b (0.28 um) from the array's metal 1. Metal 2 and 3 of the array are never huge.
+     - ``tests/test_resistor.py`` builds the case and checks the spacing of huge metal 1 from the drawn shapes, with synthetic cases at and inside 0.28 um. The case is resistor_wide in the primitives configuration, clean in drc, lvs and pex.
+   * - L3, structural check misses
+     - Edited copies of the built cells passed when they should fail: a mirror's top dummy row cut to two gates, a tap ring joined only at its corner points, a closed tap ring with no contact, and a mirror with its top dummy row removed and one output finger cut from the gate strap. A correct cell placed at R90 failed.
+     - Medium
+     - The check judges rows in any orientation, closes a ring only along an edge, wants a contact beyond every side of each hole, treats a ring and its strips as one ring, and calls a ring with two or more active rows an array that needs spanning dummy rows at both ends.
+     - ``tests/test_structure.py``, one edited copy for each miss, the correct cells in all eight orientations, synthetic rings with strips, and the stripped mirror_copies with its top dummy row removed. ``make structure`` runs on every drawn cell with devices.
+   * - L4, mirror ratio blind to wiring
+     - With only capacitance extracted, identical units at equal drain voltage copy exactly, and ``mirror_ratio`` read between -1.1e-10 and 4.2e-10 % at the eleven corners. It caught a miscounted ratio but not the layout's own error.
+     - Medium
+     - sample_mirror is extracted with ``parasitics = "rc"``.
+     - ``mirror_ratio`` in ``signoff run signoff/primitives.toml`` now reads 0.347 to 0.425 % over the eleven corners, within its 1 %.
+   * - L5, import circle in the sizing study
+     - sizing/study.py and sizing/report.py imported each other.
+     - Low
+     - The corners and cell netlists that both use moved to sizing/bench.py. study still imports report, whose write is the study's output, and report no longer imports study.
+     - ``tests/test_sizing.py`` and ``tests/test_sizing_proofs.py`` import the moved names from sizing.bench. The study was run once after the move, as ``make sizing`` runs it, and rewrote doc/sizing/ with identical files.
+   * - L6, gate contacts off the grid
+     - A gate length that is an odd multiple of 5 nm (l = 1.485 um, for example) put the dummy tie and gate pad contacts 2.5 nm off the 5 nm grid, which KLayout's x.1b flags on licon and npc. 8 of the 16 mirrors of the first draw of L1 failed.
+     - Medium
+     - The contacts are centred on the grid point next to the gate's middle.
+     - ``tests/test_mos_finger.py`` draws a device, a pair and a mirror at such lengths and checks every merged vertex against the grid.
 
 Later work that changes the architecture gets the same kind of review, and its findings are added to this table.
