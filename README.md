@@ -95,14 +95,14 @@ The limits files beside them are locked copies and are never edited.
 
 ## CI time
 
-CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine (8 cores) on 2026-12-22, and again with the same commands under `taskset -c 0,1` for two cores. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty and CI=true.
+CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine (8 cores) on 2026-12-22, and again with the same commands under `taskset -c 0,1` for two cores. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | 15 s | 16 s |
-| tests | `make test` | 49 s | 96 s |
-| sign-off | `signoff run signoff/transconductor.toml` | 5 s | 7 s |
-| sign-off | `signoff run signoff/primitives.toml` | 10 s | 19 s |
-| all | `bash .ci/run` | 80 s | 133 s |
+| build | `make` | 15 s | 18 s |
+| tests | `make test` | 62 s | 110 s |
+| sign-off | `signoff run signoff/transconductor.toml` | 8 s | 8 s |
+| sign-off | `signoff run signoff/primitives.toml` | 19 s | 31 s |
+| all | `bash .ci/run` | 86 s | 154 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck and the sense resistors at three corners. The primitives sign-off runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor runs no bench yet. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one tran run when those benches exist.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck and the sense resistors at three corners. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor runs no bench yet. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one tran run when those benches exist.
