@@ -5,7 +5,7 @@ CONFIGS := primitives transconductor
 # every drawn cell that holds devices
 STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_pair mirror_copies mirror_pfet fvf mult4q
 
-.PHONY: all layouts check test structure signoff sizing clean
+.PHONY: all layouts check test structure headroom schematic signoff sizing clean
 
 all: layouts
 
@@ -30,12 +30,20 @@ test: layouts
 structure: layouts
 	$(PY) -m oshmirror.structure $(addprefix build/gds/,$(addsuffix .gds,$(STRUCTURE_CELLS)))
 
+# V_DS - V_DSAT of every iamp device and the quad at idle and at the 1 and 1.8 mA p-p peaks
+headroom: $(VENV)/installed
+	$(PY) -m sizing.headroom --out build/headroom
+
+# rows of blocks that have no layout yet, on the schematic
+schematic:
+	signoff sim signoff/iamp.toml iamp --schematic
+
 # every configuration runs even after a failure, and the open items are printed last
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	echo; echo "open items (signoff/pending):"; grep -Ev '^\s*(#|$$)' signoff/pending; exit $$status
 
-check: test structure signoff
+check: test structure headroom schematic signoff
 
 clean:
 	rm -rf build

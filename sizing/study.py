@@ -60,14 +60,16 @@ def execute(run, folder):
         stale.unlink()
     (folder / "deck.sp").write_text(run.deck)
     log = folder / "ngspice.log"
+    notes = folder / "ngspice.err"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # stderr goes to its own file, because ngspice's notes there can land in the middle of a printed line
     try:
-        with log.open("w") as stream:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, env=environment)
+        with log.open("w") as stream, notes.open("w") as errors:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=errors,
+                                    env=environment)
     except FileNotFoundError:
         raise StudyError("ngspice is not on the PATH") from None
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+    errors = [line.strip() for path in (log, notes) for line in path.read_text(errors="replace").splitlines()
               if line.lower().lstrip().startswith("error")]
     if result.returncode != 0 or errors:
         reason = "; ".join(errors[:3]) or f"exit status {result.returncode}"

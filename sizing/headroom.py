@@ -1,0 +1,170 @@
+import argparse
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .analysis import StudyError, read_figures
+from .bench import DESIGNS, ROOT, instance_size
+from .study import Run, _templates, design_point, execute_all, models
+
+LEAST = 0.1
+POINTS = (("idle", 0, 0.0), ("up_1p0", 1.0, 0.5), ("down_1p0", 1.0, -0.5), ("up_1p8", 1.8, 0.5), ("down_1p8", 1.8, -0.5))
+BINDING = ("idle", "up_1p0", "down_1p0")
+PEAK = 0.5e-3
+QUAD = ("xq1", "xq2", "xq3", "xq4")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    path: str
+
+
+def corners(path=ROOT / "signoff" / "transconductor.limits.toml"):
+    """the locked corners, as (name, process, temp, resistor and capacitor corner)"""
+    table = tomllib.loads(Path(path).read_text())
+    found = [(corner["name"], corner["process"], corner["temp"], corner.get("res", "nom"))
+             for corner in table.get("corner", [])]
+    if not found:
+        raise StudyError(f"{path} names no corner")
+    return found
+
+
+def model_header(process, passives):
+    """The kit's tt section with the transistor corner and the resistor and capacitor corner put in,
+    since the combined library has no section for ss with the high passives."""
+    text = models().read_text()
+    section = re.search(r"^\.lib tt\n(.*?)^\.endl tt", text, re.S | re.M)
+    if not section:
+        raise StudyError(f"{models()} has no tt section")
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[passives]
+    body = section.group(1)
+    for old, new in (("parameters_fet_tt", f"parameters_fet_{process}"), ("corners/tt", f"corners/{process}"),
+                     ("parameters_res_nom", f"parameters_res_{passives}"),
+                     ("parameters_cap_nom", f"parameters_cap_{passives}"),
+                     ("res_typical__cap_typical", rescap)):
+        if old not in body:
+            raise StudyError(f"the kit's tt section no longer names {old}")
+        body = body.replace(old, new)
+    folder = models().parent
+    return re.sub(r"^\.include (\S+)", lambda match: f".include {folder / match.group(1)}", body, flags=re.M)
+
+
+def devices(netlist):
+    """the first unit of every group of repeated instances in iamp, and the four quad devices"""
+    found = {}
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6:
+            continue
+        kind = "pfet" if "pfet" in fields[5] else "nfet"
+        group = re.sub(r"\d+$", "", fields[0].lower())
+        found.setdefault(group, Device(fields[0].lower(), f"xamp.{fields[0].lower()}.msky130_fd_pr__{kind}_g5v0d10v5"))
+    quad = [Device(f"quad_{name}", f"xmult.{name}.msky130_fd_pr__nfet_g5v0d10v5") for name in QUAD]
+    return list(found.values()) + quad
+
+
+def headroom_run(corner):
+    name, process, temp, passives = corner
+    point = design_point()
+    follower = (DESIGNS / "fvf.spice").read_text()
+    netlists = {cell: (DESIGNS / cell).read_text() for cell in ("fvf.spice", "mult4q.spice", "rsense.spice", "iamp.spice")}
+    deck = _templates.get_template("headroom.sp.j2").render(
+        corner=name, models=model_header(process, passives), temp=temp, source=instance_size(follower, "XM3"),
+        shift=instance_size(follower, "XM5"), source_current=point["source_current"],
+        shift_current=point["shift_current"], control=0.32, gain=PEAK / point["amplitude"],
+        points=[{"name": label, "scale": scale, "sine": sine} for label, scale, sine in POINTS],
+        devices=devices(netlists["iamp.spice"]))
+    return Run(name, deck, netlists)
+
+
+def margins(log, names):
+    """margin_POINT_DEVICE figures of one run, each one present and a number"""
+    figures = read_figures(log)
+    table = {}
+    for point, _, _ in POINTS:
+        for device in names:
+            key = f"margin_{point}_{device}"
+            if key not in figures:
+                raise StudyError(f"{log}: no {key}")
+            table[point, device] = figures[key]
+    return table
+
+
+def least(values):
+    """(value, key) of the smallest value of a dict"""
+    if not values:
+        raise StudyError("no margin to judge")
+    key = min(values, key=values.get)
+    return values[key], key
+
+
+def judge(tables):
+    """Shortfalls below LEAST: those at idle and 1 mA p-p fail the check, those at 1.8 mA p-p are listed."""
+    failures, listed = [], []
+    for corner, table in tables.items():
+        for (point, device), value in table.items():
+            if value < LEAST:
+                (failures if point in BINDING else listed).append((corner, point, device, value))
+    return failures, listed
+
+
+def shortfalls_by_device(listed):
+    """{(device, point): {corner: value}} of listed shortfalls"""
+    grouped = {}
+    for corner, point, device, value in listed:
+        grouped.setdefault((device, point), {})[corner] = value
+    return grouped
+
+
+def report(tables):
+    names = list(dict.fromkeys(device for table in tables.values() for _, device in table))
+    lines = ["least V_DS - V_DSAT over the corners, in V, with its corner",
+             f"{'device':14}" + "".join(f"{point:>22}" for point, _, _ in POINTS)]
+    for device in names:
+        cells = []
+        for point, _, _ in POINTS:
+            value, corner = least({corner: table[point, device] for corner, table in tables.items()})
+            cells.append(f"{value:8.3f} {corner:>13}")
+        lines.append(f"{device:14}" + "".join(f"{cell:>22}" for cell in cells))
+    for label, points in (("idle and 1 mA p-p", BINDING), ("1.8 mA p-p", ("up_1p8", "down_1p8"))):
+        value, (corner, point, device) = least({(corner, point, device): table[point, device]
+                                                for corner, table in tables.items()
+                                                for point in points for device in names})
+        lines.append(f"least at {label}: {value:.3f} V, {device} at {point}, {corner}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="V_DS - V_DSAT of every iamp device and the quad, at every corner")
+    parser.add_argument("--out", default="build/headroom")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--corner", action="append", help="one corner name, repeatable; all by default")
+    arguments = parser.parse_args(argv)
+    try:
+        chosen = [corner for corner in corners() if not arguments.corner or corner[0] in arguments.corner]
+        if not chosen:
+            raise StudyError(f"no corner named {', '.join(arguments.corner)}")
+        runs = [headroom_run(corner) for corner in chosen]
+        folders = execute_all(runs, Path(arguments.out), arguments.jobs)
+        names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
+        tables = {name: margins(folder / "ngspice.log", names) for name, folder in folders.items()}
+    except StudyError as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    print(report(tables))
+    failures, listed = judge(tables)
+    for (device, point), shortfalls in shortfalls_by_device(listed).items():
+        value, corner = least(shortfalls)
+        print(f"short at 1.8 mA p-p: {device} at {point}, least {value:.3f} V at {corner}, "
+              f"{len(shortfalls)} of {len(tables)} corners")
+    for corner, point, device, value in failures:
+        print(f"FAIL: {device} at {point}, {corner}: {value:.3f} V, below {LEAST} V", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
