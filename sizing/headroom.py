@@ -94,6 +94,15 @@ def margins(log, names):
     return table
 
 
+def loads(log):
+    """load current in mA at each point of one run"""
+    figures = read_figures(log)
+    missing = [point for point, _, _ in POINTS if f"load_ma_{point}" not in figures]
+    if missing:
+        raise StudyError(f"{log}: no load current at {', '.join(missing)}")
+    return {point: figures[f"load_ma_{point}"] for point, _, _ in POINTS}
+
+
 def least(values):
     """(value, key) of the smallest value of a dict"""
     if not values:
@@ -152,10 +161,14 @@ def main(argv=None):
         folders = execute_all(runs, Path(arguments.out), arguments.jobs)
         names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
         tables = {name: margins(folder / "ngspice.log", names) for name, folder in folders.items()}
+        currents = {name: loads(folder / "ngspice.log") for name, folder in folders.items()}
     except StudyError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     print(report(tables))
+    for point, _, _ in POINTS[1:]:
+        values = [abs(current[point]) for current in currents.values()]
+        print(f"load current at {point}: {min(values):.3f} to {max(values):.3f} mA")
     failures, listed = judge(tables)
     for (device, point), shortfalls in shortfalls_by_device(listed).items():
         value, corner = least(shortfalls)

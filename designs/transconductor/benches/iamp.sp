@@ -42,8 +42,10 @@ alter vdc dc=0
 op
 let idd_ma = -1000 * i(vdd)
 let drain_v = v(inp)
+let correction_ua = 1e6 * @bcorrectp[i]
 echo "idd_ma = $&idd_ma"
 echo "drain_v = $&drain_v"
+echo "correction_ua = $&correction_ua"
 
 * control setting for 1 mA p-p from the load current per volt of V_AC at 500 kHz, found twice
 * because the quad's gain changes slightly with V_DC

@@ -11,6 +11,7 @@ Every transistor is a `mos_finger` cell: equal fingers side by side on one diffu
 | fvf | flipped voltage follower that sinks current at OUT: nfet follower M1, nfet shunt M2, pfet current source M3, a level shift (nfet follower M4 with its sink M5) that keeps M1 and M2 saturated, and a pfet M6 in accumulation that compensates the loop |
 | mult4q | square-law four-quadrant multiplier: four quad nfets, each with its source on its own fvf |
 | rsense | the two sense resistors R_S, one res_high_po unit segment each, with a dummy at each end |
+| iamp | current amplifier: it forms the difference of the quad sums at unit scale, adds a fixed bias, and copies it by 10 into class A push-pull legs with cascodes, a drive copy at OUTP and OUTN and a sense copy at SNSP and SNSN |
 
 Ports of the cells:
 
@@ -24,10 +25,15 @@ Ports of the cells:
 | mult4q | VDCP, VDCN | DC control input about VREF, through the fvf buffers onto the quad sources |
 | mult4q | VBP, VBN | bias of the four fvf current sources and level-shift sinks |
 | mult4q | I1 to I4 | quad drains, (I1 + I3) - (I2 + I4) = 2K (VACP - VACN)(VDCP - VDCN) |
-| both | VDD, VSS | 5.0 V and 0 V, VSS is the substrate |
+| all | VDD, VSS | 5.0 V and 0 V, VSS is the substrate |
 | rsense | SNSP, SNSN | sense outputs, each through one R_S to VREF |
 | rsense | VREF | 2.5 V mid-rail reference, the common end of both resistors |
 | rsense | VSS | the guard ring and the dummies, on the substrate |
+| iamp | INP, INN | input diodes, taking I1 + I3 and I2 + I4 from the quad drains |
+| iamp | OUTP, OUTN | drive copy, to the floating load |
+| iamp | SNSP, SNSN | sense copy, to rsense |
+| iamp | CORP, CORN | sources of the drive legs' nfet cascodes, where the cmfb's correction current enters |
+| iamp | IBIAS | 20 uA into a diode-connected nfet, from which every bias of the cell is mirrored |
 
 The sizes come from the sizing study (doc/sizing.rst), which chose L = 8 um for the quad and the followers from the slope of sqrt(I_D). Its figures at tt 27 C unless the row says otherwise, from `make sizing` with the quad drains held at 3.7 V, 12 uA in each fvf current source and 20 uA in each level-shift sink:
 
@@ -45,7 +51,43 @@ The schematics in designs/transconductor/ are hand-written SPICE. They are never
 
 R_S and the DAC's resistors share one unit segment, a 2.85 by 7.52 um res_high_po body. With 0.5 V across it, as at the sense copy's peak at 1 mA p-p, one segment of the extracted rsense reads 854.7 ohm at the kit's ll corner, 999.8 ohm at tt and 1136.6 ohm at hh, from `pytest -s tests/test_rsense.py`. The resistor array's own figure for the segment, from the kit's per-width model at tt, is 984 ohm, and the combined models that sign-off simulates read about 1.6 % higher here. Two neighbouring segments of sample_resistors differ by 0.86 % (sigma over the 40 samples of the match bench).
 
-The current amplifier, the common-mode feedback and the top cell are not designed yet, and two rules already bind them. For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor sources current out of OUTP into the load and out of SNSP into its sense resistor, and the rows drive_polarity and sense_polarity fail when either current is reversed. The sense resistors R_S are the signed-off cell rsense, drawn from the same res_high_po unit segment as the DAC's resistors, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)). Every transconductor bench loads SNSP and SNSN with rsense.
+For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor sources current out of OUTP into the load and out of SNSP into its sense resistor, and the rows drive_polarity and sense_polarity fail when either current is reversed. The sense resistors R_S are the signed-off cell rsense, drawn from the same res_high_po unit segment as the DAC's resistors, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)). Every transconductor bench loads SNSP and SNSN with rsense. The common-mode feedback and the top cell are not designed yet.
+
+### Current amplifier
+
+iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's own current, which grows with the square of the inputs, is never multiplied by 10. Each input diode (4 pfet units of 20/1 um) holds its quad drains at 3.63 to 3.91 V over the corners and copies half of its sum into two difference nodes. X receives half of I1 + I3 and a fixed I0 of 40 uA and gives up half of I2 + I4 through the nfet diode NB, so it carries I0 + D/2, and Y carries I0 - D/2. X and Y are nfet diodes of one 10/2 um unit. Each feeds two legs of 10 units and, through a copy of 2 units, a pfet diode of 2 units (PX from X, PY from Y) that feeds two pfet legs of 10 units of 20/1 um. The pfet at OUTP thus carries 10 I0 + 5 D and the nfet at OUTP 10 I0 - 5 D, so OUTP sources 10 D, and every leg idles at 0.4 mA. The sense copy is built the same way on the same diodes.
+
+Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction source will act at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate; the benches stand in for it with a source that holds the output common mode at VREF.
+
+The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks: the quasi-static load current reaches 0.849 to 0.855 mA over the corners in place of 0.9 mA (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak. The supply at idle, from the unit counts and the netlist's bias currents, against the architecture's budget:
+
+| branch | mA |
+|---|---|
+| quad, through the input diodes | 0.20 |
+| half copies of the quad sums into X, Y, NA and NB | 0.20 |
+| fixed bias I0 into X and Y | 0.08 |
+| copies of X and Y into the pfet diodes PX and PY | 0.16 |
+| drive copy, two legs at 0.4 mA | 0.80 |
+| sense copy, two legs at 0.4 mA | 0.80 |
+| bias diodes, PB, PCASI and PCAS at 20 uA and NCAS at 40 uA | 0.10 |
+| iamp | 2.34 |
+| four fvf buffers (sizing study) | 0.13 |
+| cmfb followers, replica and pair, and its correction source (architecture estimates) | 0.24 |
+| total | 2.71, against 3.5 |
+
+iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10, drive_sense_pct within 1 % at every corner and as mean plus and minus 3 sigma of 40 samples, the gain at 10 MHz at least 0.85 of the gain at 1 kHz (so that the multiplier's 0.925 and the parasitics still fit in 3 dB), and at most 2.5 mA at idle, which is the iamp's share of the supply row. They are judged on the schematic by `make schematic` (`signoff sim signoff/iamp.toml iamp --schematic`), because `signoff run` judges rows after extraction and a row of the project's own cannot stand in signoff/pending, and they move into signoff/transconductor.toml with the layout. The bench drives iamp from the mult4q schematic at the 1 mA p-p control setting, found from the load current per volt of V_AC at 500 kHz, with the 400 ohm load and rsense. From `make schematic`:
+
+| figure | row | over the eleven corners | tt 27 C | 40 samples at tt 27 C |
+|---|---|---|---|---|
+| gain_drive | 9.8 to 10.2 | 9.948 (sf 0 C) to 9.979 (fs 70 C) | 9.960 | 9.827 to 10.132 |
+| gain_sense | 9.8 to 10.2 | 9.944 (ss 0 C) to 9.975 (fs 70 C) | 9.956 | 9.816 to 10.128 |
+| drive_sense_pct | -1 to 1 % | 0.032 to 0.045 % | 0.038 % | mean 0.051 %, 3 sigma 0.311 % |
+| gain_10meg_ratio | at least 0.85 | 0.905 (fs 70 C) to 0.931 | 0.921 | |
+| idd_ma, idle | at most 2.5 mA | 2.340 to 2.387 mA (ss 70 C) | 2.350 mA | |
+| correction_ua, idle | none | 0.74 to 1.18 uA | 0.90 uA | -8.1 to 9.6 uA |
+| drain_v, idle | none | 3.63 (sf 0 C) to 3.91 V (fs 70 C) | 3.76 V | |
+
+`make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V at the control setting, and fails when any margin at idle or 1 mA p-p is below 0.1 V. The least is 0.128 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least pfet leg margin is 0.138 V at sf 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero, the pfet leg devices keep 0.043 to 0.066 V, the NA and NB sinks 0.039 V, and the nfet sense cascodes fall to -0.144 V at ss 70 C, where R_S is high. The quad devices keep at least 2.0 V.
 
 ## Library
 
@@ -89,7 +131,8 @@ The Makefile installs the package and its test extra into build/venv, and `make 
 | configuration | cells |
 |---|---|
 | signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), and two mirror cases at the current amplifier's sizes (mirror_copies, nfet 1:10:10 of 10/2 um units, and mirror_pfet, pfet 1:10 of 7/2 um units), each case held to the netlist its primitive writes. sample_mirror is extracted with the resistance of its wiring, so the mirror ratio row includes the layout's own error, 0.35 to 0.42 % over the eleven corners in `signoff run signoff/primitives.toml`. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the mirror's ratio error with its output held at the input's voltage, the pair's offset and the difference of two neighbouring resistor segments, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
-| signoff/transconductor.toml | fvf, mult4q and rsense; iamp, cmfb and transconductor are not designed yet |
+| signoff/transconductor.toml | fvf, mult4q and rsense, and the iamp bench; iamp has no layout yet, and cmfb and transconductor are not designed yet |
+| signoff/iamp.toml | the transconductor configuration with iamp's own rows, for `signoff sim` on the schematic only |
 
 The limits files beside them are locked copies and are never edited.
 
