@@ -1,7 +1,7 @@
 Design review
 =============
 
-The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners. L1 to L5 come from a review of the landed primitives, which drew random parameter sets that the tests never saw, ran them through signoff's DRC and LVS, and probed the structural check with edited copies of the built cells. L6 was found while mending L1, by a second random draw.
+The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners. C1 to C3 come from a review of the current amplifier and the cmfb at the operating point that the sizing study fixed, by a reviewer who had only the request, the plan and the built cells and who ran single devices and small cells at tt, ss, sf and ff. L1 to L5 come from a review of the landed primitives, which drew random parameter sets that the tests never saw, ran them through signoff's DRC and LVS, and probed the structural check with edited copies of the built cells. L6 was found while mending L1, by a second random draw.
 
 Where the test or run that covers a finding is not built yet, the table names the step of the plan's order of work that adds it (the oshmirror architecture, Order of work). In order, the steps are the skeleton with fvf and mult4q (1), the sizing study (2), the remaining primitives and the structural check (3), the transconductor schematics and benches (4), the transconductor layout and extraction with the spec faults (5), dac4 (6), and characterisation with the crossing runs (7).
 
@@ -23,7 +23,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - The drive and sense copies share the input diodes, so each input node carries 1 + 10 + 10 unit gates, and with 5/4 um units the poles at 10.3, 9.8 and 19.6 MHz give 8.7 MHz at tt_27C and 7.8 MHz at ss_70C before parasitics. A 50/4 um pfet at 0.5 mA needs V_SG = 2.68 V and V_DSAT = 1.35 V, while only 2.0 V is left for the mirror device and its cascode at the sense peak.
      - High
      - All gates on each node and both poles of the nfet path are counted. The current amplifier starts at L near 2 um (10/2 um units gave about 20 MHz before parasitics and 0.43 % drive/sense 3 sigma), and each output stack is sized for the peak of the sense copy.
-     - Not built yet. In step 4 an iamp bench prints V_DS - V_DSAT of each output and cascode device at idle and at both peaks, which must be at least 0.1 V at each corner. ``ac.gm_f3db_mhz`` at tt_27C and ss_70C and the 40-sample drive/sense run follow on the schematic, before layout.
+     - ``make headroom`` prints V_DS - V_DSAT of every iamp device at idle and at both peaks at every corner and holds idle and 1 mA p-p to 0.1 V (see C1). The iamp bench holds the gain at 10 MHz to at least 0.85 of the gain at 1 kHz, 0.905 at worst (fs_70C), and drive_sense_pct over 40 samples to 1 %, 0.311 % 3 sigma, on the schematic in ``make schematic``. ``ac.gm_f3db_mhz`` of the whole block follows with the ac bench.
    * - R3, output impedance bench and the cascode fault
      - Without the 400 ohm load the differential output has no DC path, and about 3 uA of imbalance drives OUTP and OUTN to the rails. At 1 MHz, with 0.1 to 1.6 pF a node, shorting all four drive cascodes still leaves 125 to 205 kohm, which the 100 kohm row cannot tell from a working stage.
      - High
@@ -89,6 +89,21 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Low
      - The larger M4 current raises X, and the study runs the quasi-static sine at all eleven corners with the margins of all five fvf devices. The least margin of M1 is 0.13 V at sf 70 C and 1.8 mA p-p.
      - The margins table of the sizing report, at both amplitudes and all eleven corners.
+   * - C1, headroom of the sense copy
+     - R_S reads 990 ohm at tt_27C and 1152 ohm at hh 70 C, so SNSP peaks at 3.08 V at 1 mA p-p and 3.54 V at 1.8 mA p-p. A 10/2 um pfet unit under a 10/2 um cascode keeps 0.1 V on each only up to 3.07 V at ss_70C with 0.45 mA legs, and up to 2.79 V at the 1.8 mA p-p peak current. The best fixed cascode gate, 2.0 V at tt, is too high at ss and sf 70 C.
+     - High
+     - The pfet legs use 20/1 um units for mirror and cascode, and the pfet diodes PX and PY sit under a cascode of their own, so that the legs hold their current at a low V_SD. The cascode gates come from diodes at a high current density fed from IBIAS, so they move with the corner. The legs idle at 0.4 mA, which leaves the 1.8 mA p-p point out of class A at its peaks.
+     - ``make headroom`` at every corner: the least margin at idle and 1 mA p-p is 0.128 V (the cascode of PY at fs_70C), and the pfet sense cascodes keep at least 1.00 V at 1 mA p-p and 0.61 V at 1.8 mA p-p, both at ss_70C. At 1.8 mA p-p the cascodes of PX and PY leave saturation and the nfet sense cascodes fall to -0.144 V at ss_70C, and the check lists these. ``tran.sense_drive_pct`` at both amplitudes comes with the tran bench.
+   * - C2, open load in the ac bench
+     - With the 400 ohm load written as ac=1T for every AC analysis, a Norton output of 2 Mohm and 0.8 pF a side puts 2.0 nA/V through the load, and reading V(OUTP,OUTN)/400 instead gives 5 A/V with a -3 dB point at 99.5 kHz.
+     - Medium
+     - The ac deck opens the load for the output impedance only and puts it back with ``alter`` for the transconductance and the drive/sense gains. The iamp bench never opens the load.
+     - Not built yet. The ac bench compares its transconductance at 1 kHz with the mult4q gain times V_DC times 10, within 5 %.
+   * - C3, no correction path for the cmfb
+     - The floating load carries no common-mode current, so the cmfb must take up the drive copy's whole quiescent imbalance, 23.8 uA at worst over 40 samples for bare output copies. A correction through the shared input diodes moves the sense copy too, and one through the drive mirror's gates halves that copy's gain.
+     - Medium
+     - iamp brings out CORP and CORN, the sources of the drive legs' nfet cascodes, where the cmfb's correction source will add or take its current, so that the correction is cascoded by the legs and touches no mirror gate. The source must reach at least plus and minus 60 uA.
+     - The iamp bench holds the output common mode with a bench source at CORP and CORN and prints its current: 0.74 to 1.18 uA over the corners and -8.1 to 9.6 uA over 40 samples at tt_27C (``make schematic``). The cmfb's own range and drive_sense_pct with the cmfb in place come with the cmfb.
    * - L1, latch-up reach in large mirrors
      - 6 of 12 randomly drawn mirrors failed Magic's LU.2 or LU.3, among them ``mirror(kind="nfet", w=9.76, l=2.78, ratio=(1, 10, 10))`` with 24 errors, which is the current amplifier's own shape. The outer ring alone cannot keep the middle rows of a large array within 15 um of a tap contact.
      - High
