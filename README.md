@@ -57,7 +57,7 @@ For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor
 
 iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's own current, which grows with the square of the inputs, is never multiplied by 10. Each input diode (4 pfet units of 20/1 um) holds its quad drains at 3.63 to 3.91 V over the corners and copies half of its sum into two difference nodes. X receives half of I1 + I3 and a fixed I0 of 40 uA and gives up half of I2 + I4 through the nfet diode NB, so it carries I0 + D/2, and Y carries I0 - D/2. X and Y are nfet diodes of one 10/2 um unit. Each feeds two legs of 10 units and, through a copy of 2 units, a pfet diode of 2 units (PX from X, PY from Y) that feeds two pfet legs of 10 units of 20/1 um. The pfet at OUTP thus carries 10 I0 + 5 D and the nfet at OUTP 10 I0 - 5 D, so OUTP sources 10 D, and every leg idles at 0.4 mA. The sense copy is built the same way on the same diodes.
 
-Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction source will act at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate; the benches stand in for it with a source that holds the output common mode at VREF.
+Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. Every mirror is written as repeated units in counts that oshmirror.mirror accepts, but the mirrors of INP, INN, PX and PY have their gate on the cascode's drain rather than on the input's own drain, which the mirror primitive does not draw yet. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction source will act at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate; the benches stand in for it with a source that holds the output common mode at VREF.
 
 The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks: the quasi-static load current reaches 0.849 to 0.855 mA over the corners in place of 0.9 mA (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak. The supply at idle, from the unit counts and the netlist's bias currents, against the architecture's budget:
 
