@@ -93,7 +93,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - R_S reads 990 ohm at tt_27C and 1152 ohm at hh 70 C, so SNSP peaks at 3.08 V at 1 mA p-p and 3.54 V at 1.8 mA p-p. A 10/2 um pfet unit under a 10/2 um cascode keeps 0.1 V on each only up to 3.07 V at ss_70C with 0.45 mA legs, and up to 2.79 V at the 1.8 mA p-p peak current. The best fixed cascode gate, 2.0 V at tt, is too high at ss and sf 70 C.
      - High
      - The pfet legs use 20/1 um units for mirror and cascode, and the pfet diodes PX and PY sit under a cascode of their own, so that the legs hold their current at a low V_SD. The cascode gates come from diodes at a high current density fed from IBIAS, so they move with the corner. The legs idle at 0.4 mA, which leaves the 1.8 mA p-p point out of class A at its peaks.
-     - ``make headroom`` at every corner: the least margin at idle and 1 mA p-p is 0.128 V (the cascode of PY at fs_70C), and the pfet sense cascodes keep at least 1.00 V at 1 mA p-p and 0.61 V at 1.8 mA p-p, both at ss_70C. At 1.8 mA p-p the cascodes of PX and PY leave saturation and the nfet sense cascodes fall to -0.144 V at ss_70C, and the check lists these. ``tran.sense_drive_pct`` at both amplitudes comes with the tran bench.
+     - ``make headroom`` at every corner: the least margin at idle and 1 mA p-p is 0.129 V (the cascode of PY at fs_70C), and the pfet sense cascodes keep at least 1.01 V at 1 mA p-p and 0.56 V at 1.8 mA p-p, both at ss_70C. At 1.8 mA p-p the cascodes of PX and PY leave saturation, the pfet leg devices keep 0.021 V and the nfet sense cascodes fall to -0.192 V at ss_70C, and the check lists these. ``tran.sense_drive_pct`` at both amplitudes comes with the tran bench.
    * - C2, open load in the ac bench
      - With the 400 ohm load written as ac=1T for every AC analysis, a Norton output of 2 Mohm and 0.8 pF a side puts 2.0 nA/V through the load, and reading V(OUTP,OUTN)/400 instead gives 5 A/V with a -3 dB point at 99.5 kHz.
      - Medium

@@ -11,9 +11,13 @@ from .bench import DESIGNS, ROOT, instance_size
 from .study import Run, _templates, design_point, execute_all, models
 
 LEAST = 0.1
-POINTS = (("idle", 0, 0.0), ("up_1p0", 1.0, 0.5), ("down_1p0", 1.0, -0.5), ("up_1p8", 1.8, 0.5), ("down_1p8", 1.8, -0.5))
+AMPLITUDES = {"1p0": 1.0, "1p8": 1.8}
+POINTS = (("idle", None, 0), ("up_1p0", "1p0", 1), ("down_1p0", "1p0", -1), ("up_1p8", "1p8", 1),
+          ("down_1p8", "1p8", -1))
 BINDING = ("idle", "up_1p0", "down_1p0")
 PEAK = 0.5e-3
+ITERATIONS = 5
+LOAD_TOLERANCE = 0.01
 QUAD = ("xq1", "xq2", "xq3", "xq4")
 
 
@@ -76,7 +80,10 @@ def headroom_run(corner):
         corner=name, models=model_header(process, passives), temp=temp, source=instance_size(follower, "XM3"),
         shift=instance_size(follower, "XM5"), source_current=point["source_current"],
         shift_current=point["shift_current"], control=0.32, gain=PEAK / point["amplitude"],
-        points=[{"name": label, "scale": scale, "sine": sine} for label, scale, sine in POINTS],
+        sine=point["amplitude"], iterations=ITERATIONS,
+        amplitudes=[{"name": name, "scale": scale, "load": scale * PEAK} for name, scale in AMPLITUDES.items()],
+        points=[{"name": label, "amplitude": amplitude, "sine": sign * point["amplitude"]}
+                for label, amplitude, sign in POINTS],
         devices=devices(netlists["iamp.spice"]))
     return Run(name, deck, netlists)
 
@@ -101,6 +108,19 @@ def loads(log):
     if missing:
         raise StudyError(f"{log}: no load current at {', '.join(missing)}")
     return {point: figures[f"load_ma_{point}"] for point, _, _ in POINTS}
+
+
+def missed_loads(currents):
+    """(corner, point, mA) of every peak whose load current is off its target by more than LOAD_TOLERANCE"""
+    missed = []
+    for corner, values in currents.items():
+        for point, amplitude, sign in POINTS:
+            if amplitude is None:
+                continue
+            wanted = sign * AMPLITUDES[amplitude] * PEAK * 1000
+            if abs(values[point] - wanted) > LOAD_TOLERANCE * abs(wanted):
+                missed.append((corner, point, values[point]))
+    return missed
 
 
 def least(values):
@@ -154,9 +174,11 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="one corner name, repeatable; all by default")
     arguments = parser.parse_args(argv)
     try:
-        chosen = [corner for corner in corners() if not arguments.corner or corner[0] in arguments.corner]
-        if not chosen:
-            raise StudyError(f"no corner named {', '.join(arguments.corner)}")
+        known = corners()
+        unknown = sorted(set(arguments.corner or []) - {corner[0] for corner in known})
+        if unknown:
+            raise StudyError(f"no corner named {', '.join(unknown)}")
+        chosen = [corner for corner in known if not arguments.corner or corner[0] in arguments.corner]
         runs = [headroom_run(corner) for corner in chosen]
         folders = execute_all(runs, Path(arguments.out), arguments.jobs)
         names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
@@ -164,6 +186,12 @@ def main(argv=None):
         currents = {name: loads(folder / "ngspice.log") for name, folder in folders.items()}
     except StudyError as error:
         print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    missed = missed_loads(currents)
+    for corner, point, value in missed:
+        print(f"headroom: the load current at {point}, {corner}, is {value:.4f} mA, off its peak by more than "
+              f"{100 * LOAD_TOLERANCE:g} %", file=sys.stderr)
+    if missed:
         return 1
     print(report(tables))
     for point, _, _ in POINTS[1:]:

@@ -190,7 +190,8 @@ def test_check_at_tt_27C_passes_and_prints_the_table(tt_run):
     assert status == 0
     lines = text.splitlines()
     assert lines[0].startswith("least V_DS - V_DSAT")
-    rows = {line.split()[0]: line.split()[1:] for line in lines[2:] if not line.startswith(("least", "short"))}
+    rows = {line.split()[0]: line.split()[1:] for line in lines[2:]
+            if not line.startswith(("least", "short", "load current"))}
     names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
     assert list(rows) == names and all(len(row) == 2 * len(POINTS) for row in rows.values())
     assert all(row[1::2] == ["tt_27C"] * len(POINTS) for row in rows.values())
@@ -206,9 +207,19 @@ def test_check_at_tt_27C_passes_and_prints_the_table(tt_run):
 def test_peaks_carry_their_load_current(tt_run, point):
     """the load current of each peak is half the named p-p current (design_point's load_peaks), within 1 %"""
     figures = read_figures(tt_run[2] / "ngspice.log")
-    scale, sine = next((scale, sine) for name, scale, sine in POINTS if name == point)
-    wanted = scale * np.sign(sine) * headroom.PEAK * 1e3
+    amplitude, sign = next((amplitude, sign) for name, amplitude, sign in POINTS if name == point)
+    wanted = sign * headroom.AMPLITUDES[amplitude] * headroom.PEAK * 1e3
     assert figures[f"load_ma_{point}"] == pytest.approx(wanted, rel=0.01)
+
+
+@pytest.mark.parametrize("point, wanted", [("up_1p0", 0.5), ("down_1p0", -0.5), ("up_1p8", 0.9), ("down_1p8", -0.9)])
+def test_a_peak_just_off_its_load_current_fails(point, wanted):
+    exact = {name: 0.0 if amplitude is None else sign * headroom.AMPLITUDES[amplitude] * headroom.PEAK * 1e3
+             for name, amplitude, sign in POINTS}
+    for factor, missed in ((0.9899, True), (0.9901, False), (1.0099, False), (1.0101, True)):
+        values = dict(exact, **{point: wanted * factor})
+        found = headroom.missed_loads({"tt_27C": values})
+        assert found == ([("tt_27C", point, wanted * factor)] if missed else []), factor
 
 
 def test_unknown_corner_fails(tmp_path, capsys):

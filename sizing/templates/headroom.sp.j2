@@ -44,11 +44,24 @@ repeat 2
 end
 echo "control_v = $control"
 
+{% for amplitude in amplitudes %}
+* setting for {{ amplitude.name }}, from the load current at the positive peak held quasi-statically,
+* since the setting scaled from 1 mA p-p falls short once the legs leave class A
+let setting = $control * {{ amplitude.scale }}
+set setting_{{ amplitude.name }} = "$&setting"
+alter vac dc={{ sine }}
+repeat {{ iterations }}
+  alter vdc dc=$setting_{{ amplitude.name }}
+  op
+  let next = $setting_{{ amplitude.name }} * {{ amplitude.load }} / i(vload)
+  set setting_{{ amplitude.name }} = "$&next"
+end
+echo "setting_v_{{ amplitude.name }} = $setting_{{ amplitude.name }}"
+
+{% endfor %}
 {% for point in points %}
 * {{ point.name }}
-let point_control = $control * {{ point.scale }}
-set point_control = "$&point_control"
-alter vdc dc=$point_control
+alter vdc dc={{ "$setting_" ~ point.amplitude if point.amplitude else 0 }}
 alter vac dc={{ point.sine }}
 op
 let load_ma = 1000 * i(vload)

@@ -59,7 +59,7 @@ iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's
 
 Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. Every mirror is written as repeated units in counts that oshmirror.mirror accepts, but the mirrors of INP, INN, PX and PY have their gate on the cascode's drain rather than on the input's own drain, which the mirror primitive does not draw yet. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction source will act at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate; the benches stand in for it with a source that holds the output common mode at VREF.
 
-The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks: the quasi-static load current reaches 0.849 to 0.855 mA over the corners in place of 0.9 mA (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak. The supply at idle, from the unit counts and the netlist's bias currents, against the architecture's budget:
+The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak. The supply at idle, from the unit counts and the netlist's bias currents, against the architecture's budget:
 
 | branch | mA |
 |---|---|
@@ -87,7 +87,7 @@ iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10
 | correction_ua, idle | none | 0.74 to 1.18 uA | 0.90 uA | -8.1 to 9.6 uA |
 | drain_v, idle | none | 3.63 (sf 0 C) to 3.91 V (fs 70 C) | 3.76 V | |
 
-`make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V at the control setting, and fails when any margin at idle or 1 mA p-p is below 0.1 V. The least is 0.128 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least pfet leg margin is 0.138 V at sf 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero, the pfet leg devices keep 0.043 to 0.066 V, the NA and NB sinks 0.039 V, and the nfet sense cascodes fall to -0.144 V at ss 70 C, where R_S is high. The quad devices keep at least 2.0 V.
+`make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V and V_DC set so that the load current is 0.5 or 0.9 mA within 1 %. It fails when any margin at idle or 1 mA p-p is below 0.1 V, or when a peak misses its load current. The least margin is 0.129 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least of a pfet leg device is 0.139 V at sf 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero (-0.444 V at fs 70 C), the pfet leg devices keep only 0.021 V at sf 0 C, the NA and NB sinks fall to -0.035 V at sf 70 C, and the nfet sense cascodes to -0.192 V at ss 70 C, where R_S is high. The quad devices keep at least 1.99 V.
 
 ## Library
 
