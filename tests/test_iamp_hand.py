@@ -363,4 +363,5 @@ def test_supply_against_leg_and_bias_currents(circuit, bench):
     hand = 1e3 * sum(supply.values())
     print("".join(f"{node}: {current * 1e6:.1f} uA, " for node, current in supply.items()))
     print(f"quad {sum(quad.values()) * 1e6:.1f} uA; idd_ma: hand {hand:.4f}, bench {figures['idd_ma']:.4f}")
-    assert figures["idd_ma"] == pytest.approx(hand, rel=0.02)
+    # 0.5 % also catches one 20 uA bias diode doubled, which is 0.85 % of the total
+    assert figures["idd_ma"] == pytest.approx(hand, rel=0.005)

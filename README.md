@@ -59,7 +59,7 @@ iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's
 
 Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. Every mirror is written as repeated units in counts that oshmirror.mirror accepts, but the mirrors of INP, INN, PX and PY have their gate on the cascode's drain rather than on the input's own drain, which the mirror primitive does not draw yet. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction source will act at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate; the benches stand in for it with a source that holds the output common mode at VREF.
 
-The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak. The supply at idle, from the unit counts and the netlist's bias currents, against the architecture's budget:
+The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak. The supply at idle at tt 27 C, from the unit counts, the netlist's bias currents and the quad current (`pytest -s tests/test_iamp_hand.py`, 2.348 mA in all against 2.350 mA from the bench), with the rest of the block from the sizing study and the architecture's budget:
 
 | branch | mA |
 |---|---|
@@ -70,10 +70,10 @@ The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no
 | drive copy, two legs at 0.4 mA | 0.80 |
 | sense copy, two legs at 0.4 mA | 0.80 |
 | bias diodes, PB, PCASI and PCAS at 20 uA and NCAS at 40 uA | 0.10 |
-| iamp | 2.34 |
+| iamp | 2.35 |
 | four fvf buffers (sizing study) | 0.13 |
 | cmfb followers, replica and pair, and its correction source (architecture estimates) | 0.24 |
-| total | 2.71, against 3.5 |
+| total | 2.72, against 3.5 |
 
 iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10, drive_sense_pct within 1 % at every corner and as mean plus and minus 3 sigma of 40 samples, the gain at 10 MHz at least 0.85 of the gain at 1 kHz (so that the multiplier's 0.925 and the parasitics still fit in 3 dB), and at most 2.5 mA at idle, which is the iamp's share of the supply row. They are judged on the schematic by `make schematic` (`signoff sim signoff/iamp.toml iamp --schematic`), because `signoff run` judges rows after extraction and a row of the project's own cannot stand in signoff/pending, and they move into signoff/transconductor.toml with the layout. The bench drives iamp from the mult4q schematic at the 1 mA p-p control setting, found from the load current per volt of V_AC at 500 kHz, with the 400 ohm load and rsense. From `make schematic`:
 
