@@ -122,7 +122,7 @@ On a fresh machine:
 
 ```
 make          # builds every layout, netlist and pin list into build/
-make check    # the tests, the structural check, signoff run of every configuration, then the open items
+make check    # the tests, the structural check, the iamp headroom and schematic rows, signoff run of every configuration, then the open items
 make sizing   # the sizing study, outside CI; it rewrites doc/sizing/
 ```
 
