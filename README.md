@@ -142,10 +142,13 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | 15 s | 18 s |
-| tests | `make test` | 62 s | 110 s |
-| sign-off | `signoff run signoff/transconductor.toml` | 8 s | 8 s |
-| sign-off | `signoff run signoff/primitives.toml` | 19 s | 31 s |
-| all | `bash .ci/run` | 86 s | 154 s |
+| build | `make` | 14 s | 14 s |
+| tests | `make test` | 67 s | 104 s |
+| structural check | `make structure` | 2 s | 2 s |
+| iamp headroom | `make headroom` | 7 s | 21 s |
+| iamp rows on the schematic | `make schematic` | 9 s | 30 s |
+| sign-off | `signoff run signoff/transconductor.toml` | 5 s | 6 s |
+| sign-off | `signoff run signoff/primitives.toml` | 12 s | 24 s |
+| all | `bash .ci/run` | 110 s | 199 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck and the sense resistors at three corners. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor runs no bench yet. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one tran run when those benches exist.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck, the sense resistors at three corners, and the headroom check and the hand checks of iamp at tt 27 C. The headroom check runs eleven corners, and the iamp rows run the iamp bench at eleven corners and 40 samples. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs no bench yet, since none of its rows uses the iamp bench. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one tran run when those benches exist.
