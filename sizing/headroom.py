@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .analysis import StudyError, read_figures
-from .bench import DESIGNS, ROOT, instance_size
+from .bench import DESIGNS, ROOT
 from .study import Run, _templates, design_point, execute_all, models
 
 LEAST = 0.1
@@ -18,6 +18,8 @@ BINDING = ("idle", "up_1p0", "down_1p0")
 PEAK = 0.5e-3
 ITERATIONS = 5
 LOAD_TOLERANCE = 0.01
+BENCH = DESIGNS / "benches" / "iamp.sp"
+VDD = 5.0
 QUAD = ("xq1", "xq2", "xq3", "xq4")
 
 
@@ -71,21 +73,27 @@ def devices(netlist):
     return list(found.values()) + quad
 
 
+def bench_circuit(path=BENCH):
+    """the iamp bench's circuit, without its title line and its control section"""
+    text = Path(path).read_text()
+    if "\n.control" not in text:
+        raise StudyError(f"{path} has no control section")
+    return text.split("\n.control", 1)[0].split("\n", 1)[1]
+
+
 def headroom_run(corner):
     name, process, temp, passives = corner
     point = design_point()
-    follower = (DESIGNS / "fvf.spice").read_text()
     netlists = {cell: (DESIGNS / cell).read_text() for cell in ("fvf.spice", "mult4q.spice", "rsense.spice", "iamp.spice")}
-    deck = _templates.get_template("headroom.sp.j2").render(
-        corner=name, models=model_header(process, passives), temp=temp, source=instance_size(follower, "XM3"),
-        shift=instance_size(follower, "XM5"), source_current=point["source_current"],
-        shift_current=point["shift_current"], control=0.32, gain=PEAK / point["amplitude"],
-        sine=point["amplitude"], iterations=ITERATIONS,
+    header = [f"iamp headroom at {name}", model_header(process, passives), f".temp {temp}", f".param vdd={VDD}"]
+    header += [f".include {cell}" for cell in netlists]
+    control = _templates.get_template("headroom.sp.j2").render(
+        control=0.32, gain=PEAK / point["amplitude"], sine=point["amplitude"], iterations=ITERATIONS,
         amplitudes=[{"name": name, "scale": scale, "load": scale * PEAK} for name, scale in AMPLITUDES.items()],
         points=[{"name": label, "amplitude": amplitude, "sine": sign * point["amplitude"]}
                 for label, amplitude, sign in POINTS],
         devices=devices(netlists["iamp.spice"]))
-    return Run(name, deck, netlists)
+    return Run(name, "\n".join(header) + "\n" + bench_circuit() + "\n" + control, netlists)
 
 
 def margins(log, names):

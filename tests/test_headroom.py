@@ -303,3 +303,16 @@ def test_margin_agrees_with_a_lone_device_sweep(tt_run, operating, lone_sweeps, 
     print(f"\n{device}: reported margin {reported:.4f} V, V_DS {operating_vds:.4f} V, edge at "
           f"{EDGE_FRACTION:.0%} {edge:.4f} V, V_DS - edge {operating_vds - edge:.4f} V, V_DSAT {vdsat:.4f} V")
     assert operating_vds - edge == pytest.approx(reported, abs=EDGE_TOLERANCE)
+
+
+def test_bench_circuit_without_a_control_section_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("a bench\nvdd vdd 0 {vdd}\n.end\n")
+    with pytest.raises(StudyError, match="no control section"):
+        headroom.bench_circuit(deck)
+
+
+def test_bench_circuit_drops_title_and_control():
+    circuit = headroom.bench_circuit()
+    assert "xamp inp inn outp outn snsp snsn corp corn ibias vdd 0 iamp" in circuit
+    assert "iamp bench" not in circuit and ".control" not in circuit and "echo" not in circuit

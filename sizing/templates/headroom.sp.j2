@@ -1,36 +1,3 @@
-iamp headroom at {{ corner }}
-{{ models }}
-.temp {{ temp }}
-.include fvf.spice
-.include mult4q.spice
-.include rsense.spice
-.include iamp.spice
-
-vdd vdd 0 5
-vref vref 0 2.5
-ibias 0 ibias 20u
-
-* mult4q and its bias diodes as in the iamp bench
-vmult mult 0 5
-xsource_diode vbp vbp mult mult sky130_fd_pr__pfet_g5v0d10v5 w={{ source.w }} l={{ source.l }}
-isource vbp 0 {{ source_current }}
-xshift_diode vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={{ shift.w }} l={{ shift.l }}
-ishift mult vbn {{ shift_current }}
-vac ac_diff 0 dc 0 ac 1
-vdc dc_diff 0 {{ control }}
-eacp vacp vref ac_diff 0 0.5
-eacn vacn vref ac_diff 0 -0.5
-edcp vdcp vref dc_diff 0 0.5
-edcn vdcn vref dc_diff 0 -0.5
-xmult vacp vacn vdcp vdcn vbp vbn inp inn inp inn mult 0 mult4q
-
-xamp inp inn outp outn snsp snsn corp corn ibias vdd 0 iamp
-vload outp load 0
-rload load outn 400
-xsense snsp snsn vref 0 rsense
-bcorrectp corp 0 i = 1e-2 * ((v(outp) + v(outn)) / 2 - v(vref))
-bcorrectn corn 0 i = 1e-2 * ((v(outp) + v(outn)) / 2 - v(vref))
-
 .control
 set num_threads=1
 
