@@ -1,6 +1,6 @@
 .subckt iamp INP INN OUTP OUTN SNSP SNSN CORP CORN IBIAS VDD VSS
-* no pfet is 1.5 to 3 um long: there the kit's ff model gives the 5 V pfet an impact
-* ionisation current of 5 to 70 % of its drain current at 3 V, which would add to the copies
+* no pfet is 1.5 to 3 um long: there the kit's ff model gives the 5 V pfet a large impact
+* ionisation current (14 % of its drain current at l = 2 um and 3 V), which would add to the copies
 
 * input diode at INP, I1 + I3, and its half copies to X and NA, each under a cascode so that all
 * sit at one V_SD
@@ -246,7 +246,7 @@ XPYSC8 SNSN PCAS PYS VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1
 XPYSC9 SNSN PCAS PYS VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1
 XPYSC10 SNSN PCAS PYS VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1
 
-* bias from IBIAS, 20 uA to each bias diode
+* bias from IBIAS, 20 uA to each bias diode, and 40 uA from PB into NCAS
 XBIAS1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 XBIAS2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 XBIASB1 PB IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
