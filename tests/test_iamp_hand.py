@@ -1,12 +1,13 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from sizing.study import Run, execute
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs" / "transconductor"
@@ -182,12 +183,12 @@ def deck(bench, devices):
 
 
 def run(folder, text):
-    (folder / "iamp.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "iamp.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
+    """stdout of one ngspice run; any line that names an error, a missing vector or an unknown name fails"""
+    folder = execute(Run("iamp", text), folder)
+    output = "".join((folder / name).read_text(errors="replace") for name in ("ngspice.log", "ngspice.err"))
     errors = re.findall(r"^.*(?:error|no such|not found|unknown).*$", output, re.M | re.I)
-    assert result.returncode == 0 and not errors, errors or output[-2000:]
-    return result.stdout
+    assert not errors, errors
+    return (folder / "ngspice.log").read_text()
 
 
 def read_output(stdout):
