@@ -25,8 +25,10 @@ set num_threads=1
 op
 let idd_idle_ma = -1000 * i(vdd)
 let vcm_idle_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vref))
+let vout_idle_mv = 1000 * (v(outp) - v(outn))
 echo "idd_idle_ma = $&idd_idle_ma"
 echo "vcm_idle_mv = $&vcm_idle_mv"
+echo "vout_idle_mv = $&vout_idle_mv"
 
 * control setting for 1 mA p-p from the load current per volt of V_AC at 500 kHz, found twice
 * because the quad's gain changes slightly with V_DC
