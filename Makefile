@@ -34,9 +34,10 @@ structure: layouts
 headroom: $(VENV)/installed
 	$(PY) -m sizing.headroom --out build/headroom
 
-# rows of blocks that have no layout yet, on the schematic
+# the own rows of iamp and the cmfb, on the schematic; both run even after a failure
 schematic:
-	signoff sim signoff/iamp.toml iamp --schematic
+	@status=0; signoff sim signoff/iamp.toml iamp --schematic || status=1; \
+	signoff sim signoff/cmfb.toml cmfb --schematic || status=1; exit $$status
 
 # every configuration runs even after a failure, and the open items are printed last
 signoff: layouts
