@@ -12,6 +12,8 @@ Every transistor is a `mos_finger` cell: equal fingers side by side on one diffu
 | mult4q | square-law four-quadrant multiplier: four quad nfets, each with its source on its own fvf |
 | rsense | the two sense resistors R_S, one res_high_po unit segment each, with a dummy at each end |
 | iamp | current amplifier: it forms the difference of the quad sums at unit scale, adds a fixed bias, and copies it by 10 into class A push-pull legs with cascodes, a drive copy at OUTP and OUTN and a sense copy at SNSP and SNSN |
+| cmfb | output common-mode feedback: source followers on OUTP and OUTN, two res_high_po resistors to the midpoint VOC, a replica follower on VREF, a pfet pair, and a correction source at CORP and CORN |
+| transconductor | mult4q, iamp and cmfb, with the bias mirrors for the fvf buffers and the cmfb |
 
 Ports of the cells:
 
@@ -34,6 +36,15 @@ Ports of the cells:
 | iamp | SNSP, SNSN | sense copy, to rsense |
 | iamp | CORP, CORN | sources of the drive legs' nfet cascodes, where the cmfb's correction current enters |
 | iamp | IBIAS | 20 uA into a diode-connected nfet, from which every bias of the cell is mirrored |
+| cmfb | OUTP, OUTN | follower gates on the drive outputs |
+| cmfb | VREF | replica follower gate and the gate of the fixed sources' cascodes |
+| cmfb | CORP, CORN | correction current, sunk from iamp's CORP and CORN |
+| cmfb | PBIAS | gate of the pfet bias units, 20 uA each |
+| transconductor | VACP, VACN, VDCP, VDCN | sine and control inputs about VREF |
+| transconductor | OUTP, OUTN | drive copy, to the floating 400 ohm load |
+| transconductor | SNSP, SNSN | sense copy, to rsense |
+| transconductor | VREF | 2.5 V mid-rail reference, drawing no DC current |
+| transconductor | IBIAS | 20 uA into iamp's bias diode, from which every bias of the block is mirrored |
 
 The sizes come from the sizing study (doc/sizing.rst), which chose L = 8 um for the quad and the followers from the slope of sqrt(I_D). Its figures at tt 27 C unless the row says otherwise, from `make sizing` with the quad drains held at 3.7 V, 12 uA in each fvf current source and 20 uA in each level-shift sink:
 
@@ -51,29 +62,15 @@ The schematics in designs/transconductor/ are hand-written SPICE. They are never
 
 R_S and the DAC's resistors share one unit segment, a 2.85 by 7.52 um res_high_po body. With 0.5 V across it, as at the sense copy's peak at 1 mA p-p, one segment of the extracted rsense reads 854.7 ohm at the kit's ll corner, 999.8 ohm at tt and 1136.6 ohm at hh, from `pytest -s tests/test_rsense.py`. The resistor array's own figure for the segment, from the kit's per-width model at tt, is 984 ohm, and the combined models that sign-off simulates read about 1.6 % higher here. Two neighbouring segments of sample_resistors differ by 0.86 % (sigma over the 40 samples of the match bench).
 
-For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor sources current out of OUTP into the load and out of SNSP into its sense resistor, and the rows drive_polarity and sense_polarity fail when either current is reversed. The sense resistors R_S are the signed-off cell rsense, drawn from the same res_high_po unit segment as the DAC's resistors, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)). Every transconductor bench loads SNSP and SNSN with rsense. The common-mode feedback and the top cell are not designed yet.
+For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor sources current out of OUTP into the load and out of SNSP into its sense resistor, and the rows drive_polarity and sense_polarity fail when either current is reversed. The sense resistors R_S are the signed-off cell rsense, drawn from the same res_high_po unit segment as the DAC's resistors, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)). Every transconductor bench loads SNSP and SNSN with rsense and OUTP and OUTN with 400 ohm.
 
 ### Current amplifier
 
 iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's own current, which grows with the square of the inputs, is never multiplied by 10. Each input diode (4 pfet units of 20/1 um) holds its quad drains at 3.63 to 3.91 V over the corners and copies half of its sum into two difference nodes. X receives half of I1 + I3 and a fixed I0 of 40 uA and gives up half of I2 + I4 through the nfet diode NB, so it carries I0 + D/2, and Y carries I0 - D/2. X and Y are nfet diodes of one 10/2 um unit. Each feeds two legs of 10 units and, through a copy of 2 units, a pfet diode of 2 units (PX from X, PY from Y) that feeds two pfet legs of 10 units of 20/1 um. The pfet at OUTP thus carries 10 I0 + 5 D and the nfet at OUTP 10 I0 - 5 D, so OUTP sources 10 D, and every leg idles at 0.4 mA. The sense copy is built the same way on the same diodes.
 
-Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. Every mirror is written as repeated units in counts that oshmirror.mirror accepts, but the mirrors of INP, INN, PX and PY have their gate on the cascode's drain rather than on the input's own drain, which the mirror primitive does not draw yet. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction source will act at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate; the benches stand in for it with a source that holds the output common mode at VREF.
+Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. Every mirror is written as repeated units in counts that oshmirror.mirror accepts, but the mirrors of INP, INN, PX and PY have their gate on the cascode's drain rather than on the input's own drain, which the mirror primitive does not draw yet. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction acts at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate. The iamp bench stands in for it with a source that holds the output common mode at VREF.
 
-The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak. The supply at idle at tt 27 C, from the unit counts, the netlist's bias currents and the quad current (`pytest -s tests/test_iamp_hand.py`, 2.348 mA in all against 2.350 mA from the bench), with the rest of the block from the sizing study and the architecture's budget:
-
-| branch | mA |
-|---|---|
-| quad, through the input diodes | 0.20 |
-| half copies of the quad sums into X, Y, NA and NB | 0.20 |
-| fixed bias I0 into X and Y | 0.08 |
-| copies of X and Y into the pfet diodes PX and PY | 0.16 |
-| drive copy, two legs at 0.4 mA | 0.80 |
-| sense copy, two legs at 0.4 mA | 0.80 |
-| bias diodes, PB, PCASI and PCAS at 20 uA and NCAS at 40 uA | 0.10 |
-| iamp | 2.35 |
-| four fvf buffers (sizing study) | 0.13 |
-| cmfb followers, replica and pair, and its correction source (architecture estimates) | 0.24 |
-| total | 2.72, against 3.5 |
+The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak.
 
 iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10, drive_sense_pct within 1 % at every corner and as mean plus and minus 3 sigma of 40 samples, the gain at 10 MHz at least 0.85 of the gain at 1 kHz (so that the multiplier's 0.925 and the parasitics still fit in 3 dB), and at most 2.5 mA at idle, which is the iamp's share of the supply row. They are judged on the schematic by `make schematic` (`signoff sim signoff/iamp.toml iamp --schematic`), because `signoff run` judges rows after extraction and a row of the project's own cannot stand in signoff/pending, and they move into signoff/transconductor.toml with the layout. The bench drives iamp from the mult4q schematic at the 1 mA p-p control setting, found from the load current per volt of V_AC at 500 kHz, with the 400 ohm load and rsense. From `make schematic`:
 
@@ -88,6 +85,68 @@ iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10
 | drain_v, idle | none | 3.63 (sf 0 C) to 3.91 V (fs 70 C) | 3.76 V | |
 
 `make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V and V_DC set so that the load current is 0.5 or 0.9 mA within 1 %. It fails when any margin at idle or 1 mA p-p is below 0.1 V, or when a peak misses its load current. The least margin is 0.129 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least of a pfet leg device is 0.139 V at sf 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero (-0.444 V at fs 70 C), the pfet leg devices keep only 0.021 V at sf 0 C, the NA and NB sinks fall to -0.035 V at sf 70 C, and the nfet sense cascodes to -0.192 V at ss 70 C, where R_S is high. The quad devices keep at least 1.99 V.
+
+### Common-mode feedback
+
+The floating load carries no common-mode current, so cmfb takes up the drive copy's whole quiescent imbalance. Source followers on OUTP and OUTN (two 10/2 um nfet units at 20 uA each) shift the outputs down by one V_GS to FP and FN, and two resistors of 20 unit segments each, about 20 kohm, join FP and FN at the midpoint VOC. The segment is the 2.85 by 7.52 um res_high_po unit of rsense and the DAC. A replica follower of the same size and current on VREF gives FR, so the output common mode settles on VREF and not one V_GS above it. A pfet pair of 4 units of 20/1 um a side, at 10 uA a side from a 20 uA tail, compares VOC with FR in weak inversion, where it gives the most transconductance for its current. The nfet diode DB on the replica side is copied 1:8 into the correction sinks at CORP and at CORN, against fixed sources of 80 uA (4 pfet units of 20/4 um under 20/1 um cascodes, whose gate is VREF). The sinks carry 0 to 160 uA, so the correction spans about plus and minus 80 uA, and a rise of the output common mode sinks more current from CORP and CORN, which pulls OUTP and OUTN down.
+
+Left alone, the output node would be the loop's dominant pole. The loop then crossed unity near 70 MHz, where the pair, the mirror and the follower add their own poles, and had no phase margin. A pfet of 20/10 um in accumulation, with its well on DB and its gate on the output, runs from each output to DB as a Miller capacitor and makes DB the dominant pole. It also loads each output, which brings the output impedance at 1 MHz down to about 450 kohm. That meets the binding row of 100 kohm and misses the stretch row of 1 Mohm.
+
+`make cmfb` (`python -m sizing.cmfb`) opens the loop between VOC and the pair's gate and measures the loop gain by double injection in the ac bench's own circuit, at idle and with V_AC held at its positive 1 mA p-p peak, at every corner. It fails below 45 degrees of phase margin.
+
+LOOP_TABLE
+
+The cmfb bench (designs/transconductor/benches/cmfb.sp) reads the correction from the device currents of the sinks and the fixed sources, so it runs on the schematic only, and its rows are in signoff/cmfb.toml, judged by `make schematic` (`signoff sim signoff/cmfb.toml cmfb --schematic`). It forces a common-mode current into both outputs, 60 uA either way and 150 uA either way, which is past the range. The range is the lesser of the two outputs at 150 uA. The correction at idle must stay within half of the architecture's 60 uA.
+
+| figure | row | over the eleven corners | tt 27 C | 40 samples at tt 27 C |
+|---|---|---|---|---|
+| range_sink_ua | at least 60 uA | 84.8 (sf 0 C) to 85.8 uA | 85.2 uA | 78.2 to 89.8 uA |
+| range_source_ua | at least 60 uA | 80.5 (sf 0 C) to 81.4 uA | 80.9 uA | 77.8 to 83.5 uA |
+| correction_p_ua, idle | -30 to 30 uA | 0.74 to 1.19 uA (fs 70 C) | 0.90 uA | -10.0 to 11.0 uA |
+| correction_n_ua, idle | -30 to 30 uA | 0.74 to 1.19 uA (fs 70 C) | 0.90 uA | -10.5 to 9.2 uA |
+| vcm_sink_60_mv | none | 115 to 139 mV (ss 70 C) | 124 mV | 90 to 167 mV |
+| vcm_source_60_mv | none | -124 to -152 mV (ss 70 C) | -135 mV | -104 to -205 mV |
+
+The pair works in weak inversion and saturates early, so 60 uA of forced current moves the common mode by 115 to 152 mV over the corners, while the largest correction over the 40 samples, 11.0 uA, keeps vcm_idle_mv within -25.1 to 16.7 mV (see the ac figures below). With the cmfb in place of the iamp bench's ideal stand-in, drive_sense_pct moves by -0.018 % at every corner (-0.0175 to -0.0194 %), because the correction sinks' output conductance at CORP lowers the drive legs' output resistance a little. In one exploration run, not kept, every cmfb device and every bias device of the top kept at least 0.53 V of V_DS - V_DSAT at idle and at both 1 mA p-p peaks at every corner (the fixed sources, at sf 0 C). The headroom check covers iamp only.
+
+### Transconductor
+
+designs/transconductor/transconductor.spice joins mult4q, iamp and cmfb. IBIAS enters iamp's bias diode (two 10/2 um nfet units), and the top's bias mirrors copy it: two nfet units into the pfet diode PBIAS (20/4 um at 20 uA), whose units bias the cmfb and the fvf level shifts (a 5/4 um nfet diode at 20 uA), and a 12/2 um nfet into the fvf source diode (20/2 um pfet at 12 uA, the length of the fvf source itself). No ideal element is inside.
+
+The ac bench (designs/transconductor/benches/ac.sp) holds every operating-point and small-signal row. The 400 ohm load stays for every operating point, is opened with ac=1T for the output impedance only, and is put back with `alter` to ac=400 for the transconductance and the drive and sense gains. The control setting for 1 mA p-p comes from the load current per volt of V_AC at 500 kHz, found twice. The rows are held on the schematic by `signoff run signoff/transconductor.toml` while the block has no layout, and remain open in signoff/pending for the extracted netlist. From `signoff sim signoff/transconductor.toml ac --schematic`, which runs the same decks:
+
+| figure | row | over the eleven corners | tt 27 C | 40 samples at tt 27 C |
+|---|---|---|---|---|
+| idd_idle_ma | at most 3.5 mA | 2.804 to 2.859 mA (ss 70 C) | 2.817 mA | 2.658 to 2.950 mA |
+| vcm_idle_mv | -50 to 50 mV | -3.16 (sf 70 C) to -2.12 mV | -2.54 mV | -25.1 to 16.7 mV |
+| vcm_dc_mv | -50 to 50 mV | -3.54 (sf 70 C) to -2.50 mV | -2.94 mV | -20.6 to 15.5 mV |
+| gm_f3db_mhz | at least 10 MHz | 14.87 (fs 70 C) to 17.93 MHz | 16.57 MHz | 16.09 to 16.90 MHz |
+| zout_10k_kohm | at least 1000 kohm | 3983 (ff 70 C) to 4315 kohm | 4179 kohm | 3734 to 4937 kohm |
+| zout_1meg_kohm | at least 100 kohm, stretch 1000 | 447.8 (ff 70 C) to 453.6 kohm | 451.1 kohm | 450.2 to 452.0 kohm |
+| drive_sense_pct | -1 to 1 % | 0.012 to 0.027 % (ss 70 C) | 0.019 % | -0.210 to 0.264 %, mean 0.011 %, 3 sigma 0.373 % |
+| g_drive_ua_per_v | at least 0 | 999.12 (fs 70 C) to 999.38 uA/V | 999.28 uA/V | 999.21 to 999.31 uA/V |
+| g_sense_ua_per_v | at least 0 | 998.87 (ss 70 C) to 999.26 uA/V | 999.09 uA/V | 996.65 to 1001.4 uA/V |
+| control_v | none | 0.270 (sf 0 C) to 0.432 V (ss 70 C) | 0.323 V | 0.311 to 0.333 V |
+| vout_idle_mv | none | 0 mV | 0 mV | -34.3 to 22.4 mV |
+
+The supply at idle at tt 27 C, branch by branch, from `signoff sim signoff/transconductor.toml supply --schematic --corner tt_27C --samples 0`. The supply bench sums the drain currents of every device whose source or drain is on VDD, group by group, and 1.6 uA of the 2817.4 uA that VDD delivers is left over, in the junctions.
+
+| branch | mA |
+|---|---|
+| quad, through iamp's input diodes | 0.209 |
+| half copies of the quad sums into X, Y, NA and NB | 0.209 |
+| fixed bias I0 into X and Y | 0.080 |
+| copies of X and Y into the pfet diodes PX and PY | 0.160 |
+| drive copy, two legs at 0.4 mA | 0.800 |
+| sense copy, two legs at 0.4 mA | 0.800 |
+| iamp bias diodes and the NCAS copy | 0.102 |
+| four fvf buffers, sources and level shifts | 0.136 |
+| cmfb followers and replica | 0.063 |
+| cmfb pair tail | 0.021 |
+| cmfb fixed correction sources | 0.162 |
+| cmfb follower bias | 0.021 |
+| bias mirrors of the top | 0.054 |
+| total | 2.817, against 3.5 |
 
 ## Library
 
