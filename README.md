@@ -181,7 +181,7 @@ On a fresh machine:
 
 ```
 make          # builds every layout, netlist and pin list into build/
-make check    # the tests, the structural check, the iamp headroom and schematic rows, signoff run of every configuration, then the open items
+make check    # the tests, the structural check, the iamp headroom, the cmfb loop, the iamp and cmfb rows, signoff run of every configuration, then the open items
 make sizing   # the sizing study, outside CI; it rewrites doc/sizing/
 ```
 
@@ -190,8 +190,9 @@ The Makefile installs the package and its test extra into build/venv, and `make 
 | configuration | cells |
 |---|---|
 | signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), and two large mirror cases (mirror_copies, nfet 1:10:10 of 10/2 um units as in iamp's legs, and mirror_pfet, pfet 1:10 of 7/2 um units, drawn before iamp chose 20/1 um pfet units), each case held to the netlist its primitive writes. sample_mirror is extracted with the resistance of its wiring, so the mirror ratio row includes the layout's own error, 0.35 to 0.42 % over the eleven corners in `signoff run signoff/primitives.toml`. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the mirror's ratio error with its output held at the input's voltage, the pair's offset and the difference of two neighbouring resistor segments, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
-| signoff/transconductor.toml | fvf, mult4q and rsense, and the iamp bench; iamp has no layout yet, and cmfb and transconductor are not designed yet |
+| signoff/transconductor.toml | fvf, mult4q and rsense, the ac bench, which holds the schematic to every ac row while iamp, cmfb and transconductor have no layout, and the iamp and supply benches, which no row uses |
 | signoff/iamp.toml | the transconductor configuration with iamp's own rows, for `signoff sim` on the schematic only |
+| signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
 The limits files beside them are locked copies and are never edited.
 
