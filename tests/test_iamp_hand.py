@@ -170,7 +170,7 @@ def deck(bench, devices):
     # device probes
     checks += [f"print {' '.join(f'@{device.probe}[{name}]' for name in PROBES)}" for device in devices]
 
-    # BSIM4v5 has no probe for the overlap capacitances, so they come from each size's model card
+    # overlap capacitances from each size's model card
     sizes = {(device.kind, device.w, device.l): device for device in devices}
     for device in sizes.values():
         checks += [f'echo "overlap {device.kind} {device.w} {device.l}"',
