@@ -5,7 +5,7 @@ CONFIGS := primitives transconductor
 # every drawn cell that holds devices
 STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_pair mirror_copies mirror_pfet fvf mult4q
 
-.PHONY: all layouts check test structure headroom schematic signoff sizing clean
+.PHONY: all layouts check test structure headroom cmfb schematic signoff sizing clean
 
 all: layouts
 
@@ -34,6 +34,10 @@ structure: layouts
 headroom: $(VENV)/installed
 	$(PY) -m sizing.headroom --out build/headroom
 
+# phase margin of the output common-mode loop, idle and at the 1 mA p-p peak
+cmfb: $(VENV)/installed
+	$(PY) -m sizing.cmfb --out build/cmfb
+
 # rows of blocks that have no layout yet, on the schematic
 schematic:
 	signoff sim signoff/iamp.toml iamp --schematic
@@ -43,7 +47,7 @@ signoff: layouts
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	echo; echo "open items (signoff/pending):"; grep -Ev '^\s*(#|$$)' signoff/pending; exit $$status
 
-check: test structure headroom schematic signoff
+check: test structure headroom cmfb schematic signoff
 
 clean:
 	rm -rf build

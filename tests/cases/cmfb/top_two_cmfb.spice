@@ -1,0 +1,5 @@
+.subckt transconductor VACP VACN VDCP VDCN OUTP OUTN SNSP SNSN VREF IBIAS VDD VSS
+XCMFB2 OUTP OUTN VREF CORP CORN PBIAS VDD VSS cmfb
+XCMFB OUTP OUTN VREF CORP CORN PBIAS VDD VSS cmfb
+XPBIASD PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
+.ends transconductor
