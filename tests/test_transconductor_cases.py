@@ -1,0 +1,136 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = Path(__file__).parent / "faults"
+CONFIG = "signoff/transconductor.toml"
+PARTS = ("signoff/transconductor.toml", "signoff/transconductor.limits.toml", "signoff/pending",
+         "designs/transconductor")
+LIMIT_MV = 50
+
+
+class Simulation:
+    """What one `signoff sim` of the ac bench on the schematic printed."""
+
+    def __init__(self, folder, corners=()):
+        command = ["signoff", "sim", CONFIG, "ac", "--schematic", "--samples", "0"]
+        if corners:
+            command += ["--corner", ",".join(corners)]
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        self.returncode = result.returncode
+        self.output = result.stdout + result.stderr
+
+    def figure(self, corner, name):
+        line = re.search(rf"^ac {corner}: (.*)$", self.output, re.M)
+        if not line:
+            pytest.fail(f"signoff sim printed no figures of the ac bench at {corner}:\n{self.output}")
+        value = re.search(rf"(?:^|, ){name}=([^,\s]+)", line[1])
+        if not value:
+            pytest.fail(f"signoff sim printed no {name} at {corner}:\n{line[0]}")
+        try:
+            return float(value[1])
+        except ValueError:
+            pytest.fail(f"{name} at {corner} is not a number: {value[1]}")
+
+    def row(self, name):
+        """'met' or 'missed' on the schematic, over every corner of the run"""
+        line = re.search(rf"^row {name}, (met|missed) on the schematic: ", self.output, re.M)
+        if not line:
+            pytest.fail(f"signoff sim printed no verdict of the row {name}:\n{self.output}")
+        return line[1]
+
+
+def project_copy(folder, *extra):
+    """The parts of the project that the transconductor's sign-off reads, copied into folder."""
+    for part in PARTS + extra:
+        source, target = ROOT / part, folder / part
+        if not source.exists():
+            pytest.fail(f"{part} is missing from the project (make layouts draws the cells)")
+        if source.is_dir():
+            shutil.copytree(source, target)
+        else:
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target)
+    return folder
+
+
+def apply(folder, patch):
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULTS / patch)],
+                            cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    """The ac bench on an unpatched copy, at every corner."""
+    return Simulation(project_copy(tmp_path_factory.mktemp("clean")))
+
+
+def test_sense_crossed(tmp_path, clean):
+    apply(project_copy(tmp_path), "sense_crossed.patch")
+    crossed = Simulation(tmp_path, ["tt_27C"])
+    print(f"\ntt_27C: g_sense {clean.figure('tt_27C', 'g_sense_ua_per_v')} uA/V unpatched, "
+          f"{crossed.figure('tt_27C', 'g_sense_ua_per_v')} crossed; drive_sense "
+          f"{clean.figure('tt_27C', 'drive_sense_pct')} % unpatched, {crossed.figure('tt_27C', 'drive_sense_pct')} crossed")
+
+    assert clean.returncode == 0, clean.output
+    assert clean.row("sense_polarity") == "met"
+    assert clean.row("drive_sense_corners") == "met"
+
+    assert crossed.returncode != 0, crossed.output
+    assert crossed.row("sense_polarity") == "missed"
+    assert crossed.row("drive_sense_corners") == "missed"
+
+
+def test_cmfb_midpoint_open(tmp_path, clean):
+    corners = ("tt_27C", "ss_0C")
+    apply(project_copy(tmp_path), "cmfb_midpoint_open.patch")
+    opened = Simulation(tmp_path, corners)
+    figures = {corner: (clean.figure(corner, "vcm_dc_mv"), opened.figure(corner, "vcm_dc_mv")) for corner in corners}
+    print("".join(f"\n{corner}: vcm_dc_mv {unpatched} unpatched, {patched} with the midpoint open"
+                  for corner, (unpatched, patched) in figures.items()))
+
+    assert clean.row("cm_error_dc") == "met"
+    for corner, (unpatched, patched) in figures.items():
+        assert abs(unpatched) <= LIMIT_MV, corner
+        assert abs(patched) > LIMIT_MV, corner
+    assert opened.row("cm_error_dc") == "missed"
+
+
+def test_ibias_raised(tmp_path, clean):
+    # the spec check extracts the drawn rsense for the benches
+    apply(project_copy(tmp_path, "build/gds/rsense.gds"), "ibias_raised.patch")
+
+    # Only spec, the check that R8 is about, is run. In a copy in tmp_path, lock finds no locked folder
+    # beside the project's root and compares nothing; drc, lvs and pex judge drawn cells that the bench
+    # patch leaves alone, and no fault is listed yet. Under --only, a run whose failures are all pending
+    # ends in SIGNOFF PARTIAL with exit 0, where a whole run ends in SIGNOFF OPEN. SIGNOFF FAIL also
+    # follows a missing file or a run that judges nothing, hence the check of the failing items.
+    result = subprocess.run(["signoff", "run", CONFIG, "--only", "spec"], cwd=tmp_path, capture_output=True, text=True)
+    verdicts = [line for line in result.stdout.splitlines() if line.startswith("SIGNOFF ")]
+    if not verdicts:
+        pytest.fail(f"signoff run printed no verdict:\n{result.stdout}{result.stderr}")
+    report_path = tmp_path / "build" / "signoff" / "transconductor" / "report.json"
+    if not report_path.exists():
+        pytest.fail(f"signoff run wrote no report.json:\n{result.stdout}{result.stderr}")
+    report = json.loads(report_path.read_text())
+    try:
+        items = report["checks"]["spec"]["items"]
+    except KeyError:
+        pytest.fail(f"report.json holds no items of the spec check:\n{report_path.read_text()}")
+    failing = [item for item in items if item["status"] != "pass" and "pending" not in item]
+    print(f"\n{verdicts[-1]}" + "".join(f"\n{item['status']} {item['name']}: {item['text']}" for item in failing))
+    print("idd_idle_ma unpatched: " + ", ".join(f"{clean.figure(corner, 'idd_idle_ma')} at {corner}"
+                                                for corner in ("tt_27C", "ss_70C")))
+
+    assert clean.row("supply_current_idle") == "met"
+    assert verdicts[-1].startswith("SIGNOFF FAIL "), result.stdout
+    assert result.returncode == 1
+    assert "supply_current_idle/schematic" in [item["name"] for item in failing]
+    for item in failing:
+        assert item["status"] == "fail" and item["name"].endswith("/schematic"), item
