@@ -38,7 +38,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - A fit of equation (6) to a 10/4 um nfet_g5v0d10v5 gave K = 133 uA/V^2 and gamma = 0.13 /V. The gain follows K/(1 + gamma V_ov)^3, which is 0.837 K at V_ov = 0.47 V, so equation (3) with the raw K reads about 20 % high (6 to 18 % even at L = 16 um), and the quad's sources sit about 1.3 V above the substrate, which a grounded-source sweep does not see.
      - Medium
      - The gain prediction of equation (3) uses K_eff = K/(1 + gamma V_ov)^3, fitted over the overdrive range of the quad and at its source-to-body voltage, and both predictions are printed. A raw-K case that misses stays in the suite as a listed miss. The study states the sign it takes for the fundamental term of equation (7), because the printed term moves the prediction the wrong way.
-     - ``tests/test_sizing_proofs.py`` compares the mult4q gain, the mixed derivative of a two-dimensional DC sweep, with both predictions at L = 4 um and at the chosen L = 8 um, at tt_27C, ss_70C and ff_0C, in CI. K_eff agrees within 5 % at tt_27C for both lengths (2.9 and 3.1 % high). At ff_0C and L = 8 um it is 5.0 % high, and that case and the six raw-K cases (13 to 24 % high) are listed misses.
+     - ``tests/test_sizing_proofs.py`` compares the mult4q gain, the mixed derivative of a two-dimensional DC sweep, with both predictions at L = 4 um and at the chosen L = 8 um, at tt_27C, ss_70C and ff_0C, in CI. K_eff agrees within 5 % at tt_27C for both lengths (3.0 and 3.1 % high). At ss_70C and L = 8 um it is 5.1 % high, and that case and the six raw-K cases (13 to 26 % high) are listed misses.
    * - R6, HD3 proof outside strong inversion
      - With K = 141 uA/V^2 and gamma = 0.124 /V, equation (7) predicts 0.042 % HD3 at A = 0.5 V, but where the weakest device falls to 0.16 uA at the sine peak the FFT reads 0.26 %, 6.3 times as much. Agreement within a factor of 2 starts only at 259 uA of quad current.
      - Medium
@@ -77,12 +77,12 @@ Where the test or run that covers a finding is not built yet, the table names th
    * - F1, stability of the level-shifted fvf
      - The loop, opened between X and the gate of M4 and measured by double injection with a quad device as load, had 31 to 52 dB of gain at DC, unity gain at 97 to 424 MHz and a phase margin of -30 to -90 degrees at all eleven corners. With no input, mult4q at tt 27 C grew from its operating point into a 28.7 MHz limit cycle with X swinging from 0.18 to 5.0 V, and a 500 kHz sine at 1.8 mA p-p came out with 73 % THD. The three-transistor cell had 87 degrees because its large shunt gate sat on X. The DC and quasi-static decks of the study see only the unstable equilibrium.
      - High
-     - M6 compensates the loop from X to OUT. It is a 10/10 um pfet with its well, source and drain on OUT, working in accumulation at about 0.27 pF, because X stays at least 0.5 V above OUT (an inverted MOS capacitor would be off at sf 70 C, and the library draws no MIM capacitor). The level-shift follower M4 is 10/1 um at 20 uA. The phase margin is now at least 49 degrees at every corner and load.
+     - M6 compensates the loop from X to OUT. It is a 10/10 um pfet with its well, source and drain on OUT, working in accumulation at about 0.27 pF, because X stays at least 0.5 V above OUT (an inverted MOS capacitor would be off at sf 70 C, and the library draws no MIM capacitor). The level-shift follower M4 is 10/1 um at 20 uA. The phase margin is now at least 48.9 degrees at every corner and load.
      - The sizing study prints the phase margin at idle, heavy and light load at all eleven corners and a step response at tt_27C (the sizing report, Stability and bandwidth). In CI, ``tests/test_sizing_proofs.py`` requires 45 degrees at tt_27C and tt_0C and a settled step, and a copy of the fvf without M6 must fail both checks.
    * - F2, multiplier bandwidth missing from the budget
      - The plan's bandwidth budget counts only the current amplifier's poles. With 0.5 pF of compensation the fvf's output impedance reached 0.83 to 1.31 kohm at 10 MHz, and the multiplier kept 0.834 to 0.858 of its DC gain there. With the plan's current amplifier (0.829 at 10 MHz) the chain would reach only 0.711, or -2.96 dB, at 10 MHz before parasitics.
      - Medium
-     - M4 carries 20 uA in place of 5 uA and M6 is about half the reviewer's 0.5 pF. The multiplier keeps 0.925 to 0.953 of its low-frequency gain at 10 MHz over the corners, which leaves about 2.3 dB of the 3 dB for the current amplifier. The reviewer's target of 0.95 is not reached at every corner, because the compensation was sized for phase margin first. The fvf current rises from 71 to 131 uA, and the supply budget to 2.23 mA.
+     - M4 carries 20 uA in place of 5 uA and M6 is about half the reviewer's 0.5 pF. The multiplier keeps 0.926 to 0.949 of its low-frequency gain at 10 MHz over the corners, which leaves about 2.3 dB of the 3 dB for the current amplifier. The reviewer's target of 0.95 is not reached at every corner, because the compensation was sized for phase margin first. The fvf current rises from 71 to 131 uA, and the supply budget to 2.23 mA.
      - The sizing study prints the ratio of the gain at 10 MHz to the low-frequency gain at every corner, and CI holds the low-frequency gain against the DC mixed derivative times V_DC within 3 %. The whole chain is measured by ``ac.gm_f3db_mhz`` on the schematic in step 4.
    * - F3, headroom of the follower at sf 70 C
      - At sf 70 C, a corner that the first study did not run, the least V_DS - V_DSAT of the follower M1 was 0.059 V at 1.8 mA p-p and 0.033 V at V_DC = 0.8 V, and the margins of M4 and M5 were not printed.
@@ -93,7 +93,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - R_S reads 990 ohm at tt_27C and 1152 ohm at hh 70 C, so SNSP peaks at 3.08 V at 1 mA p-p and 3.54 V at 1.8 mA p-p. A 10/2 um pfet unit under a 10/2 um cascode keeps 0.1 V on each only up to 3.07 V at ss_70C with 0.45 mA legs, and up to 2.79 V at the 1.8 mA p-p peak current. The best fixed cascode gate, 2.0 V at tt, is too high at ss and sf 70 C.
      - High
      - The pfet legs use 20/1 um units for mirror and cascode, and the pfet diodes PX and PY sit under a cascode of their own, so that the legs hold their current at a low V_SD. The cascode gates come from diodes at a high current density fed from IBIAS, so they move with the corner. The legs idle at 0.4 mA, which leaves the 1.8 mA p-p point out of class A at its peaks.
-     - ``make headroom`` at every corner: the least margin at idle and 1 mA p-p is 0.129 V (the cascode of PY at fs_70C), and the pfet sense cascodes keep at least 1.01 V at 1 mA p-p and 0.56 V at 1.8 mA p-p, both at ss_70C. At 1.8 mA p-p the cascodes of PX and PY leave saturation, the pfet leg devices keep 0.021 V and the nfet sense cascodes fall to -0.192 V at ss_70C, and the check lists these. ``tran.sense_drive_pct`` at both amplitudes comes with the tran bench.
+     - ``make headroom`` at every corner: the least margin at idle and 1 mA p-p is 0.129 V (the cascode of PY at fs_70C), and the pfet sense cascodes keep at least 1.00 V at 1 mA p-p and 0.55 V at 1.8 mA p-p, both at ss_70C. At 1.8 mA p-p the cascodes of PX and PY leave saturation, the pfet leg devices keep 0.019 V and the nfet sense cascodes fall to -0.193 V at ss_70C, and the check lists these. ``tran.sense_drive_pct`` at both amplitudes comes with the tran bench.
    * - C2, open load in the ac bench
      - With the 400 ohm load written as ac=1T for every AC analysis, a Norton output of 2 Mohm and 0.8 pF a side puts 2.0 nA/V through the load, and reading V(OUTP,OUTN)/400 instead gives 5 A/V with a -3 dB point at 99.5 kHz.
      - Medium

@@ -10,7 +10,7 @@ The level shift was added because the provisional three-transistor fvf cannot ke
 Running the study
 -----------------
 
-``make sizing`` installs matplotlib into build/venv and runs ``python -m sizing.study``. The decks are written from the templates in sizing/templates/ with the kit's model path taken from PDK_ROOT, and each deck runs in its own folder under build/sizing/ with one ngspice thread, in parallel over the cores (about 30 s on 8 cores). The study rewrites doc/sizing/results.rst, doc/sizing/sqrt_id.png and doc/sizing/hd3_bias.png, and exits with status 1 when a proof fails or a choice no longer matches the drawn cells. The operating conditions are in sizing/design_point.toml.
+``make sizing`` installs matplotlib into build/venv and runs ``python -m sizing.study``. The decks are written from the templates in sizing/templates/ with the kit's model path taken from PDK_ROOT, and each deck runs in its own folder under build/sizing/ with one ngspice thread, in parallel over the cores (`make sizing` took 79 s on 8 cores, its pip step included). Each run starts from the kit's ngspice start-up file, as signoff's runs do, because without its HSPICE compatibility mode the ss and ff models read differently. Without it the study read a gain of 239.5 uA/V^2 at ss 70 C and 232.7 uA/V^2 at ff 70 C, where it now reads 232.9 and 243.0. The study rewrites doc/sizing/results.rst, doc/sizing/sqrt_id.png and doc/sizing/hd3_bias.png, and exits with status 1 when a proof fails or a choice no longer matches the drawn cells. The operating conditions are in sizing/design_point.toml.
 
 CI runs the proofs in tests/test_sizing_proofs.py on 21 ngspice runs. They cover the gain at the chosen length at all eleven corners and at L = 4 um at tt 27 C, ss 70 C and ff 0 C, the HD3 proof point with the other strong-inversion points, the length criterion on the nfet sweep at tt 27 C, and the loop and step checks. A copy of the fvf without M6 must fail both of those checks, which shows that they can see an oscillating buffer. The small-signal gain at 1 kHz is held against the DC mixed derivative times V_DC within 3 %.
 
@@ -35,7 +35,7 @@ Gain proof
 
 The gain is the mixed derivative of (I1 + I3) - (I2 + I4) over a 5 by 5 DC grid of V_AC and V_DC, 20 mV either side of zero, taken from a least-squares fit of a quadratic with both cubic cross terms. Equation (3) then predicts 2 K_eff b, where b is the body factor times the fvf's gain from V_DC to the quad source. The two nearly cancel, since the follower M1 sees the same body effect as the quad (b = 1.008 at tt 27 C). K, V_th and gamma come from a lone quad device in the same deck, with its drain at the quad's 3.7 V and its source swept from 0.4 to 1.6 V.
 
-The K_eff prediction agrees within 5 % at tt 27 C for both L = 4 um (3.0 % high) and the chosen L = 8 um (3.1 % high), and at ten of the eleven corners. At ff 70 C it is 5.8 % high, and that case is a listed miss. The raw K prediction is 12 to 24 % high in every case, and the six raw-K cases at tt 27 C, ss 70 C and ff 0 C are listed misses. The residual error of K_eff comes from K and gamma rising with V_SB, which the body factor leaves out. Where their slopes are included the error falls to 0.1 to 2.2 %.
+The K_eff prediction agrees within 5 % at tt 27 C for both L = 4 um (3.0 % high) and the chosen L = 8 um (3.1 % high), and at ten of the eleven corners. At ss 70 C it is 5.1 % high, and that case is a listed miss. The raw K prediction is 12 to 26 % high in every case, and the six raw-K cases at tt 27 C, ss 70 C and ff 0 C are listed misses. The residual error of K_eff comes from K and gamma rising with V_SB, which the body factor leaves out. Where their slopes are included the error falls to 0.1 to 1.7 %.
 
 HD3 proof
 ---------
@@ -53,15 +53,15 @@ Below the proof point the weakest device approaches threshold at the peak, and t
 Margins and supply
 ------------------
 
-At the design point every fvf device stays saturated at both amplitudes at all eleven corners. The least V_DS - V_DSAT is 0.13 V for M1 (sf 70 C), 0.17 V for M2 (fs 70 C), 2.07 V for M3, 3.52 V for M4 and 0.25 V for M5, all at 1.8 mA p-p. The weakest quad device reaches -0.036 V of overdrive at that peak, so it enters moderate inversion but does not turn off.
+At the design point every fvf device stays saturated at both amplitudes at all eleven corners. The least V_DS - V_DSAT is 0.13 V for M1 (sf 70 C), 0.16 V for M2 (ss 70 C), 2.07 V for M3, 3.52 V for M4 and 0.25 V for M5, all at 1.8 mA p-p. The weakest quad device reaches -0.036 V of overdrive at that peak, so it enters moderate inversion but does not turn off.
 
 The quad's average current is 239 uA at 1 mA p-p and 275 uA at 1.8 mA p-p, against 250 and 291 uA from 4K V_ov^2 + K(A^2/2 + V_DC^2) with the raw K. The four fvf buffers with their level shifts draw 131 uA. With the plan's estimates for the current amplifier, cmfb and bias, the transconductor's supply budget comes to 2.23 mA at 1 mA p-p, against the specification's 3.5 mA.
 
 Stability and bandwidth
 -----------------------
 
-The fvf loop is opened between X and the gate of M4 and measured by double injection (voltage and current return ratios), with one quad device as load, at idle and with V_AC at its peak and V_DC = 0.8 V, where the quad device carries its most current (heavy) or is off (light). The phase margin is at least 49 degrees at every corner and load, least at light load at tt 27 C, tt 0 C, sf 0 C and fs 0 C, against the 45 degrees that the study requires. The unity-gain frequency is 42 MHz or more. A 10 mV step on VACP at tt 27 C dies out within 150 ns. M6 was sized as the shortest of the lengths tried (9, 10, 11, 12 and 16 um at W = 10 um, in runs of the study's loop deck over the eleven corners outside ``make sizing``) that leaves a few degrees above 45. At 9 um the least margin was 45.8 degrees, and at 10 um it is 49.0.
+The fvf loop is opened between X and the gate of M4 and measured by double injection (voltage and current return ratios), with one quad device as load, at idle and with V_AC at its peak and V_DC = 0.8 V, where the quad device carries its most current (heavy) or is off (light). The phase margin is at least 48.9 degrees at every corner and load, least at light load at ff 0 C, against the 45 degrees that the study requires. The unity-gain frequency is 42 MHz or more. A 10 mV step on VACP at tt 27 C dies out within 150 ns. M6 was sized as the shortest of the lengths tried (9, 10, 11, 12 and 16 um at W = 10 um, in runs of the study's loop deck over the eleven corners outside ``make sizing``) that leaves a few degrees above 45. At 9 um the least margin was 45.8 degrees in those runs, which were made before the study's runs took the kit's ngspice start-up file, and at 10 um it is 48.9 now.
 
-Compensation costs multiplier bandwidth. At 10 MHz the small-signal gain from V_AC is 0.925 to 0.953 of its low-frequency value over the corners, so the multiplier takes 0.4 to 0.7 dB of the transconductor's 3 dB at 10 MHz, and the current amplifier must leave the rest.
+Compensation costs multiplier bandwidth. At 10 MHz the small-signal gain from V_AC is 0.926 to 0.949 of its low-frequency value over the corners, so the multiplier takes 0.4 to 0.7 dB of the transconductor's 3 dB at 10 MHz, and the current amplifier must leave the rest.
 
 .. include:: sizing/results.rst

@@ -19,9 +19,6 @@ CONTROL = 0.32
 ITERATIONS = 2
 PEAK_INPUT = 0.5
 PEAK_LOAD_MA = 0.5
-# the kit's start-up lines, which signoff's ac bench runs with too: without the HSPICE compatibility mode the
-# ss and ff models give another quad gain, and the control setting at ss_70C comes out 3 % lower
-STARTUP = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def _subcircuit(netlist, cell):
@@ -132,7 +129,7 @@ def cmfb_run(corner, bench=BENCH):
     header.append(open_bench(bench_circuit(bench)))
     deck = _templates.get_template("cmfb.sp.j2").render(header="\n".join(header), control=CONTROL,
                                                          iterations=ITERATIONS, peak=PEAK_INPUT)
-    return Run(name, deck, {**files, ".spiceinit": STARTUP})
+    return Run(name, deck, files)
 
 
 def loop_figures(folder, point):

@@ -43,6 +43,14 @@ def models():
     return path
 
 
+def startup():
+    """the kit's ngspice start-up lines, which signoff runs with too"""
+    path = models().parent.parent / "ngspice" / "spinit"
+    if not path.is_file():
+        raise StudyError(f"no ngspice start-up file at {path}")
+    return path.read_text()
+
+
 @dataclass
 class Run:
     name: str
@@ -59,6 +67,9 @@ def execute(run, folder):
     for stale in folder.glob("*.txt"):
         stale.unlink()
     (folder / "deck.sp").write_text(run.deck)
+    # without the kit's HSPICE compatibility mode the ss and ff models read differently
+    if ".spiceinit" not in run.files:
+        (folder / ".spiceinit").write_text(startup())
     log = folder / "ngspice.log"
     notes = folder / "ngspice.err"
     environment = dict(os.environ, OMP_NUM_THREADS="1")

@@ -202,7 +202,6 @@ def test_deck_runs_the_committed_netlists():
     assert run.files["cmfb_open.spice"] == open_cmfb((DESIGNS / "cmfb.spice").read_text())
     assert run.files["transconductor_open.spice"] == open_top((DESIGNS / "transconductor.spice").read_text())
     assert ".include cmfb.spice" not in run.deck and ".include transconductor.spice" not in run.deck
-    assert "set ngbehavior=hsa" in run.files[".spiceinit"]
     assert run.deck.count("ac dec 40 1k 10g") == 2 * len(POINTS)
 
 

@@ -8,7 +8,8 @@ from sizing.analysis import (Law, StudyError, choose_length, equation7_hd3, fit_
                              harmonic_sign, law_at, middlebrook, mixed_derivative, phase_margin, read_figures,
                              read_table, settled, slope_variation, spectrum, total_distortion, within_factor)
 from sizing.bench import instance_size, resize
-from sizing.study import analyse_bandwidth, analyse_loop, analyse_point, analyse_step, design_point, execute, open_loop, Run
+from sizing.study import (analyse_bandwidth, analyse_loop, analyse_point, analyse_step, design_point, execute,
+                          models, open_loop, Run)
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 VGS = np.arange(0, 3.0001, 0.005)
@@ -295,6 +296,22 @@ def test_failed_ngspice_run_raises(tmp_path):
     deck = "bad deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nwrdata out.txt v(nosuch)\n.endc\n.end\n"
     with pytest.raises(StudyError, match="no such vector"):
         execute(Run("bad", deck), tmp_path)
+
+
+def test_runs_start_with_the_kits_startup_lines(tmp_path):
+    deck = "startup\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"behavior = $ngbehavior\"\n.endc\n.end\n"
+    folder = execute(Run("startup", deck), tmp_path)
+    assert (folder / ".spiceinit").read_text() == (models().parent.parent / "ngspice" / "spinit").read_text()
+    assert "behavior = hsa" in (folder / "ngspice.log").read_text()
+
+
+def test_missing_startup_file_fails(tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "sky130A" / "libs.tech" / "combined"
+    kit.mkdir(parents=True)
+    (kit / "sky130.lib.spice").write_text(".lib tt\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    with pytest.raises(StudyError, match="no ngspice start-up file"):
+        execute(Run("startup", "startup\n.end\n"), tmp_path / "runs")
 
 
 # netlists

@@ -55,8 +55,8 @@ The sizes come from the sizing study (doc/sizing.rst), which chose L = 8 um for 
 | gain, mixed derivative of (I1 + I3) - (I2 + I4) | 311 uA/V^2 |
 | V_DC for 1 mA and 1.8 mA p-p through the current amplifier | 0.32 V and 0.58 V |
 | quad THD at 1 mA and 1.8 mA p-p | 0.113 % and 0.075 % |
-| least V_DS - V_DSAT of M1, M2 and M3 over the eleven corners | 0.13 V, 0.17 V and 2.07 V |
-| least phase margin of the fvf loop over the eleven corners | 49 degrees |
+| least V_DS - V_DSAT of M1, M2 and M3 over the eleven corners | 0.13 V, 0.16 V and 2.07 V |
+| least phase margin of the fvf loop over the eleven corners | 48.9 degrees |
 
 The schematics in designs/transconductor/ are hand-written SPICE. They are never generated from the layout code, so LVS compares two independent descriptions.
 
@@ -72,7 +72,7 @@ Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes
 
 The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak.
 
-iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10, drive_sense_pct within 1 % at every corner and as mean plus and minus 3 sigma of 40 samples, the gain at 10 MHz at least 0.85 of the gain at 1 kHz (so that the multiplier's 0.925 and the parasitics still fit in 3 dB), and at most 2.5 mA at idle, which is the iamp's share of the supply row. They are judged on the schematic by `make schematic` (`signoff sim signoff/iamp.toml iamp --schematic`), because `signoff run` judges rows after extraction and a row of the project's own cannot stand in signoff/pending, and they move into signoff/transconductor.toml with the layout. The bench drives iamp from the mult4q schematic at the 1 mA p-p control setting, found from the load current per volt of V_AC at 500 kHz, with the 400 ohm load and rsense. From `make schematic`:
+iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10, drive_sense_pct within 1 % at every corner and as mean plus and minus 3 sigma of 40 samples, the gain at 10 MHz at least 0.85 of the gain at 1 kHz (so that the multiplier's 0.926 and the parasitics still fit in 3 dB), and at most 2.5 mA at idle, which is the iamp's share of the supply row. They are judged on the schematic by `make schematic` (`signoff sim signoff/iamp.toml iamp --schematic`), because `signoff run` judges rows after extraction and a row of the project's own cannot stand in signoff/pending, and they move into signoff/transconductor.toml with the layout. The bench drives iamp from the mult4q schematic at the 1 mA p-p control setting, found from the load current per volt of V_AC at 500 kHz, with the 400 ohm load and rsense. From `make schematic`:
 
 | figure | row | over the eleven corners | tt 27 C | 40 samples at tt 27 C |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10
 | correction_ua, idle | none | 0.74 to 1.18 uA | 0.90 uA | -8.1 to 9.6 uA |
 | drain_v, idle | none | 3.63 (sf 0 C) to 3.91 V (fs 70 C) | 3.76 V | |
 
-`make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V and V_DC set so that the load current is 0.5 or 0.9 mA within 1 %. It fails when any margin at idle or 1 mA p-p is below 0.1 V, or when a peak misses its load current. The least margin is 0.129 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least of a pfet leg device is 0.139 V at sf 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero (-0.444 V at fs 70 C), the pfet leg devices keep only 0.021 V at sf 0 C, the NA and NB sinks fall to -0.035 V at sf 70 C, and the nfet sense cascodes to -0.192 V at ss 70 C, where R_S is high. The quad devices keep at least 1.99 V.
+`make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V and V_DC set so that the load current is 0.5 or 0.9 mA within 1 %. It fails when any margin at idle or 1 mA p-p is below 0.1 V, or when a peak misses its load current. The least margin is 0.129 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least of a pfet leg device is 0.138 V at ss 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero (-0.444 V at fs 70 C), the pfet leg devices keep only 0.019 V at ss 0 C, the NA and NB sinks fall to -0.035 V at sf 70 C, and the nfet sense cascodes to -0.193 V at ss 70 C, where R_S is high. The quad devices keep at least 1.99 V.
 
 ### Common-mode feedback
 
