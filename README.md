@@ -94,7 +94,21 @@ Left alone, the output node would be the loop's dominant pole. The loop then cro
 
 `make cmfb` (`python -m sizing.cmfb`) opens the loop between VOC and the pair's gate and measures the loop gain by double injection in the ac bench's own circuit, at idle and with V_AC held at its positive 1 mA p-p peak, at every corner. It fails below 45 degrees of phase margin.
 
-LOOP_TABLE
+From `make cmfb`. The loop gain at 1 kHz is within 1 % of its DC value, and it is about 4 dB lower at the peak, while the crossover, which the pair and the Miller capacitors set, stays put. The crossover checked by hand (pair transconductance over the Miller capacitance) reads 10.4 MHz at tt 27 C, 11 % above the measured 9.30 MHz, and the DC loop gain 1183 against 1178 (`pytest -s tests/test_cmfb_loop.py`). A copy without the Miller capacitors crossed at 75 MHz with -42 degrees in one run that was not kept.
+
+| corner | loop gain at 1 kHz, idle and peak | crossover | phase margin, idle and peak |
+|---|---|---|---|
+| tt 27 C | 61.4 and 57.2 dB | 9.30 MHz | 75.9 and 75.9 degrees |
+| tt 0 C | 62.0 and 57.8 dB | 9.99 MHz | 75.7 and 75.7 degrees |
+| tt 70 C | 60.4 and 56.1 dB | 8.36 MHz | 76.3 and 76.3 degrees |
+| ss 0 C | 62.3 and 58.0 dB | 9.89 MHz | 74.6 and 74.6 degrees |
+| ss 70 C | 60.6 and 56.2 dB | 8.30 MHz | 75.3 and 75.3 degrees |
+| ff 0 C | 61.8 and 57.6 dB | 10.09 MHz | 76.8 and 76.7 degrees |
+| ff 70 C | 60.1 and 55.9 dB | 8.43 MHz | 77.3 and 77.2 degrees |
+| sf 0 C | 62.0 and 57.7 dB | 9.93 MHz | 75.8 and 75.7 degrees |
+| sf 70 C | 60.3 and 56.0 dB | 8.32 MHz | 76.4 and 76.3 degrees |
+| fs 0 C | 62.1 and 57.9 dB | 10.05 MHz | 75.6 and 75.6 degrees |
+| fs 70 C | 60.4 and 56.2 dB | 8.41 MHz | 76.2 and 76.2 degrees |
 
 The cmfb bench (designs/transconductor/benches/cmfb.sp) reads the correction from the device currents of the sinks and the fixed sources, so it runs on the schematic only, and its rows are in signoff/cmfb.toml, judged by `make schematic` (`signoff sim signoff/cmfb.toml cmfb --schematic`). It forces a common-mode current into both outputs, 60 uA either way and 150 uA either way, which is past the range. The range is the lesser of the two outputs at 150 uA. The correction at idle must stay within half of the architecture's 60 uA.
 
