@@ -18,22 +18,22 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Because each quad device must stay on, an amplifier that copies each quad sum by 10 idles at 5K(A + V_DC)^2 or more, which is above the 0.5 mA peak that 1 mA p-p needs. The block then draws at least 3.18 mA before fvf and cascode bias, and 4.5 mA at 1 mA p-p once the quad is biased for 1.8 mA p-p.
      - High
      - The difference (I1+I3) - (I2+I4) is formed at unit scale with a fixed bias added, and only this is amplified by 10 into class A push-pull legs that idle at a fixed current. The quad can then be biased for 1.8 mA p-p, and the budget estimate falls to about 2.15 mA at 1 mA p-p.
-     - The sizing study prints the quad's average current, 240 uA at 1 mA p-p and 276 uA at 1.8 mA p-p at tt_27C, against 251 and 291 uA from 4K V_ov^2 + K(A^2/2 + V_DC^2), and recomputes the budget to 2.17 mA at 1 mA p-p (the sizing report, Margins and supply). The ac and tran benches run on the schematic at tt_27C, ss_70C and ff_0C in step 4, before layout.
+     - The sizing study prints the quad's average current, 240 uA at 1 mA p-p and 276 uA at 1.8 mA p-p at tt_27C, against 251 and 291 uA from 4K V_ov^2 + K(A^2/2 + V_DC^2), and recomputes the budget to 2.17 mA at 1 mA p-p (the sizing report, Margins and supply). On the schematic the ac bench reads 2.80 to 2.86 mA at idle over the eleven corners (``signoff run signoff/transconductor.toml``), and the README lists the measured branch currents. The tran bench follows in step 4.
    * - R2, bandwidth and headroom of the current amplifier
      - The drive and sense copies share the input diodes, so each input node carries 1 + 10 + 10 unit gates, and with 5/4 um units the poles at 10.3, 9.8 and 19.6 MHz give 8.7 MHz at tt_27C and 7.8 MHz at ss_70C before parasitics. A 50/4 um pfet at 0.5 mA needs V_SG = 2.68 V and V_DSAT = 1.35 V, while only 2.0 V is left for the mirror device and its cascode at the sense peak.
      - High
      - All gates on each node and both poles of the nfet path are counted. The current amplifier starts at L near 2 um (10/2 um units gave about 20 MHz before parasitics and 0.43 % drive/sense 3 sigma), and each output stack is sized for the peak of the sense copy.
-     - ``make headroom`` prints V_DS - V_DSAT of every iamp device at idle and at both peaks at every corner and holds idle and 1 mA p-p to 0.1 V (see C1). The iamp bench holds the gain at 10 MHz to at least 0.85 of the gain at 1 kHz, 0.905 at worst (fs_70C), and drive_sense_pct over 40 samples to 1 %, 0.311 % 3 sigma, on the schematic in ``make schematic``. ``ac.gm_f3db_mhz`` of the whole block follows with the ac bench.
+     - ``make headroom`` prints V_DS - V_DSAT of every iamp device at idle and at both peaks at every corner and holds idle and 1 mA p-p to 0.1 V (see C1). The iamp bench holds the gain at 10 MHz to at least 0.85 of the gain at 1 kHz, 0.905 at worst (fs_70C), and drive_sense_pct over 40 samples to 1 %, 0.311 % 3 sigma, on the schematic in ``make schematic``. ``ac.gm_f3db_mhz`` of the whole block reads at least 14.87 MHz (fs_70C) on the schematic.
    * - R3, output impedance bench and the cascode fault
      - Without the 400 ohm load the differential output has no DC path, and about 3 uA of imbalance drives OUTP and OUTN to the rails. At 1 MHz, with 0.1 to 1.6 pF a node, shorting all four drive cascodes still leaves 125 to 205 kohm, which the 100 kohm row cannot tell from a working stage.
      - High
      - The 400 ohm load is kept for the operating point and opened for the AC analyses by giving it ac=1T, which was tried in ngspice 45. A binding row ``zout_10k`` asks for at least 1 Mohm at 10 kHz, and ``output_cascode_shorted`` shorts all four drive cascodes and must fail it.
-     - Not built yet. ``zout_10k_kohm`` and ``zout_1meg_kohm`` run at tt_27C on the clean and the patched schematic beside the hand figure ``2 (r_o,p || r_o,n || 1/wC)`` at the final sizes, with V(OUTP) - V(OUTN) printed within 50 mV. The ac bench comes in step 4 and the fault entry in step 5.
+     - ``tests/test_transconductor_hand.py`` holds ``zout_10k_kohm`` and ``zout_1meg_kohm`` at tt_27C to the hand figure ``2 (R_p || R_n || 1/wC)``, worked from the operating values of the output legs and the capacitance at OUTP: 4164 against 4178 kohm at 10 kHz and 455 against 451 kohm at 1 MHz. V(OUTP) - V(OUTN) at idle reads 0 mV, and -34.3 to 22.4 mV over 40 samples. On the schematic zout_10k reads at least 3983 kohm (ff_70C). The run with the cascodes shorted comes with the fault entry in step 5.
    * - R4, the cmfb midpoint fault
      - Cutting the midpoint leaves the pair gate driven by the OUTP follower alone, and the loop then centres OUTP on VREF. Both averaged rows pass, at V_DC = 0 and with the tran common mode of VREF - 0.1 V sin(wt), whose mean is zero, and a floating gate instead settles anywhere (0.73 V in a one-transistor test) or stops the solver, which is no catch.
      - High
      - ``tran.vcm_err_mv`` is the signed largest deviation of the instantaneous common mode from VREF. A binding row ``cm_error_dc`` reads the common mode with V_AC held at its positive peak at 1 mA p-p (0.5 mA DC in the load), where the fault reads about -100 mV. The patch keeps the pair gate on the OUTP resistor, which gives it a DC path.
-     - Not built yet. ``ac.vcm_dc_mv`` runs with and without the patch at tt_27C and ss_0C, on the schematic in step 4 and on the extracted netlist in step 5.
+     - ``tests/test_transconductor_cases.py`` applies tests/faults/cmfb_midpoint_open.patch to a copy of the schematic. ``ac.vcm_dc_mv`` then reads -102.2 mV at tt_27C and -102.3 mV at ss_0C, against -2.9 mV without it, and ``cm_error_dc`` is missed. The extracted netlist follows in step 5, with the same patch as the fault's schematic half.
    * - R5, gain proof of the sizing study
      - A fit of equation (6) to a 10/4 um nfet_g5v0d10v5 gave K = 133 uA/V^2 and gamma = 0.13 /V. The gain follows K/(1 + gamma V_ov)^3, which is 0.837 K at V_ov = 0.47 V, so equation (3) with the raw K reads about 20 % high (6 to 18 % even at L = 16 um), and the quad's sources sit about 1.3 V above the substrate, which a grounded-source sweep does not see.
      - Medium
@@ -53,7 +53,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - When the spec stood as one locked row (``transconductor:spec``), that row stayed open as long as any spec item failed. With zout still failing at ss_0C, a later change that raised ``tran.idd_ma`` to 3.8 mA would end in SIGNOFF OPEN with exit status 0 and pass CI, and the faults had the same weakness.
      - Medium
      - The locked list has one row per item (each spec row, each cell's DRC, LVS and extraction, and each fault), and the project's copy keeps only the items that fail now. A cell missing from the locked list joins a configuration only once it is clean.
-     - The per-item rows are in signoff/pending. The test, a patch that raises IBIAS by 30 % and must end in SIGNOFF FAIL rather than SIGNOFF OPEN, is not built yet and needs the supply rows met on the extracted netlist in step 5.
+     - The per-item rows are in signoff/pending. ``tests/test_transconductor_cases.py`` raises IBIAS by 30 % in the ac bench of a copy, and ``signoff run signoff/transconductor.toml --only spec`` ends in SIGNOFF FAIL with exit status 1, on ``supply_current_idle/schematic`` alone (3.642 to 3.706 mA against 3.5 mA). Only the spec check runs there, because the copy has no locked folder beside it and the patch touches no drawn cell. The same test on the extracted netlist follows in step 5.
    * - R9, monotonic row of the DAC
      - The old limit on ``dac.dnl_min_lsb`` was -1 LSB. A unit that never reaches the output makes a step of zero, a DNL of -1.0000 within 3e-5 of solver tolerance, and the only binding DAC row then passed or failed on noise.
      - Medium
@@ -68,7 +68,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - The port table does not give the direction of the current at OUTP and SNSP for positive V_AC and V_DC. A sense copy with SNSP and SNSN crossed passes all rows, because ``drive_sense_pct`` formed from magnitudes reads 0 %, while the loop it is meant for would run away.
      - High
      - The port table of the plan states that, for positive V_AC and V_DC, current flows out of OUTP into the load and out of SNSP into its sense resistor. The ac bench forms both gains with their sign (the real part at 500 kHz), and the binding rows ``drive_polarity`` and ``sense_polarity`` require each to be at least 0 at the positive control setting.
-     - Both rows are in the locked transconductor limits and open in signoff/pending until the ac bench of step 4 measures them. With the ac bench comes a run on a copy of the schematic with SNSP and SNSN crossed, which must fail ``sense_polarity`` and ``drive_sense_corners``.
+     - Both rows are met on the schematic at every corner (999.12 and 998.87 uA/V at worst) and stay open in signoff/pending for the extracted netlist. ``tests/test_transconductor_cases.py`` crosses SNSP and SNSN at iamp in a copy of the schematic, where ``g_sense_ua_per_v`` reads -999.09 uA/V and ``drive_sense_pct`` -200.02 %, and both ``sense_polarity`` and ``drive_sense_corners`` are missed.
    * - P1, the primitives configuration with stretch rows only
      - Every locked row of the primitives configuration was a stretch row, and signoff's spec check ends in error when no binding row is measured, so that configuration could never pass even with its match bench written.
      - Medium
@@ -98,12 +98,12 @@ Where the test or run that covers a finding is not built yet, the table names th
      - With the 400 ohm load written as ac=1T for every AC analysis, a Norton output of 2 Mohm and 0.8 pF a side puts 2.0 nA/V through the load, and reading V(OUTP,OUTN)/400 instead gives 5 A/V with a -3 dB point at 99.5 kHz.
      - Medium
      - The ac deck opens the load for the output impedance only and puts it back with ``alter`` for the transconductance and the drive/sense gains. The iamp bench never opens the load.
-     - Not built yet. The ac bench compares its transconductance at 1 kHz with the mult4q gain times V_DC times 10, within 5 %.
+     - ``tests/test_transconductor_hand.py`` holds the ac bench's transconductance at 1 kHz, 1.0004 mA/V at tt_27C, to 10 times the mult4q gain from four DC points of mult4q alone (311.18 uA/V^2) times V_DC (0.32318 V), 1.0057 mA/V, within 5 %. A copy of the bench that left the load open for the gains failed it, in one run that was not kept.
    * - C3, no correction path for the cmfb
      - The floating load carries no common-mode current, so the cmfb must take up the drive copy's whole quiescent imbalance, 23.8 uA at worst over 40 samples for bare output copies. A correction through the shared input diodes moves the sense copy too, and one through the drive mirror's gates halves that copy's gain.
      - Medium
-     - iamp brings out CORP and CORN, the sources of the drive legs' nfet cascodes, where the cmfb's correction source will add or take its current, so that the correction is cascoded by the legs and touches no mirror gate. The source must reach at least plus and minus 60 uA.
-     - The iamp bench holds the output common mode with a bench source at CORP and CORN and prints its current: 0.74 to 1.18 uA over the corners and -8.1 to 9.6 uA over 40 samples at tt_27C (``make schematic``). The cmfb's own range and drive_sense_pct with the cmfb in place come with the cmfb.
+     - iamp brings out CORP and CORN, the sources of the drive legs' nfet cascodes, where the cmfb's correction source adds or takes its current, so that the correction is cascoded by the legs and touches no mirror gate. The cmfb sinks 0 to 160 uA from each against a fixed 80 uA, so the correction spans about plus and minus 80 uA.
+     - The iamp bench holds the output common mode with a bench source at CORP and CORN and prints its current: 0.74 to 1.18 uA over the corners and -8.1 to 9.6 uA over 40 samples at tt_27C (``make schematic``). With the cmfb, ``make schematic`` (signoff/cmfb.toml) reads a range of at least 80.5 uA either way over the corners and 77.8 uA over the 40 samples, and a correction at idle of 0.74 to 1.19 uA over the corners and -10.5 to 11.0 uA over the samples, each held within 30 uA. drive_sense_pct moves by -0.018 % at every corner with the cmfb in place of the stand-in, and vcm_idle_mv stays within -25.1 to 16.7 mV over the samples (``tests/test_transconductor_cases.py`` and the ac bench).
    * - L1, latch-up reach in large mirrors
      - 6 of 12 randomly drawn mirrors failed Magic's LU.2 or LU.3, among them ``mirror(kind="nfet", w=9.76, l=2.78, ratio=(1, 10, 10))`` with 24 errors, which is the current amplifier's own shape. The outer ring alone cannot keep the middle rows of a large array within 15 um of a tap contact.
      - High
