@@ -125,7 +125,7 @@ The pair works in weak inversion and saturates early, so 60 uA of forced current
 
 ### Transconductor
 
-designs/transconductor/transconductor.spice joins mult4q, iamp and cmfb. IBIAS enters iamp's bias diode (two 10/2 um nfet units), and the top's bias mirrors copy it: two nfet units into the pfet diode PBIAS (20/4 um at 20 uA), whose units bias the cmfb and the fvf level shifts (a 5/4 um nfet diode at 20 uA), and a 12/2 um nfet into the fvf source diode (20/2 um pfet at 12 uA, the length of the fvf source itself). No ideal element is inside.
+designs/transconductor/transconductor.spice joins mult4q, iamp and cmfb. IBIAS enters iamp's bias diode (two 10/2 um nfet units), and the top's bias mirrors copy it: two nfet units into the pfet diode PBIAS (20/4 um at 20 uA), whose units bias the cmfb and the fvf level shifts (a 5/4 um nfet diode at 20 uA), and a 12/2 um nfet into the fvf source diode (20/2 um pfet at 12 uA, the length of the fvf source itself). No ideal element is inside. Each fvf buffer draws 33.9 uA in the top, against 32 uA in the sizing study (12 uA in its source and 20 uA in its level shift), because the bias copies' drains sit higher than their diodes (supply bench).
 
 The ac bench (designs/transconductor/benches/ac.sp) holds every operating-point and small-signal row. The 400 ohm load stays for every operating point, is opened with ac=1T for the output impedance only, and is put back with `alter` to ac=400 for the transconductance and the drive and sense gains. The control setting for 1 mA p-p comes from the load current per volt of V_AC at 500 kHz, found twice. The rows are held on the schematic by `signoff run signoff/transconductor.toml` while the block has no layout, and remain open in signoff/pending for the extracted netlist. From `signoff sim signoff/transconductor.toml ac --schematic`, which runs the same decks:
 
