@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing.study import Run, execute
+from conftest import strict_run
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs" / "transconductor"
@@ -182,15 +182,6 @@ def deck(bench, devices):
     return text.replace(".endc", "\n".join(checks) + "\n.endc")
 
 
-def run(folder, text):
-    """stdout of one ngspice run; any line that names an error, a missing vector or an unknown name fails"""
-    folder = execute(Run("iamp", text), folder)
-    output = "".join((folder / name).read_text(errors="replace") for name in ("ngspice.log", "ngspice.err"))
-    errors = re.findall(r"^.*(?:error|no such|not found|unknown).*$", output, re.M | re.I)
-    assert not errors, errors
-    return (folder / "ngspice.log").read_text()
-
-
 def read_output(stdout):
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
     probes = {}
@@ -215,7 +206,7 @@ def circuit():
 def bench(tmp_path_factory, circuit):
     devices, _ = circuit
     text = (DESIGNS / "benches" / "iamp.sp").read_text()
-    figures, probes, overlaps = read_output(run(tmp_path_factory.mktemp("iamp_bench"), deck(text, devices)))
+    figures, probes, overlaps = read_output(strict_run(tmp_path_factory.mktemp("iamp_bench"), "iamp", deck(text, devices)))
     wanted = ("idd_ma", "control_v", "gain_drive", "gain_sense", "gain_10meg_ratio", "quad_a_ua", "quad_b_ua")
     missing = [name for name in wanted if name not in figures]
     missing += [device.name for device in devices if sorted(probes.get(device.probe, {})) != sorted(PROBES)]

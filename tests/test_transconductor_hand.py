@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from sizing.headroom import corners, model_header
-from sizing.study import Run, execute
+from conftest import strict_run
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs" / "transconductor"
@@ -303,15 +303,6 @@ def corner_header():
     return [model_header(process, passives), f".temp {temp}", ".options seed=1", ".param vdd=5.0"]
 
 
-def run(folder, name, text):
-    """stdout of one ngspice run; any line that names an error, a missing vector or an unknown name fails"""
-    folder = execute(Run(name, text), folder)
-    output = "".join((folder / item).read_text(errors="replace") for item in ("ngspice.log", "ngspice.err"))
-    errors = re.findall(r"^.*(?:error|no such|not found|unknown).*$", output, re.M | re.I)
-    assert not errors, errors
-    return (folder / "ngspice.log").read_text()
-
-
 def read_output(stdout):
     """echoed figures, and printed vectors as {path: {name: value}} with a node voltage under v"""
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
@@ -393,7 +384,7 @@ def bench(tmp_path_factory, circuit):
     top, multiplier = circuit["top"], circuit["multiplier"]
     nodes = [multiplier[port] for port in QUAD_PORTS] + [top["outp"], top["outn"]]
     deck = bench_deck(circuit["bench"], circuit["devices"], circuit["resistors"], nodes)
-    figures, probes = read_output(run(tmp_path_factory.mktemp("ac"), "ac", deck))
+    figures, probes = read_output(strict_run(tmp_path_factory.mktemp("ac"), "ac", deck))
     require(figures, ("control_v", "gm_1k_ma_per_v", "zout_10k_kohm", "zout_1meg_kohm", "vout_idle_mv"), "the ac run")
     require(probes, nodes, "the ac run")
     for device in circuit["devices"]:
@@ -539,7 +530,7 @@ def test_gm_against_mult4q_gain(tmp_path, circuit, bench):
     print("quad drains: " + ", ".join(f"{port} {multiplier[port]} {voltage:.4f} V" for port, voltage in drains.items()))
 
     deck = multiplier_deck(circuit["cells"]["mult4q"][0], bias, drains, currents, copies)
-    stdout = run(tmp_path, "mult4q", deck)
+    stdout = strict_run(tmp_path, "mult4q", deck)
     figures_alone, probes_alone = read_output(stdout)
     names = {label: f"difference_{label.replace('+', 'p').replace('-', 'n')}" for label in ("++", "+-", "-+", "--")}
     require(figures_alone, names.values(), "the mult4q run")
