@@ -8,7 +8,7 @@ import numpy as np
 
 from .analysis import StudyError, middlebrook, phase_margin, read_figures, read_table
 from .bench import DESIGNS
-from .headroom import LOAD_TOLERANCE, VDD, bench_circuit, corners, least, model_header
+from .headroom import LOAD_TOLERANCE, VDD, bench_circuit, chosen_corners, least, model_header
 from .study import Run, _templates, design_point, execute_all
 
 BENCH = DESIGNS / "benches" / "ac.sp"
@@ -214,12 +214,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="extend", nargs="+", help="corner names; all by default")
     arguments = parser.parse_args(argv)
     try:
-        known = corners()
-        unknown = sorted(set(arguments.corner or []) - {corner[0] for corner in known})
-        if unknown:
-            raise StudyError(f"no corner named {', '.join(unknown)}")
-        chosen = [corner for corner in known if not arguments.corner or corner[0] in arguments.corner]
-        folders = execute_all([cmfb_run(corner) for corner in chosen], Path(arguments.out), arguments.jobs)
+        runs = [cmfb_run(corner) for corner in chosen_corners(arguments.corner)]
+        folders = execute_all(runs, Path(arguments.out), arguments.jobs)
         loads = {name: peak_load(folder) for name, folder in folders.items()}
     except StudyError as error:
         print(f"cmfb: {error}", file=sys.stderr)

@@ -39,6 +39,15 @@ def corners(path=ROOT / "signoff" / "transconductor.limits.toml"):
     return found
 
 
+def chosen_corners(names):
+    """the locked corners of the given names, or all of them when none is given"""
+    known = corners()
+    unknown = sorted(set(names or []) - {corner[0] for corner in known})
+    if unknown:
+        raise StudyError(f"no corner named {', '.join(unknown)}")
+    return [corner for corner in known if not names or corner[0] in names]
+
+
 def model_header(process, passives):
     """The kit's tt section with the transistor corner and the resistor and capacitor corner put in,
     since the combined library has no section for ss with the high passives."""
@@ -182,12 +191,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="one corner name, repeatable; all by default")
     arguments = parser.parse_args(argv)
     try:
-        known = corners()
-        unknown = sorted(set(arguments.corner or []) - {corner[0] for corner in known})
-        if unknown:
-            raise StudyError(f"no corner named {', '.join(unknown)}")
-        chosen = [corner for corner in known if not arguments.corner or corner[0] in arguments.corner]
-        runs = [headroom_run(corner) for corner in chosen]
+        runs = [headroom_run(corner) for corner in chosen_corners(arguments.corner)]
         folders = execute_all(runs, Path(arguments.out), arguments.jobs)
         names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
         tables = {name: margins(folder / "ngspice.log", names) for name, folder in folders.items()}
