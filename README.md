@@ -212,17 +212,18 @@ The limits files beside them are locked copies and are never edited.
 
 ## CI time
 
-CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine (8 cores) on 2026-12-22, and again with the same commands under `taskset -c 0,1` for two cores. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
+CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine (8 cores) on 2026-12-22 and 23, and again with the same commands under `taskset -c 0,1` for two cores. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | 14 s | 14 s |
-| tests | `make test` | 67 s | 104 s |
+| build | `make` | 14 s | 17 s |
+| tests | `make test` | 178 s | 519 s |
 | structural check | `make structure` | 2 s | 2 s |
-| iamp headroom | `make headroom` | 7 s | 21 s |
-| iamp rows on the schematic | `make schematic` | 9 s | 30 s |
-| sign-off | `signoff run signoff/transconductor.toml` | 5 s | 6 s |
-| sign-off | `signoff run signoff/primitives.toml` | 12 s | 24 s |
-| all | `bash .ci/run` | 110 s | 199 s |
+| iamp headroom | `make headroom` | 6 s | 23 s |
+| cmfb loop | `make cmfb` | 8 s | 36 s |
+| iamp and cmfb rows on the schematic | `make schematic` | 25 s | 101 s |
+| sign-off | `signoff run signoff/transconductor.toml` | 32 s | 134 s |
+| sign-off | `signoff run signoff/primitives.toml` | 13 s | 30 s |
+| all | `bash .ci/run` | 278 s | 806 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck, the sense resistors at three corners, and the headroom check and the hand checks of iamp at tt 27 C. The headroom check runs eleven corners, and the iamp rows run the iamp bench at eleven corners and 40 samples. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs no bench yet, since none of its rows uses the iamp bench. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one tran run when those benches exist.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. The R8 case among them runs the ac bench at eleven corners and 40 samples, and the other cases run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples on the schematic. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains the tran bench at eleven corners and both amplitudes, one extracted ac run and one tran run when those exist.
