@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing.headroom import corners, model_header
+from sizing.headroom import chosen_corners, model_header
 from conftest import strict_run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -296,10 +296,7 @@ def idle_offset_holds(offset_mv):
 # runs
 
 def corner_header():
-    found = [corner for corner in corners() if corner[0] == CORNER]
-    if not found:
-        raise ValueError(f"the locked corners hold no {CORNER}")
-    _, process, temp, passives = found[0]
+    _, process, temp, passives = chosen_corners([CORNER])[0]
     return [model_header(process, passives), f".temp {temp}", ".options seed=1", ".param vdd=5.0"]
 
 
