@@ -94,7 +94,7 @@ Left alone, the output node would be the loop's dominant pole. The loop then cro
 
 `make cmfb` (`python -m sizing.cmfb`) opens the loop between VOC and the pair's gate and measures the loop gain by double injection in the ac bench's own circuit, at idle and with V_AC held at its positive 1 mA p-p peak, at every corner. It fails below 45 degrees of phase margin.
 
-From `make cmfb`. The loop gain at 1 kHz is within 1 % of its DC value, and it is about 4 dB lower at the peak, while the crossover, which the pair and the Miller capacitors set, stays put. The crossover checked by hand (pair transconductance over the Miller capacitance) reads 10.4 MHz at tt 27 C, 11 % above the measured 9.30 MHz, and the DC loop gain 1183 against 1178 (`pytest -s tests/test_cmfb_loop.py`). A copy without the Miller capacitors crossed at 75 MHz with -42 degrees in one run that was not kept.
+From `make cmfb`. At tt 27 C and idle the loop gain at 1 kHz is 0.8 % under its DC value. It is about 4 dB lower at the peak, while the crossover, which the pair and the Miller capacitors set, stays put. The crossover checked by hand (pair transconductance over the Miller capacitance) reads 10.4 MHz at tt 27 C, 11 % above the measured 9.30 MHz, and the DC loop gain 1183 against 1178 (`pytest -s tests/test_cmfb_loop.py`). A copy without the Miller capacitors crossed at 75 MHz with -42 degrees in one run that was not kept.
 
 | corner | loop gain at 1 kHz, idle and peak | crossover | phase margin, idle and peak |
 |---|---|---|---|
