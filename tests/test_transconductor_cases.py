@@ -27,17 +27,23 @@ class Simulation:
         self.returncode = result.returncode
         self.output = result.stdout + result.stderr
 
+    def run_folder(self, corner):
+        return self.folder / "build" / "signoff" / f"{self.config}.sim.{self.bench}" / "spec" / self.bench / corner
+
     def figures(self, corner):
-        """every figure that the deck printed into its run log, since the summary line shortens long lists"""
-        if not re.search(rf"^{self.bench} {corner}: ", self.output, re.M):
+        """every figure that the deck and its post script printed, since the summary line shortens long lists"""
+        if not re.search(rf"^{self.bench} {corner.replace('_ipp_', ' ipp=')}: ", self.output, re.M):
             pytest.fail(f"signoff sim printed no figures of the {self.bench} bench at {corner}:\n{self.output}")
-        log = self.folder / "build" / "signoff" / f"{self.config}.sim.{self.bench}" / "spec" / self.bench / corner / "run.log"
+        log = self.run_folder(corner) / "run.log"
         if not log.exists():
             pytest.fail(f"no run log of the {self.bench} bench at {corner}: {log}")
+        text = log.read_text(errors="replace")
+        if (log.parent / "post.log").exists():
+            text += (log.parent / "post.log").read_text(errors="replace")
         found = {}
-        for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(errors="replace"), re.M):
+        for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
             if name in found:
-                pytest.fail(f"{log} prints {name} twice")
+                pytest.fail(f"{log.parent} prints {name} twice")
             try:
                 found[name] = float(value)
             except ValueError:
@@ -113,6 +119,21 @@ def test_cmfb_midpoint_open(tmp_path, clean):
         assert abs(unpatched) <= LIMIT_MV, corner
         assert abs(patched) > LIMIT_MV, corner
     assert opened.row("cm_error_dc") == "missed"
+
+
+def test_cmfb_midpoint_open_tran(tmp_path_factory):
+    # R4: the instantaneous common mode swings with the load voltage once the pair gate follows OUTP alone
+    clean_tran = Simulation(project_copy(tmp_path_factory.mktemp("clean_tran")), ["tt_27C"], "tran")
+    folder = project_copy(tmp_path_factory.mktemp("midpoint_open_tran"))
+    apply(folder, "cmfb_midpoint_open.patch")
+    opened = Simulation(folder, ["tt_27C"], "tran")
+    unpatched, patched = clean_tran.figure("tt_27C", "vcm_err_mv"), opened.figure("tt_27C", "vcm_err_mv")
+    print(f"\ntt_27C: vcm_err_mv {unpatched} unpatched, {patched} with the midpoint open")
+
+    assert clean_tran.row("cm_error") == "met"
+    assert abs(unpatched) <= LIMIT_MV
+    assert abs(patched) > LIMIT_MV
+    assert opened.row("cm_error") == "missed"
 
 
 def test_ibias_raised(tmp_path, clean):
