@@ -5,7 +5,7 @@ CONFIGS := primitives transconductor
 # every drawn cell that holds devices
 STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_pair mirror_copies mirror_pfet fvf mult4q
 
-.PHONY: all layouts check test structure headroom cmfb schematic signoff sizing clean
+.PHONY: all layouts check test structure headroom cmfb schematic signoff sizing datasheet clean
 
 all: layouts
 
@@ -22,6 +22,14 @@ layouts: $(VENV)/installed
 sizing: $(VENV)/installed
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test,sizing]'
 	$(PY) -m sizing.study --out build/sizing --doc doc/sizing
+
+# the transconductor's figures at every corner and over the samples, on the schematic; outside CI, it
+# rewrites doc/transconductor/
+datasheet: $(VENV)/installed
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test,sizing]'
+	signoff sim signoff/transconductor.toml ac --schematic
+	signoff sim signoff/transconductor.toml tran --schematic
+	$(PY) -m sizing.datasheet --doc doc/transconductor
 
 # the rsense test extracts the drawn cell, so the layouts come first
 test: layouts
