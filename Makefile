@@ -33,7 +33,7 @@ datasheet: $(VENV)/installed
 
 # the rsense test extracts the drawn cell, so the layouts come first
 test: layouts
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --durations=15
 
 structure: layouts
 	$(PY) -m oshmirror.structure $(addprefix build/gds/,$(addsuffix .gds,$(STRUCTURE_CELLS)))

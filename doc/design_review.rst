@@ -18,7 +18,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Because each quad device must stay on, an amplifier that copies each quad sum by 10 idles at 5K(A + V_DC)^2 or more, which is above the 0.5 mA peak that 1 mA p-p needs. The block then draws at least 3.18 mA before fvf and cascode bias, and 4.5 mA at 1 mA p-p once the quad is biased for 1.8 mA p-p.
      - High
      - The difference (I1+I3) - (I2+I4) is formed at unit scale with a fixed bias added, and only this is amplified by 10 into class A push-pull legs that idle at a fixed current. The quad can then be biased for 1.8 mA p-p, and the budget estimate falls to about 2.15 mA at 1 mA p-p.
-     - The sizing study prints the quad's average current, 240 uA at 1 mA p-p and 276 uA at 1.8 mA p-p at tt_27C, against 251 and 291 uA from 4K V_ov^2 + K(A^2/2 + V_DC^2), and recomputes the budget to 2.17 mA at 1 mA p-p (the sizing report, Margins and supply). On the schematic the ac bench reads 2.80 to 2.86 mA at idle over the eleven corners (``signoff run signoff/transconductor.toml``), and the README lists the measured branch currents. The tran bench follows in step 4.
+     - The sizing study prints the quad's average current, 240 uA at 1 mA p-p and 276 uA at 1.8 mA p-p at tt_27C, against 251 and 291 uA from 4K V_ov^2 + K(A^2/2 + V_DC^2), and recomputes the budget to 2.17 mA at 1 mA p-p (the sizing report, Margins and supply). On the schematic the ac bench reads 2.80 to 2.86 mA at idle over the eleven corners (``signoff run signoff/transconductor.toml``), and the README lists the measured branch currents. At 1 mA p-p the tran bench reads 2.879 to 2.933 mA averaged over its window (ss_70C), and 2.988 to 3.082 mA at 1.8 mA p-p.
    * - R2, bandwidth and headroom of the current amplifier
      - The drive and sense copies share the input diodes, so each input node carries 1 + 10 + 10 unit gates, and with 5/4 um units the poles at 10.3, 9.8 and 19.6 MHz give 8.7 MHz at tt_27C and 7.8 MHz at ss_70C before parasitics. A 50/4 um pfet at 0.5 mA needs V_SG = 2.68 V and V_DSAT = 1.35 V, while only 2.0 V is left for the mirror device and its cascode at the sense peak.
      - High
@@ -33,7 +33,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Cutting the midpoint leaves the pair gate driven by the OUTP follower alone, and the loop then centres OUTP on VREF. Both averaged rows pass, at V_DC = 0 and with the tran common mode of VREF - 0.1 V sin(wt), whose mean is zero, and a floating gate instead settles anywhere (0.73 V in a one-transistor test) or stops the solver, which is no catch.
      - High
      - ``tran.vcm_err_mv`` is the signed largest deviation of the instantaneous common mode from VREF. A binding row ``cm_error_dc`` reads the common mode with V_AC held at its positive peak at 1 mA p-p (0.5 mA DC in the load), where the fault reads about -100 mV. The patch keeps the pair gate on the OUTP resistor, which gives it a DC path.
-     - ``tests/test_transconductor_cases.py`` applies tests/faults/cmfb_midpoint_open.patch to a copy of the schematic. ``ac.vcm_dc_mv`` then reads -102.2 mV at tt_27C and -102.3 mV at ss_0C, against -2.9 mV without it, and ``cm_error_dc`` is missed. The extracted netlist follows in step 5, with the same patch as the fault's schematic half.
+     - ``tests/test_transconductor_cases.py`` applies tests/faults/cmfb_midpoint_open.patch to a copy of the schematic. ``ac.vcm_dc_mv`` then reads -102.2 mV at tt_27C and -102.3 mV at ss_0C, against -2.9 mV without it, and ``cm_error_dc`` is missed. On the tran bench at tt_27C the same copy reads ``tran.vcm_err_mv`` of -102.1 mV against -3.2 mV without it, and ``cm_error`` is missed too (``test_cmfb_midpoint_open_tran``). The extracted netlist follows in step 5, with the same patch as the fault's schematic half.
    * - R5, gain proof of the sizing study
      - A fit of equation (6) to a 10/4 um nfet_g5v0d10v5 gave K = 133 uA/V^2 and gamma = 0.13 /V. The gain follows K/(1 + gamma V_ov)^3, which is 0.837 K at V_ov = 0.47 V, so equation (3) with the raw K reads about 20 % high (6 to 18 % even at L = 16 um), and the quad's sources sit about 1.3 V above the substrate, which a grounded-source sweep does not see.
      - Medium
@@ -93,7 +93,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - R_S reads 990 ohm at tt_27C and 1152 ohm at hh 70 C, so SNSP peaks at 3.08 V at 1 mA p-p and 3.54 V at 1.8 mA p-p. A 10/2 um pfet unit under a 10/2 um cascode keeps 0.1 V on each only up to 3.07 V at ss_70C with 0.45 mA legs, and up to 2.79 V at the 1.8 mA p-p peak current. The best fixed cascode gate, 2.0 V at tt, is too high at ss and sf 70 C.
      - High
      - The pfet legs use 20/1 um units for mirror and cascode, and the pfet diodes PX and PY sit under a cascode of their own, so that the legs hold their current at a low V_SD. The cascode gates come from diodes at a high current density fed from IBIAS, so they move with the corner. The legs idle at 0.4 mA, which leaves the 1.8 mA p-p point out of class A at its peaks.
-     - ``make headroom`` at every corner: the least margin at idle and 1 mA p-p is 0.129 V (the cascode of PY at fs_70C), and the pfet sense cascodes keep at least 1.00 V at 1 mA p-p and 0.55 V at 1.8 mA p-p, both at ss_70C. At 1.8 mA p-p the cascodes of PX and PY leave saturation, the pfet leg devices keep 0.019 V and the nfet sense cascodes fall to -0.193 V at ss_70C, and the check lists these. ``tran.sense_drive_pct`` at both amplitudes comes with the tran bench.
+     - ``make headroom`` at every corner: the least margin at idle and 1 mA p-p is 0.129 V (the cascode of PY at fs_70C), and the pfet sense cascodes keep at least 1.00 V at 1 mA p-p and 0.55 V at 1.8 mA p-p, both at ss_70C. At 1.8 mA p-p the cascodes of PX and PY leave saturation, the pfet leg devices keep 0.019 V and the nfet sense cascodes fall to -0.193 V at ss_70C, and the check lists these. In the tran bench (``make datasheet``) ``tran.sense_drive_pct`` reads -0.036 to -0.069 % at 1 mA p-p and -0.139 to -0.310 % at 1.8 mA p-p, both at worst at ss_70C, so the sense copy tracks the drive copy at full swing within both rows, although the legs leave class A at 1.8 mA p-p and the THD there reads 4.05 to 4.71 %.
    * - C2, open load in the ac bench
      - With the 400 ohm load written as ac=1T for every AC analysis, a Norton output of 2 Mohm and 0.8 pF a side puts 2.0 nA/V through the load, and reading V(OUTP,OUTN)/400 instead gives 5 A/V with a -3 dB point at 99.5 kHz.
      - Medium

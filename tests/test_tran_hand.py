@@ -86,3 +86,19 @@ def test_picks_against_ngspice(checked):
     assert found["idd_ma"] == pytest.approx(found["check_idd_ma"], rel=1e-4)
     assert found["vcm_err_mv"] == pytest.approx(high if abs(high) > abs(low) else low, abs=0.05)
     assert found["sense_drive_pct"] == pytest.approx(found["check_sense_drive_pct"], abs=0.005)
+
+
+# The amplitude at tt_27C reads 1.0025 of the target on the first transient. A copy of the deck scales the
+# ratio that decides on a second transient, so that it lands 0.0025 inside or past either end of 0.98 to 1.02.
+@pytest.mark.parametrize("ratio, runs", [(1.0225, 2), (1.0175, 1), (0.9775, 2), (0.9825, 1)])
+def test_second_transient_threshold(tmp_path, ratio, runs):
+    folder = project_copy(tmp_path)
+    deck = folder / DECK
+    text = deck.read_text()
+    line = "let amplitude = (vecmax(i(vload)) - vecmin(i(vload))) / $target\n"
+    assert text.count(line) == 1
+    deck.write_text(text.replace(line, line.replace("= (", f"= {ratio / 1.0025:.6f} * (")))
+    simulation = Simulation(folder, [CORNER], "tran")
+    found = simulation.figures(CORNER)
+    print(f"\nfirst amplitude scaled to {ratio}: {found['tran_runs']:g} transients, iout_pp_ma {found['iout_pp_ma']}")
+    assert found["tran_runs"] == runs

@@ -32,7 +32,7 @@ class Simulation:
 
     def figures(self, corner):
         """every figure that the deck and its post script printed, since the summary line shortens long lists"""
-        if not re.search(rf"^{self.bench} {corner.replace('_ipp_', ' ipp=')}: ", self.output, re.M):
+        if not re.search(rf"^{self.bench} {corner}: ", self.output, re.M):
             pytest.fail(f"signoff sim printed no figures of the {self.bench} bench at {corner}:\n{self.output}")
         log = self.run_folder(corner) / "run.log"
         if not log.exists():

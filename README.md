@@ -143,6 +143,19 @@ The ac bench (designs/transconductor/benches/ac.sp) holds every operating-point 
 | control_v | none | 0.270 (sf 0 C) to 0.432 V (ss 70 C) | 0.323 V | 0.311 to 0.333 V |
 | vout_idle_mv | none | 0 mV | 0 mV | -34.3 to 22.4 mV |
 
+The tran bench (designs/transconductor/benches/tran.sp) holds the large-signal rows. It takes the control setting as the ac bench does, runs one transient at 500 kHz and {ipp} mA p-p (1.0, and 1.8 for the stretch rows), and runs a second one only when the load current's peak-to-peak falls outside 0.98 to 1.02 of {ipp}. It settles for two periods and writes the next four on a grid of 200 points a period. Its post script (designs/transconductor/benches/tran.py, standard library only, run by signoff with the system's python3) takes harmonics 2 to 9 of the differential load current as coherent DFT bins of the four periods, and the picks of the other figures over the same window. It refuses a window that is not a whole number of periods, an uneven grid or a garbled line. tests/test_tran_post.py holds it to known sines and to each of its limits, and tests/test_tran_hand.py to ngspice's own `fourier` and vector picks of the same transient at tt 27 C (THD 0.12032 against 0.12032 %). From `signoff sim signoff/transconductor.toml tran --schematic` in `make datasheet` on 2026-12-23:
+
+| figure | row | over the eleven corners at 1 mA p-p | tt 27 C | over the eleven corners at 1.8 mA p-p |
+|---|---|---|---|---|
+| thd_pct | at most 1 %, stretch at 1.8 mA p-p | 0.109 to 0.129 % (fs 70 C) | 0.120 % | 4.05 to 4.71 % (fs 0 C), stretch missed |
+| iout_pp_ma | 0.98 to 1.02 mA at 1 mA p-p | 1.0015 to 1.0030 mA | 1.0025 mA | 1.750 to 1.753 mA after the second transient |
+| idd_ma | at most 3.5 mA | 2.879 to 2.933 mA (ss 70 C) | 2.890 mA | 2.988 to 3.082 mA |
+| vcm_err_mv | -50 to 50 mV | -3.82 (sf 70 C) to -2.69 mV | -3.15 mV | -64.4 to -46.8 mV, no row |
+| sense_drive_pct | -1 to 1 %, stretch at 1.8 mA p-p | -0.069 (ss 70 C) to -0.036 % | -0.051 % | -0.310 (ss 70 C) to -0.139 % |
+| control_v | none | 0.270 to 0.432 V | 0.323 V | 0.515 to 0.819 V |
+
+The legs idle at 0.4 mA, so at 1.8 mA p-p they leave class A at the peaks: the amplitude compresses to 1.75 mA p-p, the odd harmonics rise to -28 to -54 dBc, and thd_1p8 is missed at every corner. doc/transconductor.rst is the start of the datasheet, with every figure of both benches at every corner, the load-current spectrum at tt 27 C and drive_sense_pct over the 40 samples, all rewritten by `make datasheet`.
+
 The supply at idle at tt 27 C, branch by branch, from `signoff sim signoff/transconductor.toml supply --schematic --corner tt_27C --samples 0`. The supply bench sums the drain currents of every device whose source or drain is on VDD, group by group, and 1.6 uA of the 2817.4 uA that VDD delivers is left over, in the junctions.
 
 | branch | mA |
@@ -197,14 +210,15 @@ On a fresh machine:
 make          # builds every layout, netlist and pin list into build/
 make check    # the tests, the structural check, the iamp headroom, the cmfb loop, the iamp and cmfb rows, signoff run of every configuration, then the open items
 make sizing   # the sizing study, outside CI; it rewrites doc/sizing/
+make datasheet  # both transconductor benches at every corner and over the samples, outside CI; it rewrites doc/transconductor/
 ```
 
-The Makefile installs the package and its test extra into build/venv, and `make sizing` adds matplotlib for the study's plots. The tools it needs are on the machine: Python 3.10 or newer, GNU make, and `signoff`, which runs the kit's KLayout DRC deck, Magic's DRC and extraction, netgen LVS and the benches. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the one list of unmet figures and unbuilt parts, which `make check` prints at the end.
+The Makefile installs the package and its test extra into build/venv, and `make sizing` and `make datasheet` add matplotlib for their plots. The tools it needs are on the machine: Python 3.10 or newer, GNU make, and `signoff`, which runs the kit's KLayout DRC deck, Magic's DRC and extraction, netgen LVS and the benches. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the one list of unmet figures and unbuilt parts, which `make check` prints at the end.
 
 | configuration | cells |
 |---|---|
 | signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), and two large mirror cases (mirror_copies, nfet 1:10:10 of 10/2 um units as in iamp's legs, and mirror_pfet, pfet 1:10 of 7/2 um units, drawn before iamp chose 20/1 um pfet units), each case held to the netlist its primitive writes. sample_mirror is extracted with the resistance of its wiring, so the mirror ratio row includes the layout's own error, 0.35 to 0.42 % over the eleven corners in `signoff run signoff/primitives.toml`. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the mirror's ratio error with its output held at the input's voltage, the pair's offset and the difference of two neighbouring resistor segments, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
-| signoff/transconductor.toml | fvf, mult4q and rsense, the ac bench, which holds the schematic to every ac row while iamp, cmfb and transconductor have no layout, and the iamp and supply benches, which no row uses |
+| signoff/transconductor.toml | fvf, mult4q and rsense, the ac and tran benches, which hold the schematic to every row while iamp, cmfb and transconductor have no layout, and the iamp and supply benches, which no row uses |
 | signoff/iamp.toml | the transconductor configuration with iamp's own rows, for `signoff sim` on the schematic only |
 | signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
