@@ -64,7 +64,7 @@ The tran bench's post script (designs/transconductor/benches/tran.py) reads the 
    * - sense_drive_pct
      - 100 times the peak-to-peak of half the difference of the SNSP and SNSN currents over the load current's, minus 100
 
-tests/test_tran_post.py holds the post script to a sum of known sines (1 % third and 0.5 % fifth harmonic give 1.118 %), to each of its limits from both sides, and to both orders of every pick. tests/test_tran_hand.py runs the bench at tt 27 C with ngspice's own ``fourier`` of the load current and its own vector picks added after the transient. The THD agrees within 0.001 %, the third and fifth harmonics each within 0.02 %, and the picks within the 200-a-period grid's sampling.
+tests/test_tran_post.py holds the post script to a sum of known sines (1 % third and 0.5 % fifth harmonic give 1.118 %), to each of its limits from both sides, and to both orders of every pick. tests/test_tran_hand.py runs the bench at tt 27 C with ngspice's own ``fourier`` of the load current and its own vector picks added after the transient. The THD agrees to 0.001 % of its value (0.12032 against 0.120321 %), the third and fifth harmonics to 0.02 % of theirs, and the picks within the sampling of the 200-a-period grid.
 
 Results on the schematic
 ------------------------

@@ -75,14 +75,13 @@ def limits():
     for row in data["spec"]:
         bench, name = row["figure"].split(".")
         key = (name, str(row.get("at", {}).get("ipp", "")), bench, "samples" in row)
-        bounds = []
         if "min" in row and "max" in row:
-            bounds.append(f"{row['min']:g} to {row['max']:g}")
+            text = f"{row['min']:g} to {row['max']:g}"
         elif "min" in row:
-            bounds.append(f">= {row['min']:g}")
-        elif "max" in row:
-            bounds.append(f"<= {row['max']:g}")
-        text = bounds[0] + (" (stretch)" if row.get("stretch") else "")
+            text = f">= {row['min']:g}"
+        else:
+            text = f"<= {row['max']:g}"
+        text += " (stretch)" if row.get("stretch") else ""
         if "samples" in row:
             text += f", {row.get('statistic', 'every sample')}"
         texts.setdefault(key, []).append(text)

@@ -143,7 +143,7 @@ The ac bench (designs/transconductor/benches/ac.sp) holds every operating-point 
 | control_v | none | 0.270 (sf 0 C) to 0.432 V (ss 70 C) | 0.323 V | 0.311 to 0.333 V |
 | vout_idle_mv | none | 0 mV | 0 mV | -34.3 to 22.4 mV |
 
-The tran bench (designs/transconductor/benches/tran.sp) holds the large-signal rows. It takes the control setting as the ac bench does, runs one transient at 500 kHz and {ipp} mA p-p (1.0, and 1.8 for the stretch rows), and runs a second one only when the load current's peak-to-peak falls outside 0.98 to 1.02 of {ipp}. It settles for two periods and writes the next four on a grid of 200 points a period. Its post script (designs/transconductor/benches/tran.py, standard library only, run by signoff with the system's python3) takes harmonics 2 to 9 of the differential load current as coherent DFT bins of the four periods, and the picks of the other figures over the same window. It refuses a window that is not a whole number of periods, an uneven grid or a garbled line. tests/test_tran_post.py holds it to known sines and to each of its limits, and tests/test_tran_hand.py to ngspice's own `fourier` and vector picks of the same transient at tt 27 C (THD 0.12032 against 0.12032 %). From `signoff sim signoff/transconductor.toml tran --schematic` in `make datasheet` on 2026-12-23:
+The tran bench (designs/transconductor/benches/tran.sp) holds the large-signal rows. It takes the control setting as the ac bench does, runs one transient at 500 kHz and {ipp} mA p-p (1.0, and 1.8 for the stretch rows), and runs a second one only when the load current's peak-to-peak falls outside 0.98 to 1.02 of {ipp}. It settles for two periods and writes the next four on a grid of 200 points a period. Its post script (designs/transconductor/benches/tran.py, standard library only, run by signoff with the system's python3) takes harmonics 2 to 9 of the differential load current as coherent DFT bins of the four periods, and the picks of the other figures over the same window. It refuses a window that is not a whole number of periods, an uneven grid or a garbled line. tests/test_tran_post.py holds it to known sines and to each of its limits, and tests/test_tran_hand.py to ngspice's own `fourier` and vector picks of the same transient at tt 27 C (THD 0.12032 against 0.120321 %). From `signoff sim signoff/transconductor.toml tran --schematic` in `make datasheet` on 2026-12-23:
 
 | figure | row | over the eleven corners at 1 mA p-p | tt 27 C | over the eleven corners at 1.8 mA p-p |
 |---|---|---|---|---|
