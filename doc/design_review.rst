@@ -48,7 +48,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Separate op, ac and match decks, a transient search for the 1 mA p-p setting, 11 corners, 40 samples, a stretch amplitude and three faults came to 157 ngspice runs for the transconductor. At about 6 s of model loading a run and 40 s for a transient of the extracted block, that is about 93 core-minutes and about 70 minutes for the whole CI on 2 cores, against the 60 minutes allowed.
      - Medium
      - One ac deck carries all operating-point and small-signal figures, the control setting is taken from the small-signal transconductance, and the tran deck runs a second transient only when the amplitude falls outside 0.98 to 1.02. The short form settles for two periods and transforms four, the cmfb fault uses the ac deck, and the primitives share one match deck. The estimate is now about 45 core-minutes.
-     - The README keeps a table of measured CI times, on all cores and on two, for ``make``, the tests, each ``signoff run`` and the whole of .ci/run. One extracted ac run and one tran run join it with those benches in step 5.
+     - The README keeps a table of measured CI times, on all cores and on two, for ``make``, the tests, each ``signoff run`` and the whole of .ci/run. One tran run on the schematic at tt_27C takes 5.7 s on one core at 1 mA p-p and 8.8 s at 1.8 mA p-p, where it runs two transients (ngspice alone, timed once). The tran bench, 22 runs at eleven corners and both amplitudes, takes 35 s on 8 cores and 113 s on two, and the whole .ci/run 1335 s on two cores. One extracted ac run and one extracted tran run join the table in step 5.
    * - R8, coarse rows in the pending list
      - When the spec stood as one locked row (``transconductor:spec``), that row stayed open as long as any spec item failed. With zout still failing at ss_0C, a later change that raised ``tran.idd_ma`` to 3.8 mA would end in SIGNOFF OPEN with exit status 0 and pass CI, and the faults had the same weakness.
      - Medium

@@ -226,18 +226,19 @@ The limits files beside them are locked copies and are never edited.
 
 ## CI time
 
-CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine (8 cores) on 2026-12-22 and 23, and again with the same commands under `taskset -c 0,1` for two cores. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
+CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine on 2026-12-23: on all 8 cores at ed96dd7, and at d287fcf, whose code is the same, under `taskset -c 0,1` for two cores. The whole .ci/run on two cores ran under `taskset -c 2,3` at the same time as the steps on cores 0 and 1. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | 14 s | 17 s |
-| tests | `make test` | 178 s | 519 s |
-| structural check | `make structure` | 2 s | 2 s |
-| iamp headroom | `make headroom` | 6 s | 23 s |
-| cmfb loop | `make cmfb` | 8 s | 36 s |
-| iamp and cmfb rows on the schematic | `make schematic` | 25 s | 101 s |
-| sign-off | `signoff run signoff/transconductor.toml` | 32 s | 134 s |
-| sign-off | `signoff run signoff/primitives.toml` | 13 s | 30 s |
-| all | `bash .ci/run` | 278 s | 806 s |
+| build | `make` | 26 s | 26 s |
+| tests | `make test` | 389 s | 756 s |
+| structural check | `make structure` | 2 s | 3 s |
+| iamp headroom | `make headroom` | 7 s | 23 s |
+| cmfb loop | `make cmfb` | 9 s | 47 s |
+| iamp and cmfb rows on the schematic | `make schematic` | 32 s | 129 s |
+| tran bench, eleven corners at both amplitudes | `signoff sim signoff/transconductor.toml tran --schematic` | 35 s | 113 s |
+| sign-off | `signoff run signoff/transconductor.toml` | 70 s | 303 s |
+| sign-off | `signoff run signoff/primitives.toml` | 16 s | 40 s |
+| all | `bash .ci/run` | 431 s | 1335 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. The R8 case among them runs the ac bench at eleven corners and 40 samples, and the other cases run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples on the schematic. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains the tran bench at eleven corners and both amplitudes, one extracted ac run and one tran run when those exist.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. The R8 case among them runs `signoff run --only spec`, so the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes (239 s of the tests on two cores), and the other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes, on the schematic. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one extracted tran run when those exist.
