@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from sizing import datasheet
+
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = Path(__file__).parent / "faults"
 CONFIG = "signoff/transconductor.toml"
@@ -34,21 +36,10 @@ class Simulation:
         """every figure that the deck and its post script printed, since the summary line shortens long lists"""
         if not re.search(rf"^{self.bench} {corner}: ", self.output, re.M):
             pytest.fail(f"signoff sim printed no figures of the {self.bench} bench at {corner}:\n{self.output}")
-        log = self.run_folder(corner) / "run.log"
-        if not log.exists():
-            pytest.fail(f"no run log of the {self.bench} bench at {corner}: {log}")
-        text = log.read_text(errors="replace")
-        if (log.parent / "post.log").exists():
-            text += (log.parent / "post.log").read_text(errors="replace")
-        found = {}
-        for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
-            if name in found:
-                pytest.fail(f"{log.parent} prints {name} twice")
-            try:
-                found[name] = float(value)
-            except ValueError:
-                pytest.fail(f"{name} at {corner} is not a number: {value}")
-        return found
+        try:
+            return datasheet.figures(self.run_folder(corner))
+        except datasheet.DatasheetError as error:
+            pytest.fail(f"the {self.bench} bench at {corner}: {error}")
 
     def figure(self, corner, name):
         found = self.figures(corner)
