@@ -27,6 +27,12 @@ def parser():
     current = device(kinds, "mirror", "a common-centroid current mirror with dummies", length=2.0)
     current.add_argument("--ratio", type=ratio, default=(1, 10), help="unit counts, input first, such as 1:10 or 1:10:10")
     current.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end and dummy rows above and below")
+    current.add_argument("--cascode", type=float, nargs=2, metavar=("W", "L"), help="a cascode of this finger size, um")
+    current.add_argument("--cascoded", type=branches, help="branches under a cascode, 0 being the input, such as 1,2 "
+                                                           "(default: all)")
+    current.add_argument("--middles", type=branches, default=(), help="branches whose middle node is a port MIDn")
+    current.add_argument("--current", type=float, default=20.0, help="largest current of one unit, uA, which sizes "
+                                                                     "the source straps")
 
     matched = device(kinds, "pair", "two interdigitated devices with a shared source", length=1.0)
     matched.add_argument("--fingers", type=int, default=4, help="fingers of each device")
@@ -69,6 +75,13 @@ def ratio(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not unit counts joined by colons, such as 1:10") from None
 
 
+def branches(text):
+    try:
+        return tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not branch numbers joined by commas, such as 1,2") from None
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     layout = db.Layout()
@@ -78,7 +91,9 @@ def main(argv=None):
                               dummies=arguments.dummies, ring=arguments.ring, name=arguments.name)
         elif arguments.primitive == "mirror":
             cell = mirror(layout, kind=arguments.kind, w=arguments.w, l=arguments.l, ratio=arguments.ratio,
-                          dummies=arguments.dummies, ring=arguments.ring, name=arguments.name)
+                          dummies=arguments.dummies, ring=arguments.ring, name=arguments.name,
+                          cascode=arguments.cascode and tuple(arguments.cascode), cascoded=arguments.cascoded,
+                          middles=arguments.middles, current=arguments.current)
         elif arguments.primitive == "pair":
             cell = pair(layout, kind=arguments.kind, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                         dummies=arguments.dummies, ring=arguments.ring, name=arguments.name, pattern=arguments.pattern)

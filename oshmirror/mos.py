@@ -53,8 +53,8 @@ def _draw(device, kind, width, length, fingers, dummies, ring):
 
 
 def enclose(device, ring, stubs, box=None):
-    """Guard ring around box, by default all that the cell holds, and a metal 2 stub from each (x, bottom) of
-    stubs and from the ring's bulk contact up to the top edge, where they become the ports."""
+    """Guard ring around box, by default all that the cell holds, and a metal 2 stub from each (x, bottom) or
+    (x, bottom, width) of stubs and from the ring's bulk contact up to the top edge, where they become the ports."""
     guard = draw_ring(device.layout, ring, inner_box(device) if box is None else box, f"{device.name}_ring")
     device.place(guard)
     top = guard.marker.top
@@ -63,8 +63,9 @@ def enclose(device, ring, stubs, box=None):
     ring_middle = (guard.inner.top + guard.outer.top) // 2
     bulk_stub = guard.outer.left + VIA // 2 + R["via.5a"]
     device.rectangle("via", bulk_stub - VIA // 2, ring_middle - VIA // 2, bulk_stub + VIA - VIA // 2, ring_middle + VIA - VIA // 2)
-    for port, (x, bottom) in {**stubs, "B": (bulk_stub, ring_middle - VIA // 2 - R["m2.5"])}.items():
-        stub = device.rectangle("met2", x - STUB // 2, bottom, x + STUB // 2, top)
+    for port, place in {**stubs, "B": (bulk_stub, ring_middle - VIA // 2 - R["m2.5"])}.items():
+        x, bottom, width = place if len(place) == 3 else (*place, STUB)
+        stub = device.rectangle("met2", x - width // 2, bottom, x + width - width // 2, top)
         device.port(port, "met2", db.Box(stub.left, guard.outer.top, stub.right, top))
     device.ring = guard
     return guard

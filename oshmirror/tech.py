@@ -21,6 +21,9 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
+# typical resistances of the kit's Magic technology file, ohm per square of metal and ohm per cut
+RESISTANCE = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "via": 4.5, "via2": 3.41}
+
 # text and pin purposes of the routing layers
 LABEL = 5
 PIN = 16
@@ -99,6 +102,7 @@ RULES = {
     "m2.4": 55,
     "m2.5": 85,            # enclosure of via in one direction
     "m2.6": 67600,         # area, nm^2
+    "m2.3ab": 280,         # huge metal 2 to metal 2
     # via 2 and metal 3
     "via2.1a": 200,
     "via2.2": 200,
@@ -106,6 +110,7 @@ RULES = {
     "via2.4a": 85,         # metal 2 enclosure in one direction
     "m3.1": 300,
     "m3.2": 300,
+    "m3.3cd": 400,         # huge metal 3 to metal 3
     "m3.4": 65,
     # P+ poly resistor
     "poly.9": 480,         # poly resistor to poly, diffusion and tap

@@ -30,12 +30,17 @@ def layout():
     return db.Layout()
 
 
-def run_script(script, folder):
-    """main(folder) of a design script such as designs/primitives/samples.py"""
+def load_script(script):
+    """a design script such as designs/primitives/samples.py, as a module"""
     spec = importlib.util.spec_from_file_location(Path(script).stem, ROOT / script)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    module.main(folder)
+    return module
+
+
+def run_script(script, folder):
+    """main(folder) of a design script"""
+    load_script(script).main(folder)
 
 
 def strict_run(folder, name, text):

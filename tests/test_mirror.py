@@ -4,8 +4,9 @@ import pytest
 import oshmirror
 from oshmirror import tech
 from oshmirror.cell import Cell
-from oshmirror.mirror import _placement
+from oshmirror.mirror import ROW_EXTRA, _placement
 from oshmirror.ring import out_of_reach
+from oshmirror.rows import pitch
 from oshmirror.structure import check_file
 
 
@@ -31,7 +32,7 @@ def test_bad_parameter_names_itself_and_draws_nothing(layout, parameter, value, 
 
 @pytest.mark.parametrize("ratio", [(1, 10), (10, 1), (1, 10, 10), (2, 4), (4, 2), (4, 4, 2), (1, 2, 2), (3, 8)])
 def test_every_branch_is_centred(ratio):
-    rows, columns, slots = _placement(ratio, 5000, 2000, 1)
+    rows, columns, slots = _placement(ratio, 2 * pitch(2000), 5000 + ROW_EXTRA, 1, pitch(2000))
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     for branch, units in enumerate(ratio):
         places = [place for place, owner in slots.items() if owner == branch]
@@ -41,7 +42,7 @@ def test_every_branch_is_centred(ratio):
 
 
 def test_empty_slots_sit_at_row_ends():
-    rows, columns, slots = _placement((1, 10), 5000, 2000, 1)
+    rows, columns, slots = _placement((1, 10), 2 * pitch(2000), 5000 + ROW_EXTRA, 1, pitch(2000))
     for row in range(rows):
         filled = [column for column in range(columns) if (row, column) in slots]
         assert filled == list(range(filled[0], filled[-1] + 1))

@@ -25,19 +25,32 @@ MIRROR_CASES = [
     ("mirror_pfet", dict(kind="pfet", w=7.0, l=2.0, ratio=(1, 10), dummies=1)),
 ]
 
+# the cascoded mirrors of the current amplifier besides the sample's PX shape, in units of two fingers:
+# the input diodes INP and INN, the nfet diodes X and Y with the drive leg's middle as a port, and the bias PB
+# with cascodes on two of its copies only, shorter than its units; current is the largest of one unit, in uA
+CASCODE_CASES = [
+    ("cascode_input", dict(kind="pfet", w=10.0, l=1.0, ratio=(4, 2, 2), cascode=(10.0, 1.0), current=40)),
+    ("cascode_legs", dict(kind="nfet", w=5.0, l=2.0, ratio=(1, 10, 10, 2), cascode=(5.0, 2.0), cascoded=(1, 2, 3),
+                          middles=(1,), current=65)),
+    ("cascode_bias", dict(kind="pfet", w=10.0, l=4.0, ratio=(1, 2, 2, 2), cascode=(10.0, 1.0), cascoded=(2, 3),
+                          current=20)),
+]
+
 
 def main(folder="build"):
     layout = db.Layout()
     oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, dummies=1, name="sample_nfet").write(folder)
     oshmirror.mos_finger(layout, kind="pfet", w=2.0, l=0.5, fingers=3, dummies=1, name="sample_pfet").write(folder)
     oshmirror.mirror(layout, kind="nfet", w=5.0, l=2.0, ratio=(1, 10), dummies=1, name="sample_mirror").write(folder)
+    oshmirror.mirror(layout, kind="pfet", w=10.0, l=1.0, ratio=(2, 10, 10), dummies=1, cascode=(10.0, 1.0), current=65,
+                     name="sample_cascode_mirror").write(folder)
     oshmirror.pair(layout, kind="pfet", w=4.0, l=1.0, fingers=4, dummies=1, pattern="ABBA", name="sample_pair").write(folder)
     oshmirror.resistor_array(layout, width=2.85, length=7.52, count=2, dummies=1, name="sample_resistors").write(folder)
     oshmirror.guard_ring(layout, kind="ptap", box=(0.0, 0.0, 4.0, 3.0), name="sample_ptap_ring").write(folder)
     oshmirror.guard_ring(layout, kind="nwell", box=(0.0, 0.0, 4.0, 3.0), name="sample_nwell_ring").write(folder)
     for name, arguments in RESISTOR_CASES:
         oshmirror.resistor_array(layout, name=name, **arguments).write(folder)
-    for name, arguments in MIRROR_CASES:
+    for name, arguments in MIRROR_CASES + CASCODE_CASES:
         oshmirror.mirror(layout, name=name, **arguments).write(folder)
 
 
