@@ -102,9 +102,11 @@ def check_cell(layout, cell):
     holes = [Hole(db.Polygon(list(ring.polygon.each_point_hole(index))), number)
              for number, ring in enumerate(rings) for index in range(ring.polygon.holes())]
     rows = _rows(layers, nets, holes)
+    wells = layers["nwell"].merged()
     faults = []
     for row in rows:
-        faults += _row_ends(row, place) + _ring_faults(row, holes, rings, place)
+        faults += _row_ends(row, place) + _ring_faults(row, holes, rings, place) + _well_faults(row, holes, rings,
+                                                                                               wells, place)
     faults += _contact_faults(rows, holes, rings, layers["licon"], place)
     faults += _array_faults(rows, holes, rings, place)
     counts = (len(rows), sum(len(row.gates) for row in rows), len(rings))
@@ -275,6 +277,20 @@ def _ring_faults(row, holes, rings, place):
         if kind != RINGS[gate.kind]:
             faults.append(f"guard ring: {gate.kind} row at {place(row.box)} is in the hole at "
                           f"{place(hole.polygon.bbox())} of {RING_NAMES[kind]}, not of {wanted}")
+    return faults
+
+
+def _well_faults(row, holes, rings, wells, place):
+    """A pfet's body is the N-well under it, which only its N-tap ring ties to VDD, so that well must reach the ring."""
+    faults = []
+    for gate in row.gates:
+        if gate.kind != "pfet" or gate.hole is None or rings[holes[gate.hole].ring].kind != "ntap":
+            continue
+        ring = rings[holes[gate.hole].ring]
+        body = wells.interacting(db.Region(gate.box))
+        if body.interacting(db.Region(ring.polygon)).is_empty():
+            faults.append(f"guard ring: pfet row at {place(row.box)} sits in an N-well that does not reach its "
+                          f"ring's N-tap at {place(ring.polygon.bbox())}")
     return faults
 
 

@@ -548,3 +548,38 @@ def test_mirror_with_strips_fails_without_its_top_dummy_row(gds, tmp_path):
         rows[-1].delete()
     lines, passed = check_file(edited(gds / "mirror_copies.gds", tmp_path / "copies.gds", change))
     assert not passed and any("mirror_copies: mirror dummy rows: highest row" in line for line in lines), lines
+
+
+def cut_well(layout, top):
+    """the N-well cut all along the inside of every hole of the ring, so that the rows sit on wells of their own"""
+    top.flatten(True)
+    holes = db.Region()
+    for polygon in db.Region(top.shapes(layer(layout, "tap"))).merged().each():
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    band = holes.sized(-100) - holes.sized(-200)
+    wells = top.shapes(layer(layout, "nwell"))
+    kept = db.Region(wells) - band
+    wells.clear()
+    wells.insert(kept)
+
+
+@pytest.mark.parametrize("name", ["sample_pfet", "sample_cascode_mirror"])
+def test_pfet_row_on_a_well_cut_off_from_its_ring_fails(gds, tmp_path, name):
+    lines, passed = check_file(edited(gds / f"{name}.gds", tmp_path / "cut.gds", cut_well))
+    assert not passed
+    assert lines and all(": guard ring: pfet row at " in line and "sits in an N-well that does not reach its ring's "
+                         "N-tap" in line for line in lines), lines
+
+
+def test_pfet_row_with_its_well_cut_outside_the_ring_passes(gds, tmp_path):
+    def cut_outside(layout, top):
+        top.flatten(True)
+        wells = top.shapes(layer(layout, "nwell"))
+        outer = db.Region(wells).bbox()
+        kept = db.Region(wells) - (db.Region(outer) - db.Region(outer.enlarged(-100, -100)))
+        wells.clear()
+        wells.insert(kept)
+
+    lines, passed = check_file(edited(gds / "sample_pfet.gds", tmp_path / "trimmed.gds", cut_outside))
+    assert passed, lines
