@@ -10,7 +10,8 @@ def statements(text):
     return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
-@pytest.mark.parametrize("name", ["sample_nfet", "sample_pfet", "sample_mirror", "sample_pair", "sample_resistors", "sample_ptap_ring", "sample_nwell_ring"])
+@pytest.mark.parametrize("name", ["sample_nfet", "sample_pfet", "sample_mirror", "sample_cascode_mirror", "sample_pair",
+                                  "sample_resistors", "sample_ptap_ring", "sample_nwell_ring"])
 def test_primitive_writes_the_expected_subcircuit(tmp_path, name):
     run_script("designs/primitives/samples.py", tmp_path)
     written = (tmp_path / "spice" / f"{name}.spice").read_text()
