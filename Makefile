@@ -3,9 +3,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := primitives transconductor
 # every drawn cell that holds devices
-STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_pair mirror_copies mirror_pfet fvf mult4q
+STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_cascode_mirror sample_pair mirror_copies mirror_pfet \
+	cascode_input cascode_legs cascode_bias fvf mult4q
 
-.PHONY: all layouts check test structure headroom cmfb schematic signoff sizing datasheet clean
+.PHONY: all layouts check test structure drop headroom cmfb schematic signoff sizing datasheet pictures clean
 
 all: layouts
 
@@ -38,6 +39,15 @@ test: layouts
 structure: layouts
 	$(PY) -m oshmirror.structure $(addprefix build/gds/,$(addsuffix .gds,$(STRUCTURE_CELLS)))
 
+# static drop from the S port to every unit's source of the extracted cascoded sample, idle and at 65 uA a unit
+drop: layouts
+	signoff extract signoff/primitives.toml sample_cascode_mirror
+	$(PY) -m sizing.drop build/extracted/sample_cascode_mirror.spice sample_cascode_mirror --out build/drop
+
+# pictures of drawn cells for the README, with the kit's layer colours; outside CI, it rewrites doc/primitives/
+pictures: layouts
+	$(PY) -m oshmirror.picture build/gds/sample_cascode_mirror.gds doc/primitives/sample_cascode_mirror.png
+
 # V_DS - V_DSAT of every iamp device and the quad at idle and at the 1 and 1.8 mA p-p peaks
 headroom: $(VENV)/installed
 	$(PY) -m sizing.headroom --out build/headroom
@@ -56,7 +66,7 @@ signoff: layouts
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	echo; echo "open items (signoff/pending):"; grep -Ev '^\s*(#|$$)' signoff/pending; exit $$status
 
-check: test structure headroom cmfb schematic signoff
+check: test structure drop headroom cmfb schematic signoff
 
 clean:
 	rm -rf build
