@@ -1,7 +1,7 @@
 Design review
 =============
 
-The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners. C1 to C3 come from a review of the current amplifier and the cmfb at the operating point that the sizing study fixed, by a reviewer who had only the request, the plan and the built cells and who ran single devices and small cells at tt, ss, sf and ff. L1 to L5 come from a review of the landed primitives, which drew random parameter sets that the tests never saw, ran them through signoff's DRC and LVS, and probed the structural check with edited copies of the built cells. L6 was found while mending L1, by a second random draw.
+The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners. C1 to C3 come from a review of the current amplifier and the cmfb at the operating point that the sizing study fixed, by a reviewer who had only the request, the plan and the built cells and who ran single devices and small cells at tt, ss, sf and ff. L1 to L5 come from a review of the landed primitives, which drew random parameter sets that the tests never saw, ran them through signoff's DRC and LVS, and probed the structural check with edited copies of the built cells. L6 was found while mending L1, by a second random draw. The layout plan's L1 to L4, written with the words layout plan to keep them apart from those, come from a review of the transconductor's layout plan before any layout, by a reviewer who had only the request, the plan with its Transconductor layout section and the schematics, who solved the mirrors' source networks as drawn, timed runs of a finger-level copy of the schematic and measured the drawn cells.
 
 Where the test or run that covers a finding is not built yet, the table names the step of the plan's order of work that adds it (the oshmirror architecture, Order of work). In order, the steps are the skeleton with fvf and mult4q (1), the sizing study (2), the remaining primitives and the structural check (3), the transconductor schematics and benches (4), the transconductor layout and extraction with the spec faults (5), dac4 (6), and characterisation with the crossing runs (7).
 
@@ -123,7 +123,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - With only capacitance extracted, identical units at equal drain voltage copy exactly, and ``mirror_ratio`` read between -1.1e-10 and 4.2e-10 % at the eleven corners. It caught a miscounted ratio but not the layout's own error.
      - Medium
      - sample_mirror is extracted with ``parasitics = "rc"``.
-     - ``mirror_ratio`` in ``signoff run signoff/primitives.toml`` now reads 0.347 to 0.425 % over the eleven corners, within its 1 %.
+     - ``mirror_ratio`` in ``signoff run signoff/primitives.toml`` read 0.347 to 0.425 % over the eleven corners with one metal 1 bar a row, and reads 0.216 to 0.264 % with the source straps of the layout plan's L2, within its 1 %.
    * - L5, import circle in the sizing study
      - sizing/study.py and sizing/report.py imported each other.
      - Low
@@ -134,5 +134,25 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Medium
      - The contacts are centred on the grid point next to the gate's middle.
      - ``tests/test_mos_finger.py`` draws a device, a pair and a mirror at such lengths and checks every merged vertex against the grid.
+   * - Layout plan L1, CI time with extracted netlists
+     - Magic's netlist keeps every finger and dummy, so iamp, cmfb and mult4q extract to about 1470 devices against 384 in the schematic. A finger-level copy of the schematic with the dummies took 4.3 times the schematic's time for an ac run and 5.5 times for a tran run, and the planned extracted runs came to at least 81 core-minutes before dac4, against 76 on two cores.
+     - High
+     - Three levers that cut no row, corner or sample: KLU in every deck that runs on an extracted netlist, no test that repeats the whole sign-off (the R8 case becomes a ``[[fault]]`` entry on supply_current_idle), and the sign-off simulating Magic's netlist less the dummies whose every terminal is on a supply, through signoff's ``extracted`` key, with the filter as tested product code.
+     - Not covered yet. The iamp layout step (5) times one ac and one tran run of the extracted iamp on one core with and without each lever, and the whole .ci/run under ``taskset -c 0,1``. The cascoded mirror keeps the finger-level subcircuit and the dummies that the estimate counted.
+   * - Layout plan L2, supply drop inside the mirror cells
+     - Each row of a mirror joined its sources through a 0.32 um metal 1 bar and single vias to a 0.33 um metal 3 bus. PX's shape sat up to 24.3 mV from the S port at idle and 39 mV at its 1 mA p-p peak, which would leave the PX diode and legs about 0.10 V at ss 0 C with R_S high.
+     - Medium
+     - Every mirror joins its sources through a metal 1 bar and a metal 2 strap of the same size below each row, with a column of vias at every source column, and a metal 3 bus with via 2 arrays, all sized from the unit current that the call gives, for about 1 mV each. The aim is 5 mV at idle and 10 mV at 65 uA a unit from the S port to any source, with the drive and sense branches within 0.3 mV.
+     - ``make drop`` (``python -m sizing.drop``) on the extracted sample_cascode_mirror, in ``make check``: 2.420 mV at idle and 3.931 mV at 65 uA a unit at worst, with the OUT1 and OUT2 means 0.003 and 0.005 mV apart. The same shape drawn without cascodes by the library before the straps reads 25.0 and 40.7 mV. ``tests/test_drop.py`` holds the script to each aim and compares the drop along cascode_input's strap with a hand calculation (0.708 against 0.805 mV). The extracted iamp's drops come with its layout (step 5).
+   * - Layout plan L3, no check sees headroom after extraction
+     - zout_10k is taken at idle, THD only in the load, and sense_tracking moves by 1 % only after a stack has lost 1 to 2 % at one peak, so a PX stack pushed to about 0.10 V at ss 0 C by wiring moves no locked row.
+     - Medium
+     - The headroom check gains an extracted mode: both peaks held quasi-statically on the extracted netlist, every stack's node voltages read by their schematic names, and each margin taken as the schematic margin less the change of V_DS, at least 0.1 V at every corner.
+     - Not covered yet. The iamp layout step (5) adds the extracted mode to ``make headroom`` with a case just past the limit.
+   * - Layout plan L4, area
+     - As drawn before the cascoded mirror, iamp's rows were 300 to 324 um (pfet) and 209 um (nfet) wide and cmfb's 261 and 292 um, 0.102 to 0.118 mm2 with their channels before the cascodes' own area, against the plan's 0.1 mm2.
+     - Medium
+     - The budget is 0.15 mm2 with an aspect ratio of at most 3 to 1, and the floorplan is fixed again from the drawn cells once the library additions land.
+     - ``pytest -s tests/test_cascode_mirror.py`` draws every cascoded mirror of iamp and prints its size: INP and INN 51.17 by 36.84 um, PX and PY 69.39 by 53.91 um, X and Y 61.21 by 53.78 um and PB 49.45 by 60.88 um, 0.0208 mm2 together. The whole block's area and aspect come from signoff's CELL.area_um2 once it is laid out (step 5).
 
 Later work that changes the architecture gets the same kind of review, and its findings are added to this table.

@@ -68,7 +68,7 @@ For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor
 
 iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's own current, which grows with the square of the inputs, is never multiplied by 10. Each input diode (4 pfet units of 20/1 um) holds its quad drains at 3.63 to 3.91 V over the corners and copies half of its sum into two difference nodes. X receives half of I1 + I3 and a fixed I0 of 40 uA and gives up half of I2 + I4 through the nfet diode NB, so it carries I0 + D/2, and Y carries I0 - D/2. X and Y are nfet diodes of one 10/2 um unit. Each feeds two legs of 10 units and, through a copy of 2 units, a pfet diode of 2 units (PX from X, PY from Y) that feeds two pfet legs of 10 units of 20/1 um. The pfet at OUTP thus carries 10 I0 + 5 D and the nfet at OUTP 10 I0 - 5 D, so OUTP sources 10 D, and every leg idles at 0.4 mA. The sense copy is built the same way on the same diodes.
 
-Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. Every mirror is written as repeated units in counts that oshmirror.mirror accepts, but the mirrors of INP, INN, PX and PY have their gate on the cascode's drain rather than on the input's own drain, which the mirror primitive does not draw yet. No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction acts at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate. The iamp bench stands in for it with a source that holds the output common mode at VREF.
+Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes under a cascode, so that diode and copies sit at one V_SD, because the output conductance of a 5 V pfet at l = 1 um is large. The nfet diodes X and Y are plain diodes and their legs sit lower, so the gain reads 0.2 to 0.6 % below 10. The cascode gates come from diodes at a high current density fed from IBIAS. Every mirror is written as repeated units in counts that oshmirror.mirror accepts, and the mirrors of INP, INN, PX and PY have their gate on the cascode's drain rather than on the input's own drain, which the cascoded mirror draws when its input is cascoded (see Library). No pfet is between 1.5 and 3 um long, because the kit's ff model gives the 5 V pfet in that range a substrate current of 14 % of its drain current at 3 V and 0 C (`pytest -s tests/test_iamp_models.py`), and that current would add itself to the copies. The cmfb's correction acts at CORP and CORN, below the drive legs' nfet cascodes, so that it is cascoded by them and never touches a mirror gate. The iamp bench stands in for it with a source that holds the output common mode at VREF.
 
 The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak.
 
@@ -189,18 +189,40 @@ device.write("build")   # build/gds/NAME.gds, build/spice/NAME.spice, build/pins
 | function | parameters |
 |---|---|
 | `mos_finger(layout, kind, w, l, fingers, dummies, ring, name)` | kind nfet or pfet, w of one finger and l in um, dummies at each end, ring ptap for the nfet and nwell for the pfet |
-| `mirror(layout, kind, w, l, ratio, dummies, ring, name)` | units of two w/l fingers sharing a drain, ratio the unit count of each branch with the diode-connected input first, dummies at each row end and dummy rows above and below |
+| `mirror(layout, kind, w, l, ratio, dummies, ring, name, cascode, cascoded, middles, current)` | units of two w/l fingers sharing a drain, ratio the unit count of each branch with the diode-connected input first, dummies at each row end and dummy rows above and below, cascode (w, l) of a cascode finger over each finger of the branches numbered in cascoded (0 is the input, all by default), middles the branches whose middle node is a port, current the largest current of one unit in uA (20 by default) |
 | `pair(layout, kind, w, l, fingers, dummies, ring, name, pattern)` | two devices of fingers fingers each on one diffusion with a shared source, pattern ABBA or ABAB |
 | `resistor_array(layout, width, length, count, dummies, ring, name)` | count sky130_fd_pr__res_high_po segments of one width class (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body length in um, dummies at each end tied to the ring, ports A1, B1, A2, B2 and so on, and B |
 | `guard_ring(layout, kind, box, name)` | kind ptap or nwell, box (left, bottom, right, top) in um that the ring encloses |
 
 The mirror places its units on the grid nearest to square on which every branch has its centroid at the centre: slots are taken in pairs mirrored through the centre, from the centre outwards, so that the branches interleave, and a branch with an odd count holds the centre slot. Only one branch can do so, so a ratio such as 1:3 is refused. Slots left empty become dummies at row ends. Its ports are IN (the input's drain and the common gate), OUT1, OUT2 and so on, S and B. The pair's ports are DA, DB, GA, GB, S and B. Both join their rows through metal 3 buses at their right edge, inside the ring.
 
+A cascoded mirror stacks the cascode on each unit's own diffusion, so a cascoded unit reads S, mirror finger, middle, cascode finger, drain, cascode finger, middle, mirror finger, S, and the cascode's w must be the unit's. Each branch's middle nodes are joined (MID0 for the input, MIDn for OUTn), and every cascode gate is on the port CAS. A cascoded input has its common gate on its cascode's drain, IN, and an input that `cascoded` leaves out is a plain diode. A unit without a cascode in a cascoded mirror keeps the cascoded unit's width and centre, with its two fingers in the middle between dummies of the cascode's length, so every branch stays centred. The subcircuit has one line for each finger, as the plain mirror's, and never m=. A cascode on a branch that does not exist, a cascode length below poly.13, a cascode width other than the unit's and a middle port on a branch without a cascode are refused. The current amplifier's mirrors are drawn as below, each iamp.spice unit as two fingers of half its width (`pytest -s tests/test_cascode_mirror.py`, which holds each subcircuit to iamp.spice).
+
+| mirror of iamp | call | drawn size |
+|---|---|---|
+| INP, INN | `mirror(kind="pfet", w=10, l=1, ratio=(4, 2, 2), cascode=(10, 1), current=40)` | 51.17 by 36.84 um |
+| PX, PY | `mirror(kind="pfet", w=10, l=1, ratio=(2, 10, 10), cascode=(10, 1), current=65)` | 69.39 by 53.91 um |
+| X, Y | `mirror(kind="nfet", w=5, l=2, ratio=(1, 10, 10, 2), cascode=(5, 2), cascoded=(1, 2, 3), middles=(1,), current=65)`, MID1 being CORN or CORP | 61.21 by 53.78 um |
+| PB | `mirror(kind="pfet", w=10, l=4, ratio=(1, 2, 2, 2), cascode=(10, 1), cascoded=(2, 3), current=20)` | 49.45 by 60.88 um |
+
+Every mirror, plain or cascoded, joins the sources of a row through a metal 1 bar below the row with a metal 2 strap of the same size on it, fed at every source column through a column of vias, and the rows through a metal 3 bus at the right that ends in a landing and a port stub as wide as itself. From `current` the mirror sizes the bar for about 1 mV along its row and the bus for about 1 mV over the cell's height, with the sheet resistances of the kit's Magic technology file (oshmirror/tech.py). The bar stays below 3 um, so that it never becomes huge metal. `make drop` extracts sample_cascode_mirror with the resistance of its wiring and runs `python -m sizing.drop`, which holds every unit at the diode's voltage with 40 uA (idle) and 65 uA (the 1 mA p-p peak) a unit at tt 27 C and reads the drop from the S port to the source terminal of every unit. It fails above 5 mV at idle, above 10 mV at the peak, or when the mean drops of the drive and sense branches (OUT1 and OUT2) are more than 0.3 mV apart. The same shape drawn without cascodes by the library before the straps (6e0d6c0), with one 0.32 um metal 1 bar a row and single vias, reads 25.0 and 40.7 mV, with drive and sense 0.29 and 0.47 mV apart. About 1.5 mV of the drop at 65 uA is common to every unit: Magic gives each finger's source terminal a resistance of its own, 47 ohm on the finger that reads the largest drop.
+
+| sample_cascode_mirror, `make drop` | largest drop | branch means, IN, OUT1, OUT2 |
+|---|---|---|
+| idle, 40 uA a unit | 2.420 mV | 2.235, 2.155, 2.152 mV |
+| peak, 65 uA a unit | 3.931 mV | 3.631, 3.502, 3.497 mV |
+
+tests/test_drop.py holds the script to each aim just inside and just past, picks the largest drop in either order, and fails on a garbled netlist or a source that the run did not print. It also compares the drop along one strap with a hand calculation: cascode_input stands in one row, so the spread over its interior source columns at 65 uA a unit is the drop along its bar and strap, 0.708 mV extracted against 0.805 mV from the sheet resistance, 0.516 ohm a unit length.
+
+![sample_cascode_mirror](doc/primitives/sample_cascode_mirror.png)
+
+sample_cascode_mirror (PX's shape, 69.4 by 53.9 um), rendered by `make pictures` (`python -m oshmirror.picture`, KLayout's own renderer with the kit's layer colours): two rows of eleven units between dummy rows, the metal 2 drain and middle straps across each row, the cascode gate pads and the IN poly bar above it, the source bar and strap below it, and the buses at the right with the wide S bus last.
+
 Every diffusion must lie within 15 um of a contact on a tap of the other type (LU.2 for N-diffusion and a P-tap, LU.3 for P-diffusion and an N-tap), measured in x and y apart from the contact's centre, as Magic does. The library counts the channel as diffusion, which Magic does not, so its limit is a little tighter than the kit's deck. Where the ring alone would leave a middle row of a mirror out of reach, the mirror puts a tap strip across the ring between two rows, drawn with the cross-section of a ring side and abutting the ring at both ends, so the strip is part of the ring and adds nothing to the subcircuit. Strips are placed from the bottom up, each as late as the rows allow. At l = 2 um a 1:10 nfet mirror needs its first strip at units of 4.33 um, and mirror_copies (nfet 1:10:10 of 10/2 um units) carries two. A device whose fingers are too wide to be reached even between two strips (a 12-finger pfet pair at l = 2 um beyond w = 27.04 um, for example) is refused with a ValueError that names w and the rule.
 
-A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise), and a bad parameter exits with status 2 and one line.
+A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise, and `mirror --ratio 1:10:10:2 --cascode 5 2 --cascoded 1,2,3 --middles 1 --current 65` for a cascoded mirror), and a bad parameter exits with status 2 and one line.
 
-`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
+`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
 ## Use
 
@@ -208,21 +230,34 @@ On a fresh machine:
 
 ```
 make          # builds every layout, netlist and pin list into build/
-make check    # the tests, the structural check, the iamp headroom, the cmfb loop, the iamp and cmfb rows, signoff run of every configuration, then the open items
+make check    # the tests, the structural check, the mirror's source drop, the iamp headroom, the cmfb loop, the iamp and cmfb rows, signoff run of every configuration, then the open items
 make sizing   # the sizing study, outside CI; it rewrites doc/sizing/
 make datasheet  # both transconductor benches at every corner and over the samples, outside CI; it rewrites doc/transconductor/
+make pictures # pictures of drawn cells, outside CI; it rewrites doc/primitives/
 ```
 
 The Makefile installs the package and its test extra into build/venv, and `make sizing` and `make datasheet` add matplotlib for their plots. The tools it needs are on the machine: Python 3.10 or newer, GNU make, and `signoff`, which runs the kit's KLayout DRC deck, Magic's DRC and extraction, netgen LVS and the benches. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the one list of unmet figures and unbuilt parts, which `make check` prints at the end.
 
 | configuration | cells |
 |---|---|
-| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), and two large mirror cases (mirror_copies, nfet 1:10:10 of 10/2 um units as in iamp's legs, and mirror_pfet, pfet 1:10 of 7/2 um units, drawn before iamp chose 20/1 um pfet units), each case held to the netlist its primitive writes. sample_mirror is extracted with the resistance of its wiring, so the mirror ratio row includes the layout's own error, 0.35 to 0.42 % over the eleven corners in `signoff run signoff/primitives.toml`. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the mirror's ratio error with its output held at the input's voltage, the pair's offset and the difference of two neighbouring resistor segments, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
+| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) and the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
 | signoff/transconductor.toml | fvf, mult4q and rsense, the ac and tran benches, which hold the schematic to every row while iamp, cmfb and transconductor have no layout, and the iamp and supply benches, which no row uses |
 | signoff/iamp.toml | the transconductor configuration with iamp's own rows, for `signoff sim` on the schematic only |
 | signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
 The limits files beside them are locked copies and are never edited.
+
+The primitives configuration adds rows of the project's own for the cascoded sample. Its ratio error is held within 1 % at every corner like mirror_ratio, and its mean over the 40 samples within 1 %. Its sigma and the errors with an output 1 V from the diode are measured only. In the match bench the cascoded sample copies 80 uA at PX's idle, with its cascode gate on a 5.15/4 um pfet diode at 20 uA as PCAS in iamp, OUT1 at the diode's voltage and OUT2 1 V below it. A second copy has its cascode gates at 0 V, where the cascodes are switches and the units work as a plain mirror's. From `signoff run signoff/primitives.toml` on the extracted samples:
+
+| figure | row | over the eleven corners | 40 samples at tt 27 C |
+|---|---|---|---|
+| mirror_ratio_pct, plain 1:10, output at the diode | within 1 % | 0.216 (ss 70 C) to 0.264 % (ff 0 C) | sigma 1.21 % |
+| mirror_ratio_1v_pct, output 1 V above the diode | measured | 1.008 to 1.116 % (sf 0 C) | |
+| cascode_ratio_pct, OUT1 at the diode | within 1 %, mean within 1 % | 0.057 (ss 70 C) to 0.067 % (ff 0 C) | mean -0.029 %, sigma 1.47 % |
+| cascode_ratio_1v_pct, OUT2 1 V below the diode | measured | 0.246 to 0.313 % (fs 70 C) | |
+| shorted_ratio_1v_pct, cascodes as switches, 1 V below | measured | 5.42 to 6.36 % (fs 70 C) | |
+
+The cascode holds the copy within 0.31 % where the same units alone lose 5.4 to 6.4 %. The sigma of 1.47 % is that of a 1:5 copy of single 20/1 um pfet units, two in the diode and ten in the copy. In iamp the drive and sense copies share that diode, so its share cancels in drive_sense_pct. `tests/test_match_bench.py` runs the bench on the library's netlists at tt 27 C and holds cascode_ratio_pct to the drawn ratio: 0 % as drawn and -20 % and +20 % with two units moved from one copy to the other (2:8:12 and 2:12:8).
 
 ## CI time
 
