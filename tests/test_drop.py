@@ -118,5 +118,5 @@ def test_one_row_strap_against_a_hand_calculation(tmp_path):
     assert len(interior) == 7 and len(terminals) == 16 and run[0] == kind
     measured = max(interior) - min(interior)
     print(f"\nstrap of cascode_input at {POINTS['peak']:g} uA a unit: {measured:.3f} mV extracted, {hand:.3f} mV "
-          f"by hand ({segment:.3f} ohm a unit)")
+          f"from the sheet resistance ({segment:.3f} ohm a unit)")
     assert measured == pytest.approx(hand, rel=0.3)
