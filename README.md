@@ -261,19 +261,20 @@ The cascode holds the copy within 0.31 % where the same units alone lose 5.4 to 
 
 ## CI time
 
-CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine on 2026-12-23: on all 8 cores at ed96dd7, and at d287fcf, whose code is the same, under `taskset -c 0,1` for two cores. The whole .ci/run on two cores ran under `taskset -c 2,3` at the same time as the steps on cores 0 and 1. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
+CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine on 2026-12-23. The rows that the cascoded mirror changed (build, tests, structural check, source drop, the primitives sign-off and the whole .ci/run) were measured at 31c5854: on all 8 cores, and under `taskset -c 2,3` for two cores while the whole .ci/run ran under `taskset -c 0,1`. The other rows are from ed96dd7 on 8 cores and d287fcf, whose code is the same, on two cores, where the whole .ci/run took 1335 s under the same split. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | 26 s | 26 s |
-| tests | `make test` | 389 s | 756 s |
-| structural check | `make structure` | 2 s | 3 s |
+| build | `make` | 18 s | 16 s |
+| tests | `make test` | 310 s | 575 s |
+| structural check | `make structure` | 3 s | 3 s |
+| source drop of the cascoded sample | `make drop` | 7 s | 8 s |
 | iamp headroom | `make headroom` | 7 s | 23 s |
 | cmfb loop | `make cmfb` | 9 s | 47 s |
 | iamp and cmfb rows on the schematic | `make schematic` | 32 s | 129 s |
 | tran bench, eleven corners at both amplitudes | `signoff sim signoff/transconductor.toml tran --schematic` | 35 s | 113 s |
 | sign-off | `signoff run signoff/transconductor.toml` | 70 s | 303 s |
-| sign-off | `signoff run signoff/primitives.toml` | 16 s | 40 s |
-| all | `bash .ci/run` | 431 s | 1335 s |
+| sign-off | `signoff run signoff/primitives.toml` | 25 s | 71 s |
+| all | `bash .ci/run` | 438 s | 978 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, three runs of the match deck, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. The R8 case among them runs `signoff run --only spec`, so the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes (239 s of the tests on two cores), and the other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 18 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes, on the schematic. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one extracted tran run when those exist.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. The R8 case among them runs `signoff run --only spec`, so the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes (239 s of the tests on two cores), and the other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 22 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes, on the schematic. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one extracted tran run when those exist.
