@@ -1,5 +1,7 @@
 import importlib.util
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -51,3 +53,22 @@ def strict_run(folder, name, text):
     errors = re.findall(r"^.*(?:error|no such|not found|unknown).*$", output, re.M | re.I)
     assert not errors, errors
     return (folder / "ngspice.log").read_text()
+
+
+def statements(text):
+    """the lines of a netlist that are not comments, with white space folded"""
+    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def run_command_line(*arguments, cwd):
+    """python -m oshmirror with arguments"""
+    return subprocess.run([sys.executable, "-m", "oshmirror", *arguments], cwd=cwd, capture_output=True, text=True)
+
+
+def without_child(cell, name):
+    """the cell with its instances of the child cell name deleted"""
+    child = cell.layout.cell(name)
+    for instance in list(cell.cell.each_inst()):
+        if instance.cell_index == child.cell_index():
+            instance.delete()
+    return cell

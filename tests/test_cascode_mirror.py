@@ -1,12 +1,10 @@
 import re
-import subprocess
-import sys
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import load_script
+from conftest import load_script, run_command_line as run, statements, without_child
 
 import oshmirror
 from oshmirror.structure import check_file
@@ -40,10 +38,6 @@ IAMP = {
 }
 # the drive legs' cascode drains, which iamp names by the output they reach
 OUTPUTS = {"CORN_DRAIN": "OUTN", "CORP_DRAIN": "OUTP"}
-
-
-def statements(text):
-    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
 def groups(lines, nets=None):
@@ -133,10 +127,6 @@ def test_input_under_a_cascode_has_its_gate_on_the_cascode_drain(layout):
                                                         ("MID1", "IN", "S"), ("OUT1", "CAS", "MID1")}
 
 
-def run(*arguments, cwd):
-    return subprocess.run([sys.executable, "-m", "oshmirror", *arguments], cwd=cwd, capture_output=True, text=True)
-
-
 def test_command_line_draws_a_cascoded_mirror(tmp_path):
     result = run("mirror", "--kind", "nfet", "--w", "5", "--l", "2", "--ratio", "1:10:10:2", "--cascode", "5", "2",
                  "--cascoded", "1,2,3", "--middles", "1", "--current", "65", "--name", "cli_cascode",
@@ -177,15 +167,6 @@ def test_cascoded_mirrors_pass_the_structural_check_in_every_orientation(tmp_pat
     assert passed, lines
 
 
-def without(cell, name):
-    """the cell with its instance of the child cell name deleted"""
-    child = cell.layout.cell(name)
-    for instance in list(cell.cell.each_inst()):
-        if instance.cell_index == child.cell_index():
-            instance.delete()
-    return cell
-
-
 @pytest.mark.parametrize("child, words", [
     ("unit_row0", "mirror dummy rows: lowest row"),
     ("unit_row3", "mirror dummy rows: highest row"),
@@ -193,5 +174,5 @@ def without(cell, name):
 ])
 def test_cascoded_mirror_without_a_dummy_row_or_its_ring_fails(layout, tmp_path, child, words):
     cell = oshmirror.mirror(layout, name="unit", **dict(PFET_UNIT, ratio=(2, 10, 10), current=65))
-    lines, passed = check_file(without(cell, child).write(tmp_path)["gds"])
+    lines, passed = check_file(without_child(cell, child).write(tmp_path)["gds"])
     assert not passed and any(words in line for line in lines), lines

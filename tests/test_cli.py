@@ -1,11 +1,5 @@
-import subprocess
-import sys
-
 import pytest
-
-
-def run(*arguments, cwd):
-    return subprocess.run([sys.executable, "-m", "oshmirror", *arguments], cwd=cwd, capture_output=True, text=True)
+from conftest import run_command_line as run
 
 
 def test_writes_three_files(tmp_path):

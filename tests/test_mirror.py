@@ -1,5 +1,6 @@
 import klayout.db as db
 import pytest
+from conftest import without_child
 
 import oshmirror
 from oshmirror import tech
@@ -70,11 +71,7 @@ def test_drawn_mirrors_pass_the_structural_check(layout, tmp_path, kind, ratio):
 
 def test_mirror_without_its_bottom_dummy_row_fails_the_structural_check(layout, tmp_path):
     cell = oshmirror.mirror(layout, kind="nfet", w=2.0, l=1.0, ratio=(1, 4), name="unit")
-    bottom = layout.cell("unit_row0")
-    for instance in list(cell.cell.each_inst()):
-        if instance.cell_index == bottom.cell_index():
-            instance.delete()
-    lines, passed = check_file(cell.write(tmp_path)["gds"])
+    lines, passed = check_file(without_child(cell, "unit_row0").write(tmp_path)["gds"])
     assert not passed and any("mirror dummy rows: lowest row" in line for line in lines), lines
 
 

@@ -1,13 +1,9 @@
 from pathlib import Path
 
 import pytest
-from conftest import run_script
+from conftest import run_script, statements
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def statements(text):
-    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
 @pytest.mark.parametrize("name", ["sample_nfet", "sample_pfet", "sample_mirror", "sample_cascode_mirror", "sample_pair",

@@ -1,10 +1,10 @@
 import os
 import re
 import subprocess
-import sys
 
 import klayout.db as db
 import pytest
+from conftest import run_command_line as run
 
 import oshmirror
 from oshmirror import tech
@@ -35,10 +35,6 @@ def crowded(metal):
         if not wide.is_empty():
             pairs += (own & wide.sized(WIDE_SPACE)).separation_check(metal - own, WIDE_SPACE)
     return pairs
-
-
-def run(*arguments, cwd):
-    return subprocess.run([sys.executable, "-m", "oshmirror", *arguments], cwd=cwd, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("parameter, value, rule", [
