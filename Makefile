@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := primitives transconductor
 # every drawn cell that holds devices
 STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_cascode_mirror sample_pair mirror_copies mirror_pfet \
-	cascode_input cascode_legs cascode_bias fvf mult4q
+	cascode_input cascode_legs cascode_bias fvf mult4q iamp
 
 .PHONY: all layouts check test structure drop headroom cmfb schematic signoff sizing datasheet pictures clean
 
@@ -58,7 +58,7 @@ cmfb: $(VENV)/installed
 
 # the own rows of iamp and the cmfb, on the schematic; both run even after a failure
 schematic:
-	@status=0; signoff sim signoff/iamp.toml iamp --schematic || status=1; \
+	@status=0; signoff sim signoff/transconductor.toml iamp --schematic || status=1; \
 	signoff sim signoff/cmfb.toml cmfb --schematic || status=1; exit $$status
 
 # every configuration runs even after a failure, and the open items are printed last

@@ -2,6 +2,8 @@ import klayout.db as db
 
 from . import tech
 from .cell import new_cell
+from .parameters import nanometres
+from .rows import cut_array
 
 R = tech.RULES
 STUB = 300
@@ -104,3 +106,263 @@ def _free(taken, left, right):
     if x > right:
         raise ValueError("the row is too narrow for its port stubs")
     return x - x % tech.GRID
+
+
+# two rows facing one channel
+RAIL = 12000
+TIE = 1800
+TIE_CLEARANCE = 600
+PAD = 750
+VIA3 = R["via3.1"]
+M4_STUB = VIA3 + 2 * R["m4.3"]
+M3_PAD = VIA2 + 2 * R["m3.4"]
+PORT_LENGTH = 1000
+SIDES = ("left", "right")
+
+
+def channel_block(layout, name, lower, upper, connections, ports, widths=None, pairs=(), rail=12.0):
+    """Two rows of cells facing one routing channel, with VSS and VDD rails on metal 4.
+
+    lower and upper list (instance, Cell) or (instance, Cell, "mirrored") left to right. The lower row holds the
+    nfet cells with their ports on the channel; the upper row's cells are turned over so that their ports face
+    it. A mirrored cell is also flipped left to right. Each row is centred on x = 0 and packed with the least
+    gap, so a row whose cells read the same from both ends, mirrored on the right, is a mirror image about
+    x = 0.
+
+    connections maps each net to its (instance, port) pins. The pins on VSS (lower row) and VDD (upper row) are
+    tied at the pin, through via 2 and via 3 arrays, to a rail of rail um on metal 4 that runs over the row's
+    edge on the channel, so no supply current flows in a track; both rails are ports, labelled at x = 0. Every
+    other net gets a metal 3 track in the channel, its own width from widths (um, 0.4 by default), with metal 2
+    stubs from the lower row's pins and metal 4 stubs from the upper row's. Nets that share no x share a track
+    level, and each pair of pairs takes one level where both fit. ports maps each signal net that is a port of
+    the block to the side, "left" or "right", where its track ends on the block's edge.
+    """
+    rail = nanometres("rail", rail, 10000, "the least supply rail")
+    rows = {"lower": _row_list("lower", lower), "upper": _row_list("upper", upper)}
+    cells = {}
+    for row in rows.values():
+        for instance, child, _ in row:
+            if instance in cells:
+                raise ValueError(f"lower, upper: two instances are named {instance}")
+            cells[instance] = child
+    row_of = {instance: side for side, row in rows.items() for instance, _, _ in row}
+    pinned = {}
+    for net, pins in connections.items():
+        for instance, port in pins:
+            if instance not in cells:
+                raise ValueError(f"connections: {net} names no instance {instance}")
+            if port not in cells[instance].ports:
+                raise ValueError(f"connections: {instance} has no port {port}")
+            if (instance, port) in pinned:
+                raise ValueError(f"connections: {instance}.{port} is on {pinned[instance, port]} and {net}")
+            pinned[instance, port] = net
+    for instance, child in cells.items():
+        loose = [port for port in child.ports if (instance, port) not in pinned]
+        if loose:
+            raise ValueError(f"connections: {instance} leaves {', '.join(loose)} unconnected")
+    for supply, side in (("VSS", "lower"), ("VDD", "upper")):
+        if supply not in connections:
+            raise ValueError(f"connections: no pin is on {supply}")
+        wrong = [f"{instance}.{port}" for instance, port in connections[supply] if row_of[instance] != side]
+        if wrong:
+            raise ValueError(f"connections: {', '.join(wrong)} on {supply} must stand in the {side} row, under its rail")
+    signals = [net for net in connections if net not in ("VSS", "VDD")]
+    for net, side in ports.items():
+        if net not in signals:
+            raise ValueError(f"ports: {net} is not a signal net of connections")
+        if side not in SIDES:
+            raise ValueError(f"ports: {net} ends on {side!r}, not on left or right")
+    sizes = {}
+    for net, value in (widths or {}).items():
+        if net not in signals:
+            raise ValueError(f"widths: {net} is not a signal net of connections")
+        sizes[net] = nanometres(f"widths[{net}]", value, TRACK, "the least track")
+    sizes = {net: sizes.get(net, TRACK) for net in signals}
+    for first, second in pairs:
+        for net in (first, second):
+            if net not in signals:
+                raise ValueError(f"pairs: {net} is not a signal net of connections")
+
+    block = new_cell(layout, name)
+
+    # placement in x, each row centred on one centre line
+    gaps = {}
+    for side, row in rows.items():
+        gap = WELL_GAP if any(_well_box(child) for _, child, _ in row) else GAP
+        gaps[side] = [gap] * (len(row) - 1)
+    totals = {side: sum(child.bbox().width() for _, child, _ in row) + sum(gaps[side]) for side, row in rows.items()}
+    # A row's centre lies half a grid step off x = 0 where its width is an odd number of grid steps; a row with
+    # an even count of cells widens its middle gap by one step so that both centres coincide.
+    if totals["lower"] % (2 * tech.GRID) != totals["upper"] % (2 * tech.GRID):
+        side = next((side for side in ("lower", "upper") if len(rows[side]) % 2 == 0), None)
+        if side is not None:
+            gaps[side][len(rows[side]) // 2 - 1] += tech.GRID
+            totals[side] += tech.GRID
+    transforms, extents = {}, {}
+    for side, row in rows.items():
+        x = -((totals[side] - totals[side] % (2 * tech.GRID)) // 2)
+        start = x
+        for index, (instance, child, mirrored) in enumerate(row):
+            transforms[instance] = (x, mirrored)
+            x += child.bbox().width() + (gaps[side][index] if index < len(gaps[side]) else 0)
+        extents[side] = (start, x)
+    left = min(extent[0] for extent in extents.values())
+    right = max(extent[1] for extent in extents.values())
+
+    def place(instance, bottom_of_upper=None):
+        x, mirrored = transforms[instance]
+        box = cells[instance].bbox()
+        if bottom_of_upper is None:
+            if mirrored:
+                return db.Trans(db.Trans.M90, x + box.right, -box.top)
+            return db.Trans(x - box.left, -box.top)
+        if mirrored:
+            return db.Trans(db.Trans.R180, x + box.right, bottom_of_upper + box.top)
+        return db.Trans(db.Trans.M0, x - box.left, bottom_of_upper + box.top)
+
+    def pin_x(instance, port):
+        box = cells[instance].ports[port].box.transformed(place(instance, 0 if row_of[instance] == "upper" else None))
+        return box.center().x
+
+    # track levels, pairs first where both fit on one
+    spans = {}
+    for net in signals:
+        xs = [pin_x(instance, port) for instance, port in connections[net]]
+        if net in ports:
+            xs.append(left if ports[net] == "left" else right)
+        spans[net] = (max(left, min(xs) - sizes[net] // 2), min(right, max(xs) + sizes[net] // 2))
+    levels = []
+
+    def fits(level, net):
+        low, high = spans[net]
+        return all(high + R["m3.3cd"] <= spans[other][0] or spans[other][1] + R["m3.3cd"] <= low for other in level)
+
+    paired = {net: partner for first, second in pairs for net, partner in ((first, second), (second, first))}
+    done = set()
+    for net in sorted(signals, key=lambda item: spans[item][0]):
+        if net in done:
+            continue
+        group = [net]
+        partner = paired.get(net)
+        if partner is not None and partner not in done and fits([net], partner):
+            group.append(partner)
+        for level in levels:
+            if all(fits(level, member) for member in group):
+                level.extend(group)
+                break
+        else:
+            levels.append(list(group))
+        done.update(group)
+
+    # heights in the channel, bottom up
+    y = TIE + TIE_CLEARANCE
+    centres = {}
+    for level in levels:
+        height = max(sizes[net] for net in level)
+        for net in level:
+            centres[net] = y + height // 2
+        y += height + (R["m3.3cd"] if height >= R["HugeM"] else R["m3.2"])
+    pad_bottom = y - R["m3.2"] + TIE_CLEARANCE
+    tie_bottom = pad_bottom + PAD + TIE_CLEARANCE
+    channel_top = tie_bottom + TIE
+
+    for instance in cells:
+        trans = place(instance, channel_top if row_of[instance] == "upper" else None)
+        block.cell.insert(db.CellInstArray(cells[instance].cell.cell_index(), trans))
+        transforms[instance] = trans
+    for side, row in rows.items():
+        boxes = [cells[instance].bbox().transformed(transforms[instance]) for instance, _, _ in row]
+        block.rectangle("hvi", min(box.left for box in boxes), min(box.bottom for box in boxes),
+                        max(box.right for box in boxes), max(box.top for box in boxes))
+
+    def pin(instance, port):
+        return cells[instance].ports[port].box.transformed(transforms[instance])
+
+    # supply ties and rails
+    for supply, band in (("VSS", (0, TIE)), ("VDD", (tie_bottom, channel_top))):
+        for instance, port in connections[supply]:
+            _tie(block, pin(instance, port), band, supply == "VDD")
+    lower_rail = block.rectangle("met4", left, TIE - rail, right, TIE)
+    upper_rail = block.rectangle("met4", left, tie_bottom, right, tie_bottom + rail)
+    for supply, rail_box in (("VSS", lower_rail), ("VDD", upper_rail)):
+        block.port(supply, "met4", db.Box(-rail // 2, rail_box.bottom, rail // 2, rail_box.top))
+
+    # tracks and stubs
+    tracks = {}
+    for net in signals:
+        low, high = spans[net]
+        centre = centres[net]
+        tracks[net] = block.rectangle("met3", low, centre - sizes[net] // 2, high, centre + sizes[net] - sizes[net] // 2)
+        for instance, port in connections[net]:
+            box = pin(instance, port)
+            if row_of[instance] == "lower":
+                _lower_stub(block, box, tracks[net])
+            else:
+                _upper_stub(block, box, tracks[net], pad_bottom)
+        if net in ports:
+            track = tracks[net]
+            end = track.left if ports[net] == "left" else track.right - PORT_LENGTH
+            block.port(net, "met3", db.Box(end, track.bottom, end + PORT_LENGTH, track.top))
+    rows_box = db.Box(left, min(cells[instance].bbox().transformed(transforms[instance]).bottom for instance in cells),
+                      right, max(cells[instance].bbox().transformed(transforms[instance]).top for instance in cells))
+    block.rectangle("boundary", rows_box.left, rows_box.bottom, rows_box.right, rows_box.top)
+    block.tracks = tracks
+    block.rails = {"VSS": lower_rail, "VDD": upper_rail}
+    return block
+
+
+def _row_list(name, row):
+    if isinstance(row, (str, bytes)) or not isinstance(row, (list, tuple)) or not row:
+        raise ValueError(f"{name}: give a list of (instance, Cell) or (instance, Cell, 'mirrored')")
+    found = []
+    for entry in row:
+        if not isinstance(entry, (list, tuple)) or len(entry) not in (2, 3):
+            raise ValueError(f"{name}: {entry!r} is not (instance, Cell) or (instance, Cell, 'mirrored')")
+        if len(entry) == 3 and entry[2] != "mirrored":
+            raise ValueError(f"{name}: {entry[0]} is marked {entry[2]!r}, not 'mirrored'")
+        found.append((entry[0], entry[1], len(entry) == 3))
+    return found
+
+
+def _tie(block, pin, band, upper):
+    """via 2 and via 3 arrays from a supply pin to its rail, in the band between the row and the channel;
+    the via 2 cuts stand in the half next to the row and the via 3 cuts in the other, never stacked"""
+    bottom, top = band
+    middle = (bottom + top) // 2
+    if upper:
+        block.rectangle("met2", pin.left, middle, pin.right, pin.top)
+        near, far = db.Box(pin.left, middle, pin.right, top), db.Box(pin.left, bottom, pin.right, middle)
+    else:
+        block.rectangle("met2", pin.left, pin.bottom, pin.right, middle)
+        near, far = db.Box(pin.left, bottom, pin.right, middle), db.Box(pin.left, middle, pin.right, top)
+    widen = max(0, M3_PAD - pin.width())
+    metal = block.rectangle("met3", pin.left - widen // 2, bottom, pin.right + widen - widen // 2, top)
+    cut_array(block, "via2", near, VIA2, R["via2.2"], (R["via2.4"], R["via2.4a"]))
+    far = db.Box(metal.left, far.bottom, metal.right, far.top)
+    cut_array(block, "via3", far, VIA3, R["via3.2"], (R["m4.3"], R["via3.5"]))
+
+
+def _lower_stub(block, pin, track):
+    x = pin.center().x
+    cuts = _cut_box(x, track)
+    block.rectangle("met2", x - STUB // 2, pin.bottom, x + STUB - STUB // 2, cuts.top + R["via2.4a"])
+    cut_array(block, "via2", cuts, VIA2, R["via2.2"], 0)
+
+
+def _upper_stub(block, pin, track, pad_bottom):
+    x = pin.center().x
+    pad = block.rectangle("met3", x - M3_PAD // 2, pad_bottom, x + M3_PAD - M3_PAD // 2, pad_bottom + PAD)
+    upper_cut = pad.top - R["via2.4a"] - VIA2
+    block.rectangle("met2", x - STUB // 2, upper_cut - R["via2.4a"], x + STUB - STUB // 2, pin.top)
+    block.rectangle("via2", x - VIA2 // 2, upper_cut, x + VIA2 - VIA2 // 2, upper_cut + VIA2)
+    lower_cut = pad.bottom + R["via3.5"]
+    block.rectangle("via3", x - VIA3 // 2, lower_cut, x + VIA3 - VIA3 // 2, lower_cut + VIA3)
+    cuts = _cut_box(x, track, R["via3.5"])
+    block.rectangle("met4", x - M4_STUB // 2, cuts.bottom - R["m4.3"], x + M4_STUB - M4_STUB // 2, lower_cut + VIA3 + R["m4.3"])
+    cut_array(block, "via3", cuts, VIA3, R["via3.2"], 0)
+
+
+def _cut_box(x, track, along=None):
+    """where the cuts from a stub centred on x land on a track, inside every enclosure"""
+    along = R["via2.4a"] if along is None else along
+    return db.Box(x - VIA2 // 2, track.bottom + along, x + VIA2 - VIA2 // 2, track.top - along)

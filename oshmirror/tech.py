@@ -12,6 +12,8 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "hvi": (75, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -22,7 +24,7 @@ LAYERS = {
 }
 
 # typical resistances of the kit's Magic technology file, ohm per square of metal and ohm per cut
-RESISTANCE = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "via": 4.5, "via2": 3.41}
+RESISTANCE = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "via": 4.5, "via2": 3.41, "via3": 3.41}
 
 # text and pin purposes of the routing layers
 LABEL = 5
@@ -112,6 +114,17 @@ RULES = {
     "m3.2": 300,
     "m3.3cd": 400,         # huge metal 3 to metal 3
     "m3.4": 65,
+    "m3.6": 240000,        # area, nm^2
+    # via 3 and metal 4
+    "via3.1": 200,
+    "via3.2": 200,
+    "via3.4": 60,
+    "via3.5": 90,          # metal 3 enclosure on two adjacent sides
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,
+    "m4.4a": 240000,       # area, nm^2
+    "m4.5ab": 400,         # huge metal 4 to metal 4
     # P+ poly resistor
     "poly.9": 480,         # poly resistor to poly, diffusion and tap
     "rpm.1a": 1270,

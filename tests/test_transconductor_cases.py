@@ -11,7 +11,7 @@ from sizing import datasheet
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = Path(__file__).parent / "faults"
 CONFIG = "signoff/transconductor.toml"
-PARTS = ("signoff/transconductor.toml", "signoff/transconductor.limits.toml", "signoff/iamp.toml", "signoff/cmfb.toml",
+PARTS = ("signoff/transconductor.toml", "signoff/transconductor.limits.toml", "signoff/cmfb.toml",
          "signoff/pending", "designs/transconductor")
 CASES = Path(__file__).parent / "cases" / "cmfb"
 LIMIT_MV = 50
@@ -168,7 +168,7 @@ def unpatched(tmp_path_factory):
     """The cmfb bench at tt_27C and the iamp bench at every corner, on an unpatched copy."""
     folder = project_copy(tmp_path_factory.mktemp("unpatched"))
     return {"cmfb": Simulation(folder, ["tt_27C"], "cmfb", "signoff/cmfb.toml"),
-            "iamp": Simulation(folder, (), "iamp", "signoff/iamp.toml")}
+            "iamp": Simulation(folder, (), "iamp")}
 
 
 @pytest.mark.parametrize("short, other", [("p", "n"), ("n", "p")])

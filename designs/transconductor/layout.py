@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 import oshmirror
-from oshmirror.route import channel_row
+from oshmirror.route import channel_block, channel_row
 
 # fingers, width of one finger and length in um, as in the schematics
 FVF = {
@@ -18,6 +18,26 @@ QUAD = ("nfet", 4, 7.0, 8.0)
 # width class and body length of the unit segment that R_S and the DAC's resistors share: 1.000 kohm
 # at tt with 0.5 V across it in the combined models that sign-off simulates (984 ohm in the per-width model)
 RESISTOR_UNIT = (2.85, 7.52)
+
+# iamp's mirrors, a unit of the schematic being two fingers of half its width, with the largest unit current in
+# uA at the 1 mA p-p peaks for the source straps
+PFET_UNIT = dict(kind="pfet", w=10.0, l=1.0, cascode=(10.0, 1.0))
+NFET_UNIT = dict(kind="nfet", w=5.0, l=2.0)
+IAMP_MIRRORS = {
+    "inp": dict(PFET_UNIT, ratio=(4, 2, 2), current=40),
+    "inn": dict(PFET_UNIT, ratio=(4, 2, 2), current=40),
+    "px": dict(PFET_UNIT, ratio=(2, 10, 10), current=65),
+    "py": dict(PFET_UNIT, ratio=(2, 10, 10), current=65),
+    "x": dict(NFET_UNIT, cascode=(5.0, 2.0), ratio=(1, 10, 10, 2), cascoded=(1, 2, 3), middles=(1,), current=65),
+    "y": dict(NFET_UNIT, cascode=(5.0, 2.0), ratio=(1, 10, 10, 2), cascoded=(1, 2, 3), middles=(1,), current=65),
+    "pb": dict(kind="pfet", w=10.0, l=4.0, cascode=(10.0, 1.0), ratio=(1, 2, 2, 2), cascoded=(2, 3), current=20),
+    "na": dict(NFET_UNIT, ratio=(2, 2), current=40),
+    "nb": dict(NFET_UNIT, ratio=(2, 2), current=40),
+    "bias": dict(NFET_UNIT, ratio=(2, 2, 2, 2), current=20),
+}
+# cascode bias diodes: kind, fingers, width and length in um
+IAMP_DIODES = {"ncas": ("nfet", 1, 1.2, 4.0), "pcasi": ("pfet", 1, 5.0, 4.0), "pcas": ("pfet", 1, 5.15, 4.0)}
+OUTPUT_TRACK = 1.0
 
 
 def device(layout, name, size):
@@ -74,12 +94,53 @@ def rsense(layout):
     return channel_row(layout, "rsense", [("R", array)], connections, ["SNSP", "SNSN", "VREF", "VSS"])
 
 
+def iamp(layout):
+    cells = {name: oshmirror.mirror(layout, name=f"iamp_{name}", **arguments) for name, arguments in IAMP_MIRRORS.items()}
+    cells.update({name: device(layout, f"iamp_{name}", size) for name, size in IAMP_DIODES.items()})
+    lower = [("NA", cells["na"]), ("Y", cells["y"]), ("BIAS", cells["bias"]), ("NCAS", cells["ncas"]),
+             ("X", cells["x"], "mirrored"), ("NB", cells["nb"], "mirrored")]
+    upper = [("PCAS", cells["pcas"]), ("PX", cells["px"]), ("INP", cells["inp"]), ("PB", cells["pb"]),
+             ("INN", cells["inn"], "mirrored"), ("PY", cells["py"], "mirrored"), ("PCASI", cells["pcasi"], "mirrored")]
+    mirrors = ("NA", "NB", "X", "Y", "BIAS", "INP", "INN", "PX", "PY", "PB")
+    diodes = ("NCAS", "PCAS", "PCASI")
+    connections = {
+        "INP": [("INP", "IN")],
+        "INN": [("INN", "IN")],
+        "X": [("X", "IN"), ("INP", "OUT1"), ("NB", "OUT1"), ("PB", "OUT2")],
+        "Y": [("Y", "IN"), ("INN", "OUT1"), ("NA", "OUT1"), ("PB", "OUT3")],
+        "NA": [("NA", "IN"), ("INP", "OUT2")],
+        "NB": [("NB", "IN"), ("INN", "OUT2")],
+        "PX": [("PX", "IN"), ("X", "OUT3")],
+        "PY": [("PY", "IN"), ("Y", "OUT3")],
+        "OUTP": [("PX", "OUT1"), ("Y", "OUT1")],
+        "OUTN": [("PY", "OUT1"), ("X", "OUT1")],
+        "SNSP": [("PX", "OUT2"), ("Y", "OUT2")],
+        "SNSN": [("PY", "OUT2"), ("X", "OUT2")],
+        "CORP": [("Y", "MID1")],
+        "CORN": [("X", "MID1")],
+        "PB": [("PB", "IN"), ("BIAS", "OUT1")],
+        "IBIAS": [("BIAS", "IN")],
+        "NCAS": [("NCAS", "D"), ("NCAS", "G"), ("X", "CAS"), ("Y", "CAS"), ("PB", "OUT1")],
+        "PCASI": [("PCASI", "D"), ("PCASI", "G"), ("INP", "CAS"), ("INN", "CAS"), ("PB", "CAS"), ("BIAS", "OUT2")],
+        "PCAS": [("PCAS", "D"), ("PCAS", "G"), ("PX", "CAS"), ("PY", "CAS"), ("BIAS", "OUT3")],
+        "VDD": [(name, port) for name in ("INP", "INN", "PX", "PY", "PB", "PCAS", "PCASI") for port in ("S", "B")],
+        "VSS": [(name, port) for name in ("NA", "NB", "X", "Y", "BIAS", "NCAS") for port in ("S", "B")],
+    }
+    ports = {"INP": "left", "INN": "right", "OUTP": "left", "OUTN": "right", "SNSP": "left", "SNSN": "right",
+             "CORP": "left", "CORN": "right", "IBIAS": "left"}
+    widths = {net: OUTPUT_TRACK for net in ("OUTP", "OUTN", "SNSP", "SNSN")}
+    pairs = [("X", "Y"), ("NA", "NB"), ("PX", "PY"), ("OUTP", "OUTN"), ("SNSP", "SNSN"), ("CORP", "CORN"), ("INP", "INN")]
+    assert set(mirrors) | set(diodes) == {entry[0] for entry in lower + upper}
+    return channel_block(layout, "iamp", lower, upper, connections, ports, widths, pairs)
+
+
 def main(folder="build"):
     layout = db.Layout()
     follower = fvf(layout)
     follower.write(folder)
     mult4q(layout, follower).write(folder)
     rsense(layout).write(folder)
+    iamp(layout).write(folder)
 
 
 if __name__ == "__main__":

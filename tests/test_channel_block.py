@@ -1,0 +1,106 @@
+import klayout.db as db
+import pytest
+from conftest import load_script
+
+import oshmirror
+from oshmirror import tech
+from oshmirror.route import channel_block
+
+LAYOUT = load_script("designs/transconductor/layout.py")
+PAIRS = [("NA", "NB"), ("Y", "X"), ("INP", "INN"), ("PX", "PY")]
+TRACK_PAIRS = [("NA", "NB"), ("PX", "PY"), ("OUTP", "OUTN"), ("SNSP", "SNSN"), ("CORP", "CORN"), ("INP", "INN"), ("X", "Y")]
+
+
+def small(layout):
+    """a pfet diode above an nfet mirror, joined by two nets"""
+    lower = oshmirror.mirror(layout, kind="nfet", w=5.0, l=2.0, ratio=(1, 2), name="small_mirror")
+    upper = oshmirror.mos_finger(layout, kind="pfet", w=5.0, l=4.0, name="small_diode")
+    rows = ([("M", lower)], [("D", upper)])
+    connections = {"A": [("M", "IN"), ("D", "D"), ("D", "G")], "OUT": [("M", "OUT1")],
+                   "VSS": [("M", "S"), ("M", "B")], "VDD": [("D", "S"), ("D", "B")]}
+    return rows, connections
+
+
+@pytest.fixture(scope="module")
+def iamp():
+    layout = db.Layout()
+    return LAYOUT.iamp(layout), layout
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rows, nets: nets["OUT"].append(("M", "IN")), "M.IN is on A and OUT"),
+    (lambda rows, nets: nets["OUT"].append(("Q", "D")), "OUT names no instance Q"),
+    (lambda rows, nets: nets["OUT"].append(("M", "CAS")), "M has no port CAS"),
+    (lambda rows, nets: nets["OUT"].clear(), "M leaves OUT1 unconnected"),
+    (lambda rows, nets: nets["VDD"].append(nets["VSS"].pop()), "M.B on VDD must stand in the upper row"),
+    (lambda rows, nets: nets.update(VCC=nets.pop("VDD")), "no pin is on VDD"),
+    (lambda rows, nets: rows[0].append(rows[1][0]), "two instances are named D"),
+    (lambda rows, nets: rows[0].append(("N", rows[0][0][1], "flipped")), "N is marked 'flipped'"),
+    (lambda rows, nets: rows[1].clear(), "upper: give a list"),
+])
+def test_bad_connections_draw_nothing(layout, change, words):
+    rows, connections = small(layout)
+    change(rows, connections)
+    with pytest.raises(ValueError, match=words.replace(".", r"\.").replace("(", r"\(")):
+        channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "left"})
+    assert not layout.has_cell("block")
+
+
+@pytest.mark.parametrize("options, words", [
+    (dict(ports={"OUT": "top"}), "ports: OUT ends on 'top'"),
+    (dict(ports={"VDD": "left"}), "ports: VDD is not a signal net"),
+    (dict(ports={"B": "left"}), "ports: B is not a signal net"),
+    (dict(widths={"OUT": 0.3}), r"widths\[OUT\]: 0.3 um is below 0.4 um"),
+    (dict(widths={"OUT": 0.402}), r"widths\[OUT\]: 0.402 um is off the 5 nm grid"),
+    (dict(widths={"Z": 1.0}), "widths: Z is not a signal net"),
+    (dict(pairs=[("A", "Z")]), "pairs: Z is not a signal net"),
+    (dict(rail=9.995), "rail: 9.995 um is below 10 um"),
+])
+def test_bad_options_draw_nothing(layout, options, words):
+    rows, connections = small(layout)
+    arguments = dict(ports={"OUT": "left"}) | options
+    with pytest.raises(ValueError, match=words):
+        channel_block(layout, "block", rows[0], rows[1], connections, **arguments)
+    assert not layout.has_cell("block")
+
+
+def test_small_block(layout):
+    rows, connections = small(layout)
+    block = channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "right", "A": "left"},
+                          widths={"OUT": 1.0}, rail=10.0)
+    assert set(block.ports) == {"OUT", "A", "VSS", "VDD"}
+    assert block.tracks["OUT"].height() == 1000 and block.tracks["A"].height() == tech.RULES["m3.1"] + 100
+    assert block.tracks["OUT"].right == block.bbox().right and block.tracks["A"].left == block.bbox().left
+    assert {rail.height() for rail in block.rails.values()} == {10000}
+    assert block.rails["VSS"].top < block.tracks["A"].bottom < block.rails["VDD"].bottom
+    # the diode turned over faces the channel from above
+    diode = next(instance for instance in block.cell.each_inst() if instance.cell.name == "small_diode")
+    assert diode.trans.is_mirror() and diode.bbox().bottom > block.tracks["OUT"].top
+
+
+def test_iamp_halves_are_mirror_images(iamp):
+    block, _ = iamp
+    places = {instance.cell.name: instance.trans for instance in block.cell.each_inst()}
+    boxes = {instance.cell.name: instance.bbox() for instance in block.cell.each_inst()}
+    # the centre line, on x = 0 or half a grid step right of it
+    axis = block.bbox().left + block.bbox().right
+    assert axis in (0, tech.GRID)
+    for left, right in PAIRS:
+        first, second = boxes[f"iamp_{left.lower()}"], boxes[f"iamp_{right.lower()}"]
+        assert (first.left, first.right, first.bottom, first.top) == \
+            (axis - second.right, axis - second.left, second.bottom, second.top), (left, right)
+        assert places[f"iamp_{left.lower()}"].is_mirror() != places[f"iamp_{right.lower()}"].is_mirror()
+    for left, right in TRACK_PAIRS:
+        first, second = block.tracks[left], block.tracks[right]
+        assert (first.left, first.right) == (axis - second.right, axis - second.left), (left, right)
+        assert first.height() == second.height()
+
+
+def test_iamp_output_tracks_are_wide_and_pairs_share_levels(iamp):
+    block, _ = iamp
+    for net in ("OUTP", "OUTN", "SNSP", "SNSN"):
+        assert block.tracks[net].height() == 1000
+    for left, right in (("OUTP", "OUTN"), ("SNSP", "SNSN"), ("NA", "NB"), ("CORP", "CORN")):
+        assert block.tracks[left].bottom == block.tracks[right].bottom, (left, right)
+    area = block.bbox().width() * block.bbox().height() / 1e12
+    print(f"\niamp: {block.bbox().width() / 1000:.2f} by {block.bbox().height() / 1000:.2f} um, {area:.4f} mm2")
