@@ -47,6 +47,7 @@ drop: layouts
 # pictures of drawn cells for the README, with the kit's layer colours; outside CI, it rewrites doc/primitives/
 pictures: layouts
 	$(PY) -m oshmirror.picture build/gds/sample_cascode_mirror.gds doc/primitives/sample_cascode_mirror.png
+	$(PY) -m oshmirror.picture build/gds/iamp.gds doc/transconductor/iamp_layout.png --width 2400 --height 1000
 
 # V_DS - V_DSAT of every iamp device and the quad at idle and at the 1 and 1.8 mA p-p peaks
 headroom: $(VENV)/installed
