@@ -21,12 +21,27 @@ LOAD_TOLERANCE = 0.01
 BENCH = DESIGNS / "benches" / "iamp.sp"
 VDD = 5.0
 QUAD = ("xq1", "xq2", "xq3", "xq4")
+AMPLIFIER = "xamp"
+MULTIPLIER = "xmult"
+NODES = {"R": 2, "C": 2, "L": 2, "D": 2, "M": 4}
 
 
 @dataclass(frozen=True)
 class Device:
     name: str
     path: str
+    polarity: int
+    drain: str
+    source: str
+
+    @property
+    def vds(self):
+        """V_DS from the bench's node voltages, positive in saturation for nfet and pfet alike"""
+        return f"{self.polarity} * ({voltage(self.drain)} - {voltage(self.source)})"
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
 
 
 def corners(path=ROOT / "signoff" / "transconductor.limits.toml"):
@@ -68,18 +83,102 @@ def model_header(process, passives):
     return re.sub(r"^\.include (\S+)", lambda match: f".include {folder / match.group(1)}", body, flags=re.M)
 
 
-def devices(netlist):
-    """the first unit of every group of repeated instances in iamp, and the four quad devices"""
-    found = {}
-    for line in netlist.splitlines():
+def subcircuit(text, cell, origin):
+    """(ports, nodes, element lines) of the subcircuit cell; every other line must be a comment"""
+    ports, nodes, elements, inside, done = None, set(), [], False, False
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    for number, line in enumerate(lines, 1):
         fields = line.split()
-        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6:
+        if not fields or fields[0].startswith("*"):
             continue
-        kind = "pfet" if "pfet" in fields[5] else "nfet"
-        group = re.sub(r"\d+$", "", fields[0].lower())
-        found.setdefault(group, Device(fields[0].lower(), f"xamp.{fields[0].lower()}.msky130_fd_pr__{kind}_g5v0d10v5"))
-    quad = [Device(f"quad_{name}", f"xmult.{name}.msky130_fd_pr__nfet_g5v0d10v5") for name in QUAD]
-    return list(found.values()) + quad
+        word = fields[0].lower()
+        if word == ".subckt" and not inside and not done and len(fields) > 2 and fields[1].lower() == cell:
+            ports, inside = [port.upper() for port in fields[2:]], True
+            continue
+        if word == ".ends" and inside:
+            inside, done = False, True
+            continue
+        if word == ".end" and done:
+            continue
+        count = element_nodes(fields) if inside else None
+        if count is None:
+            raise StudyError(f"{origin}, line {number}: unparsed line: {line.strip()[:80]}")
+        nodes.update(node.upper() for node in fields[1:1 + count])
+        elements.append(fields)
+    if ports is None or not done:
+        raise StudyError(f"{origin} holds no complete subcircuit {cell}")
+    return ports, nodes | set(ports), elements
+
+
+def element_nodes(fields):
+    """how many nodes an element line has, or None when it is not one"""
+    letter = fields[0][0].upper()
+    if letter in NODES:
+        count = NODES[letter]
+        return count if len(fields) > count + 1 and "=" not in "".join(fields[:count + 2]) else None
+    if letter == "X":
+        named = [index for index, field in enumerate(fields) if "=" not in field]
+        if len(named) < 3 or named != list(range(len(named))):
+            return None
+        return len(named) - 2
+    return None
+
+
+def bench_nodes(circuit, instance, ports):
+    """{port: bench node} of one instance line of the bench circuit"""
+    for line in circuit.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            if len(fields) != len(ports) + 2:
+                raise StudyError(f"{instance} has {len(fields) - 2} nodes on the bench and {len(ports)} ports")
+            return dict(zip(ports, (field.lower() for field in fields[1:-1])))
+    raise StudyError(f"the bench has no instance {instance}")
+
+
+def devices(netlist, circuit=None):
+    """The first unit of every group of repeated instances in iamp, and the four quad devices, each with the bench
+    nodes of its drain and source."""
+    circuit = bench_circuit() if circuit is None else circuit
+    found = {}
+    for instance, cell, text in ((AMPLIFIER, "iamp", netlist),
+                                 (MULTIPLIER, "mult4q", (DESIGNS / "mult4q.spice").read_text())):
+        ports, _, elements = subcircuit(text, cell, f"the {cell} schematic")
+        outside = bench_nodes(circuit, instance, ports)
+        for fields in elements:
+            name = fields[0].lower()
+            if not name.startswith("x") or len(fields) < 6 or (instance == MULTIPLIER and name not in QUAD):
+                continue
+            kind = "pfet" if "pfet" in fields[5] else "nfet"
+            group = f"quad_{name}" if instance == MULTIPLIER else re.sub(r"\d+$", "", name)
+            drain, source = (outside.get(net.upper(), f"{instance}.{net.lower()}") for net in (fields[1], fields[3]))
+            found.setdefault(group, Device(group if instance == MULTIPLIER else name,
+                                           f"{instance}.{name}.msky130_fd_pr__{kind}_g5v0d10v5",
+                                           1 if kind == "nfet" else -1, drain, source))
+    return list(found.values())
+
+
+def read_extracted(path):
+    """The extracted iamp's text, after checking its ports against the schematic's and that it holds every net of
+    the schematic that a V_DS is read on."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no extracted netlist at {path}")
+    text = path.read_text(errors="replace")
+    schematic = (DESIGNS / "iamp.spice").read_text()
+    wanted, _, _ = subcircuit(schematic, "iamp", "the iamp schematic")
+    ports, nodes, _ = subcircuit(text, "iamp", path)
+    if ports != wanted:
+        raise StudyError(f"{path}: iamp's ports are {' '.join(ports)}, not the schematic's {' '.join(wanted)}")
+    prefix = f"{AMPLIFIER}."
+    nets = {node[len(prefix):].upper() for device in devices(schematic) for node in (device.drain, device.source)
+            if node.startswith(prefix)}
+    missing = sorted(nets - nodes)
+    if missing:
+        pieces = [f"{net}__*" for net in missing if any(node.startswith(f"{net}__") for node in nodes)]
+        note = f" (it holds only the pieces {', '.join(pieces)})" if pieces else ""
+        raise StudyError(f"{path} lacks the schematic's net{'s' if len(missing) > 1 else ''} {', '.join(missing)}, "
+                         f"on which V_DS is read{note}")
+    return text
 
 
 def bench_circuit(path=BENCH):
@@ -90,32 +189,57 @@ def bench_circuit(path=BENCH):
     return text.split("\n.control", 1)[0].split("\n", 1)[1]
 
 
-def headroom_run(corner):
+def headroom_run(corner, extracted=None, folder=None, settings=None):
+    """The deck at one corner on the iamp schematic or, given its text, on an extracted iamp, which has no device
+    probes and runs with KLU. settings holds the control settings in V (control and one for each amplitude),
+    found by the schematic's run, where the deck would otherwise search for them."""
     name, process, temp, passives = corner
     point = design_point()
     netlists = {cell: (DESIGNS / cell).read_text() for cell in ("fvf.spice", "mult4q.spice", "rsense.spice", "iamp.spice")}
+    stacks = devices(netlists["iamp.spice"])
     header = [f"iamp headroom at {name}", model_header(process, passives), f".temp {temp}", f".param vdd={VDD}"]
+    if extracted is not None:
+        netlists["iamp.spice"] = extracted
+        header.append(".options klu")
     header += [f".include {cell}" for cell in netlists]
     control = _templates.get_template("headroom.sp.j2").render(
         control=0.32, gain=PEAK / point["amplitude"], sine=point["amplitude"], iterations=ITERATIONS,
         amplitudes=[{"name": name, "scale": scale, "load": scale * PEAK} for name, scale in AMPLITUDES.items()],
         points=[{"name": label, "amplitude": amplitude, "sine": sign * point["amplitude"]}
                 for label, amplitude, sign in POINTS],
-        devices=devices(netlists["iamp.spice"]))
-    return Run(name, "\n".join(header) + "\n" + bench_circuit() + "\n" + control, netlists)
+        devices=stacks, probes=extracted is None, settings=settings)
+    return Run(name if folder is None else f"{folder}/{name}",
+               "\n".join(header) + "\n" + bench_circuit() + "\n" + control, netlists)
 
 
-def margins(log, names):
-    """margin_POINT_DEVICE figures of one run, each one present and a number"""
+def margins(log, names, figure="margin"):
+    """FIGURE_POINT_DEVICE figures of one run, each one present and a number"""
     figures = read_figures(log)
     table = {}
     for point, _, _ in POINTS:
         for device in names:
-            key = f"margin_{point}_{device}"
+            key = f"{figure}_{point}_{device}"
             if key not in figures:
                 raise StudyError(f"{log}: no {key}")
             table[point, device] = figures[key]
     return table
+
+
+def found_settings(log):
+    """the control settings in V that one run found"""
+    figures = read_figures(log)
+    names = {"control": "control_v", **{amplitude: f"setting_v_{amplitude}" for amplitude in AMPLITUDES}}
+    missing = [figure for figure in names.values() if figure not in figures]
+    if missing:
+        raise StudyError(f"{log}: no {', '.join(missing)}")
+    return {key: figures[figure] for key, figure in names.items()}
+
+
+def extracted_margins(schematic, schematic_vds, extracted_vds):
+    """Schematic margin plus the change of V_DS from schematic to extracted, and the changes. The margins are
+    rounded to 1 nV so that float error in the sum does not decide a margin that sits exactly on the limit."""
+    changes = {key: extracted_vds[key] - schematic_vds[key] for key in schematic}
+    return {key: round(schematic[key] + changes[key], 9) for key in schematic}, changes
 
 
 def loads(log):
@@ -166,10 +290,9 @@ def shortfalls_by_device(listed):
     return grouped
 
 
-def report(tables):
+def report(tables, title="least V_DS - V_DSAT over the corners, in V, with its corner"):
     names = list(dict.fromkeys(device for table in tables.values() for _, device in table))
-    lines = ["least V_DS - V_DSAT over the corners, in V, with its corner",
-             f"{'device':14}" + "".join(f"{point:>22}" for point, _, _ in POINTS)]
+    lines = [title, f"{'device':14}" + "".join(f"{point:>22}" for point, _, _ in POINTS)]
     for device in names:
         cells = []
         for point, _, _ in POINTS:
@@ -184,31 +307,67 @@ def report(tables):
     return "\n".join(lines)
 
 
+def largest_change(changes):
+    """(change, corner, point, device) of the largest change of V_DS in size"""
+    found = [(change, corner, point, device) for corner, table in changes.items()
+             for (point, device), change in table.items()]
+    if not found:
+        raise StudyError("no change of V_DS to judge")
+    return max(found, key=lambda item: abs(item[0]))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="V_DS - V_DSAT of every iamp device and the quad, at every corner")
+    parser = argparse.ArgumentParser(description="V_DS - V_DSAT of every iamp device and the quad at every corner, "
+                                                 "on the schematic or on an extracted iamp")
     parser.add_argument("--out", default="build/headroom")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--corner", action="append", help="one corner name, repeatable; all by default")
+    parser.add_argument("--extracted", type=Path, help="extracted iamp netlist, judged against the schematic")
     arguments = parser.parse_args(argv)
     try:
-        runs = [headroom_run(corner) for corner in chosen_corners(arguments.corner)]
-        folders = execute_all(runs, Path(arguments.out), arguments.jobs)
+        chosen = chosen_corners(arguments.corner)
         names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
-        tables = {name: margins(folder / "ngspice.log", names) for name, folder in folders.items()}
-        currents = {name: loads(folder / "ngspice.log") for name, folder in folders.items()}
+        if arguments.extracted:
+            # the extracted runs take the schematic's settings, which saves them 12 of their 17 analyses
+            netlist = read_extracted(arguments.extracted)
+            folders = execute_all([headroom_run(corner, folder="schematic") for corner in chosen],
+                                  Path(arguments.out), arguments.jobs)
+            runs = [headroom_run(corner, netlist, "extracted", found_settings(folders[f"schematic/{corner[0]}"] / "ngspice.log"))
+                    for corner in chosen]
+            folders |= execute_all(runs, Path(arguments.out), arguments.jobs)
+        else:
+            folders = execute_all([headroom_run(corner) for corner in chosen], Path(arguments.out), arguments.jobs)
+        logs = {name: folder / "ngspice.log" for name, folder in folders.items()}
+        currents = {name: loads(log) for name, log in logs.items()}
+        if arguments.extracted:
+            tables, changes = {}, {}
+            for corner, _, _, _ in chosen:
+                schematic, extracted = logs[f"schematic/{corner}"], logs[f"extracted/{corner}"]
+                tables[corner], changes[corner] = extracted_margins(
+                    margins(schematic, names), margins(schematic, names, "vds"), margins(extracted, names, "vds"))
+        else:
+            tables = {name: margins(log, names) for name, log in logs.items()}
     except StudyError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
+
     missed = missed_loads(currents)
     for corner, point, value in missed:
         print(f"headroom: the load current at {point}, {corner}, is {value:.4f} mA, off its peak by more than "
               f"{100 * LOAD_TOLERANCE:g} %", file=sys.stderr)
     if missed:
         return 1
-    print(report(tables))
+
+    if arguments.extracted:
+        print(report(tables, "least extracted V_DS - V_DSAT over the corners, in V, with its corner"))
+        change, corner, point, device = largest_change(changes)
+        print(f"largest change of V_DS: {change:+.4f} V, {device} at {point}, {corner}")
+    else:
+        print(report(tables))
     for point, _, _ in POINTS[1:]:
         values = [abs(current[point]) for current in currents.values()]
         print(f"load current at {point}: {min(values):.3f} to {max(values):.3f} mA")
+
     failures, listed = judge(tables)
     for (device, point), shortfalls in shortfalls_by_device(listed).items():
         value, corner = least(shortfalls)

@@ -1,6 +1,7 @@
 import io
 import os
-from contextlib import redirect_stdout
+import re
+from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +10,9 @@ import pytest
 from sizing import headroom
 from sizing.analysis import StudyError, read_figures
 from sizing.bench import DESIGNS, instance_size
-from sizing.headroom import (BINDING, LEAST, POINTS, Device, corners, devices, judge, least, main, margins,
-                             model_header, report, shortfalls_by_device)
+from sizing.headroom import (BINDING, LEAST, POINTS, Device, chosen_corners, corners, devices, extracted_margins,
+                             headroom_run, judge, largest_change, least, main, margins, model_header, read_extracted,
+                             report, shortfalls_by_device)
 from sizing.study import Run, execute
 
 CASES = Path(__file__).parent / "cases" / "headroom"
@@ -163,12 +165,13 @@ def test_model_header_of_ss_with_high_passives():
 
 def test_devices_are_the_first_unit_of_each_group_and_the_quad():
     found = devices((CASES / "repeated.spice").read_text())
-    quad = [Device(f"quad_xq{n}", f"xmult.xq{n}.msky130_fd_pr__nfet_g5v0d10v5") for n in range(1, 5)]
-    assert found == [Device("xa1", "xamp.xa1.msky130_fd_pr__nfet_g5v0d10v5"),
-                     Device("xac1", "xamp.xac1.msky130_fd_pr__nfet_g5v0d10v5"),
-                     Device("xb", "xamp.xb.msky130_fd_pr__nfet_g5v0d10v5"),
-                     Device("xp", "xamp.xp.msky130_fd_pr__pfet_g5v0d10v5"),
-                     Device("xpc1", "xamp.xpc1.msky130_fd_pr__pfet_g5v0d10v5")] + quad
+    quad = [Device(f"quad_xq{n}", f"xmult.xq{n}.msky130_fd_pr__nfet_g5v0d10v5", 1, f"i{n}", f"xmult.s{n}")
+            for n in range(1, 5)]
+    assert found == [Device("xa1", "xamp.xa1.msky130_fd_pr__nfet_g5v0d10v5", 1, "xamp.a", "0"),
+                     Device("xac1", "xamp.xac1.msky130_fd_pr__nfet_g5v0d10v5", 1, "xamp.c", "xamp.a"),
+                     Device("xb", "xamp.xb.msky130_fd_pr__nfet_g5v0d10v5", 1, "xamp.b", "0"),
+                     Device("xp", "xamp.xp.msky130_fd_pr__pfet_g5v0d10v5", -1, "xamp.c", "vdd"),
+                     Device("xpc1", "xamp.xpc1.msky130_fd_pr__pfet_g5v0d10v5", -1, "xamp.b", "vdd")] + quad
     names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
     assert len(names) == len(set(names)) == 55 + 4
     assert {"xda1", "xdac1", "xxd", "xxo1", "xxoc1", "xpxo1", "xpb", "xpbn1", "xcasn"} <= set(names)
@@ -316,3 +319,200 @@ def test_bench_circuit_drops_title_and_control():
     circuit = headroom.bench_circuit()
     assert "xamp inp inn outp outn snsp snsn corp corn ibias vdd 0 iamp" in circuit
     assert "iamp bench" not in circuit and ".control" not in circuit and "echo" not in circuit
+
+
+# extracted mode
+
+SCHEMATIC = DESIGNS / "iamp.spice"
+# the PXS sense leg carries 0.4 mA at idle, so 100 ohm between PXS and the sources of its cascodes lifts PXS by
+# 40 mV and takes that off the V_SD of the mirror below
+SERIES_OHM = 100.0
+SERIES_DROP = 0.4e-3 * SERIES_OHM
+
+
+def run_both(argv):
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        status = main(argv)
+    return status, out.getvalue(), err.getvalue()
+
+
+def with_series_resistor(ohm):
+    """the iamp schematic with one resistor between PXS and the sources of the PXS cascodes"""
+    text, count = re.subn(r"^(XPXSC\d+ SNSP PCAS )PXS ", r"\1PXS__1 ", SCHEMATIC.read_text(), flags=re.M)
+    assert count == 10
+    return text.replace(".ends iamp", f"Rseries PXS__1 PXS {ohm:g}\n.ends iamp")
+
+
+def extracted_tables(folder):
+    """(margins, changes) at tt_27C from the two run folders of an extracted check"""
+    names = [device.name for device in devices(SCHEMATIC.read_text())]
+    schematic, extracted = (folder / run / "tt_27C" / "ngspice.log" for run in ("schematic", "extracted"))
+    return extracted_margins(margins(schematic, names), margins(schematic, names, "vds"),
+                             margins(extracted, names, "vds"))
+
+
+def printed_rows(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines()[2:]
+            if not line.startswith(("least", "largest", "short", "load current"))}
+
+
+@pytest.mark.parametrize("point", BINDING)
+def test_extracted_margin_just_past_the_limit_fails_and_at_it_passes(point):
+    schematic, vds = {(point, "d1"): 0.3}, {(point, "d1"): 2.0}
+    for extracted, wanted, failed in ((1.7999, 0.0999, True), (1.8, LEAST, False)):
+        table, changes = extracted_margins(schematic, vds, {(point, "d1"): extracted})
+        assert table == {(point, "d1"): wanted}
+        assert changes[point, "d1"] == pytest.approx(extracted - 2.0, abs=1e-12)
+        failures, _ = judge({"tt_27C": table})
+        assert failures == ([("tt_27C", point, "d1", wanted)] if failed else [])
+
+
+def test_lost_v_ds_lowers_the_margin_of_nfet_and_pfet_alike():
+    nfet = Device("xxo1", "xamp.xxo1.msky130_fd_pr__nfet_g5v0d10v5", 1, "corn", "0")
+    pfet = Device("xpxs1", "xamp.xpxs1.msky130_fd_pr__pfet_g5v0d10v5", -1, "xamp.pxs", "vdd")
+    assert nfet.vds == "1 * (v(corn) - 0)" and pfet.vds == "-1 * (v(xamp.pxs) - v(vdd))"
+    found = {device.name: device for device in devices(SCHEMATIC.read_text())}
+    assert found["xxo1"] == nfet and found["xpxs1"] == pfet
+    assert (found["xyoc1"].drain, found["xyoc1"].source) == ("outp", "corp")
+    assert (found["quad_xq1"].drain, found["quad_xq1"].source) == ("i1", "xmult.s1")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_extracted_margin_and_largest_change_in_either_order(order):
+    # d1 has the lower schematic margin, d2 the lower extracted one, because it loses 0.15 V at ss_70C
+    schematic = {"ff_0C": {("up_1p0", "d1"): 0.2, ("up_1p0", "d2"): 0.3},
+                 "ss_70C": {("up_1p0", "d1"): 0.25, ("up_1p0", "d2"): 0.3}}
+    moved = {"ff_0C": {("up_1p0", "d1"): 0.1, ("up_1p0", "d2"): 0.0},
+             "ss_70C": {("up_1p0", "d1"): 0.0, ("up_1p0", "d2"): -0.15}}
+    tables, changes = {}, {}
+    for corner in list(schematic)[::order]:
+        full = {(point, device): 1.0 for point, _, _ in POINTS for device in ("d1", "d2")}
+        vds = dict.fromkeys(full, 2.0)
+        tables[corner], changes[corner] = extracted_margins(
+            {**full, **schematic[corner]}, vds, {key: 2.0 + moved[corner].get(key, 0.0) for key in full})
+    text = report(tables, "least extracted V_DS - V_DSAT")
+    assert "least at idle and 1 mA p-p: 0.150 V, d2 at up_1p0, ss_70C" in text
+    assert printed_rows(text)["d1"][2:4] == ["0.250", "ss_70C"]
+    assert largest_change(changes) == (pytest.approx(-0.15), "ss_70C", "up_1p0", "d2")
+    assert largest_change({"a": {("idle", "d1"): 0.2, ("idle", "d2"): -0.15}}) == (0.2, "a", "idle", "d1")
+    assert largest_change({"a": {("idle", "d2"): -0.15, ("idle", "d1"): 0.2}}) == (0.2, "a", "idle", "d1")
+
+
+def test_extracted_netlist_without_a_net_of_the_schematic_fails(tmp_path):
+    with pytest.raises(StudyError, match=r"lacks the schematic's net PXS, .*only the pieces PXS__\*"):
+        read_extracted(CASES / "missing_net.spice")
+    status, _, err = run_both(["--extracted", str(CASES / "missing_net.spice"), "--out", str(tmp_path / "out")])
+    assert status == 1 and "lacks the schematic's net PXS" in err
+    assert not (tmp_path / "out").exists()
+
+
+def garbled(text):
+    ports = "INP INN OUTP OUTN SNSP SNSN CORP CORN IBIAS VDD VSS"
+    return {"a resistor without its value": text.replace("Rw0 PXS__1 PXS__2 1.52", "Rw0 PXS__1 1.52"),
+            "a line of noise": text.replace("Rw1 PX PX__1 2.07", "\x00\x17 ~~ PX PX__1"),
+            "a cut-off file": text.split("Cw20")[0],
+            "a source card": text.replace("Rw3 VDD VDD__1 0.12", "Vw3 VDD VDD__1 0"),
+            "ports in another order": text.replace(ports, ports.replace("OUTP OUTN", "OUTN OUTP")),
+            "another subcircuit's name": text.replace(".subckt iamp", ".subckt iamp_copy"),
+            "nothing": ""}
+
+
+@pytest.mark.parametrize("case", list(garbled("")))
+def test_garbled_extracted_netlist_fails(tmp_path, case):
+    netlist = tmp_path / "iamp.spice"
+    netlist.write_text(garbled((CASES / "missing_net.spice").read_text())[case])
+    with pytest.raises(StudyError, match="unparsed line|no complete subcircuit iamp|not the schematic's"):
+        read_extracted(netlist)
+    status, _, err = run_both(["--extracted", str(netlist), "--out", str(tmp_path / "out")])
+    assert status == 1 and err.startswith("headroom: ")
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    status, _, err = run_both(["--extracted", str(tmp_path / "iamp.spice"), "--out", str(tmp_path / "out")])
+    assert status == 1 and "no extracted netlist" in err
+
+
+def test_log_without_v_ds_lines_fails():
+    with pytest.raises(StudyError, match="no vds_idle_xxo1"):
+        margins(CASES / "good.log", LOGGED, "vds")
+
+
+def test_missing_node_in_the_deck_fails_in_ngspice(tmp_path):
+    # past the netlist check, a node that is not there must still void the run and never read as zero
+    text = re.sub(r"\bPXS\b", "PXS__1", SCHEMATIC.read_text())
+    run = headroom_run(chosen_corners(["tt_27C"])[0], text, "extracted")
+    with pytest.raises(StudyError, match="ngspice failed"):
+        execute(run, tmp_path)
+
+
+@pytest.fixture(scope="module")
+def self_run(tmp_path_factory):
+    """the extracted check at tt_27C with the schematic given as the extracted netlist"""
+    out = tmp_path_factory.mktemp("self")
+    status, text, err = run_both(["--extracted", str(SCHEMATIC), "--corner", "tt_27C", "--out", str(out),
+                                  "--jobs", "2"])
+    return status, text, err, out
+
+
+def test_schematic_as_its_own_extraction_changes_no_v_ds(self_run):
+    status, text, err, out = self_run
+    assert status == 0, err
+    extracted_deck = (out / "extracted" / "tt_27C" / "deck.sp").read_text()
+    assert ".options klu" in extracted_deck and "@m." not in extracted_deck
+    assert "@m.xamp.xpxs1" in (out / "schematic" / "tt_27C" / "deck.sp").read_text()
+    # the extracted run solves with KLU and finds its own settings, so only solver tolerance is left
+    table, changes = extracted_tables(out)
+    assert len(changes) == len(POINTS) * len(printed_rows(text))
+    assert max(abs(change) for change in changes.values()) < 1e-3
+    names = list(printed_rows(text))
+    schematic = margins(out / "schematic" / "tt_27C" / "ngspice.log", names)
+    assert all(table[key] == pytest.approx(schematic[key], abs=1e-3) for key in schematic)
+    largest = next(line for line in text.splitlines() if line.startswith("largest change of V_DS: "))
+    assert abs(float(largest.split()[4])) < 1e-3
+    figures = read_figures(out / "extracted" / "tt_27C" / "ngspice.log")
+    for point, amplitude, sign in POINTS[1:]:
+        wanted = sign * headroom.AMPLITUDES[amplitude] * headroom.PEAK * 1e3
+        assert figures[f"load_ma_{point}"] == pytest.approx(wanted, rel=0.01)
+
+
+@pytest.fixture(scope="module")
+def series_runs(tmp_path_factory):
+    """{ohm: (status, stdout, stderr, folder)} of the extracted check on the schematic with a series resistor"""
+    found = {}
+    for ohm in (SERIES_OHM, 1000.0):
+        out = tmp_path_factory.mktemp(f"series_{ohm:g}")
+        netlist = out / "iamp.spice"
+        netlist.write_text(with_series_resistor(ohm))
+        found[ohm] = run_both(["--extracted", str(netlist), "--corner", "tt_27C", "--out", str(out / "run"),
+                               "--jobs", "2"]) + (out / "run",)
+    return found
+
+
+def test_series_resistor_takes_its_drop_off_the_margin_below(series_runs):
+    status, text, err, out = series_runs[SERIES_OHM]
+    table, changes = extracted_tables(out)
+    schematic = margins(out / "schematic" / "tt_27C" / "ngspice.log", ["xpxs1"])
+    # the mirror's current falls by about 1 % with its V_SD, and the cascode's source moves with it
+    assert schematic["idle", "xpxs1"] - table["idle", "xpxs1"] == pytest.approx(SERIES_DROP, abs=0.002)
+    assert changes["idle", "xpxsc1"] == pytest.approx(SERIES_DROP, abs=0.004)
+    assert float(printed_rows(text)["xpxs1"][0]) == pytest.approx(table["idle", "xpxs1"], abs=5e-4)
+    failures = [(point, device) for (point, device), value in table.items() if point in BINDING and value < LEAST]
+    assert status == (1 if failures else 0)
+    assert sorted(re.findall(r"^FAIL: (\S+) at (\S+), tt_27C", err, re.M)) == sorted(
+        (device, point) for point, device in failures)
+
+
+def test_large_series_resistor_fails_the_check(series_runs):
+    status, _, err, _ = series_runs[1000.0]
+    assert status == 1 and re.search(r"^FAIL: xpxs1 at idle, tt_27C: ", err, re.M)
+
+
+def test_settings_come_from_the_schematic_run_and_a_missing_one_fails(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("control_v = 0.32496\nsetting_v_1p0 = 0.3251\nsetting_v_1p8 = 0.6502\n")
+    assert headroom.found_settings(log) == {"control": 0.32496, "1p0": 0.3251, "1p8": 0.6502}
+    log.write_text("control_v = 0.32496\nsetting_v_1p0 = 0.3251\n")
+    with pytest.raises(StudyError, match="no setting_v_1p8"):
+        headroom.found_settings(log)
