@@ -6,7 +6,7 @@ CONFIGS := primitives transconductor
 STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_cascode_mirror sample_pair mirror_copies mirror_pfet \
 	cascode_input cascode_legs cascode_bias fvf mult4q iamp
 
-.PHONY: all layouts check test structure drop headroom cmfb schematic signoff sizing datasheet pictures clean
+.PHONY: all layouts check test structure drop headroom cmfb schematic filtered budgets signoff sizing datasheet pictures clean
 
 all: layouts
 
@@ -44,14 +44,26 @@ drop: layouts
 	signoff extract signoff/primitives.toml sample_cascode_mirror
 	$(PY) -m sizing.drop build/extracted/sample_cascode_mirror.spice sample_cascode_mirror --out build/drop
 
-# pictures of drawn cells for the README, with the kit's layer colours; outside CI, it rewrites doc/primitives/
+# pictures of drawn cells for the README, with the kit's layer colours; outside CI, it rewrites doc/primitives/ and
+# doc/transconductor/iamp_layout.png
 pictures: layouts
 	$(PY) -m oshmirror.picture build/gds/sample_cascode_mirror.gds doc/primitives/sample_cascode_mirror.png
 	$(PY) -m oshmirror.picture build/gds/iamp.gds doc/transconductor/iamp_layout.png --width 2400 --height 1000
 
-# V_DS - V_DSAT of every iamp device and the quad at idle and at the 1 and 1.8 mA p-p peaks
-headroom: $(VENV)/installed
+# supply and output drops and node capacitance of the extracted iamp at tt 27 C, idle and at both 1 mA p-p peaks;
+# outside make check, where tests/test_budgets.py holds each budget as a case of its own
+budgets: layouts
+	signoff extract -D filtered= signoff/transconductor.toml iamp --to build/budgets/netlist --out build/signoff/budgets.extract
+	$(PY) -m sizing.budgets build/budgets/netlist/iamp.spice --out build/budgets
+
+# V_DS - V_DSAT of every iamp device and the quad at idle and at the 1 and 1.8 mA p-p peaks, on the schematic
+# and then on the extracted iamp. The extracted pass takes Magic's own netlist (filtered= left empty), so that it
+# does not wait for make filtered.
+headroom: layouts
 	$(PY) -m sizing.headroom --out build/headroom
+	signoff extract -D filtered= signoff/transconductor.toml iamp --to build/headroom_extracted/netlist \
+		--out build/signoff/headroom.extract
+	$(PY) -m sizing.headroom --extracted build/headroom_extracted/netlist/iamp.spice --out build/headroom_extracted
 
 # phase margin of the output common-mode loop, idle and at the 1 mA p-p peak
 cmfb: $(VENV)/installed
@@ -62,8 +74,21 @@ schematic:
 	@status=0; signoff sim signoff/transconductor.toml iamp --schematic || status=1; \
 	signoff sim signoff/cmfb.toml cmfb --schematic || status=1; exit $$status
 
+# Magic's netlists of iamp and mult4q less the MOS devices with every terminal on VDD or VSS, which the
+# sign-off simulates, and one run of the iamp bench at tt 27 C on each netlist, whose figures must agree to
+# four digits. An empty filtered var empties the cells' extracted key, so that signoff extract writes Magic's
+# own. A row missed in the two runs is left to the sign-off to report, so only the comparison stops make.
+FILTERED := iamp mult4q
+FILTER_RUNS := signoff sim signoff/transconductor.toml iamp --corner tt_27C --samples 0 -j 1
+filtered: layouts
+	signoff extract -D filtered= signoff/transconductor.toml $(FILTERED) --to build/filtered/magic --out build/signoff/filtered.extract
+	for cell in $(FILTERED); do $(PY) -m sizing.dummies build/filtered/magic/$$cell.spice build/filtered/$$cell.spice || exit 1; done
+	$(FILTER_RUNS) -D filtered=build/filtered/magic/{cell}.spice --out build/signoff/filtered.magic & \
+	$(FILTER_RUNS) --out build/signoff/filtered.filtered; wait
+	$(PY) -m sizing.dummies --compare build/signoff/filtered.magic/spec/iamp/tt_27C build/signoff/filtered.filtered/spec/iamp/tt_27C
+
 # every configuration runs even after a failure, and the open items are printed last
-signoff: layouts
+signoff: layouts filtered
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	echo; echo "open items (signoff/pending):"; grep -Ev '^\s*(#|$$)' signoff/pending; exit $$status
 

@@ -138,21 +138,21 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Magic's netlist keeps every finger and dummy, so iamp, cmfb and mult4q extract to about 1470 devices against 384 in the schematic. A finger-level copy of the schematic with the dummies took 4.3 times the schematic's time for an ac run and 5.5 times for a tran run, and the planned extracted runs came to at least 81 core-minutes before dac4, against 76 on two cores.
      - High
      - Three levers that cut no row, corner or sample: KLU in every deck that runs on an extracted netlist, no test that repeats the whole sign-off (the R8 case becomes a ``[[fault]]`` entry on supply_current_idle), and the sign-off simulating Magic's netlist less the dummies whose every terminal is on a supply, through signoff's ``extracted`` key, with the filter as tested product code.
-     - Not covered yet. The iamp layout step (5) times one ac and one tran run of the extracted iamp on one core with and without each lever, and the whole .ci/run under ``taskset -c 0,1``. The cascoded mirror keeps the finger-level subcircuit and the dummies that the estimate counted.
+     - Not closed. With iamp laid out, ``python -m sizing.timing`` timed the iamp bench on one core: an ac run takes 1.4 s on the schematic, 103.2 s on the extracted iamp, 33.1 s with KLU and 17.2 s with KLU on the netlist less its 579 supply dummies (``make filtered``, which agrees with Magic's netlist to four digits), and a tran run 1.7, 90.7, 25.6 and 21.2 s. The R8 case is the fault ibias_raised, which signoff counts on supply_current_idle, and no test repeats the whole sign-off. The filtered netlist holds 480 devices against the schematic's 240 and 26133 wire resistors, and takes 12.6 times as long. The transconductor's ac bench with the extracted iamp and mult4q takes 104.5 s and its tran bench about 58 minutes a run, so the extracted runs before dac4 still come to about 2150 core-minutes, and the cmfb and top layout step (5) needs a further lever. The figures are in the README (CI time, Extracted netlists).
    * - Layout plan L2, supply drop inside the mirror cells
      - Each row of a mirror joined its sources through a 0.32 um metal 1 bar and single vias to a 0.33 um metal 3 bus. PX's shape sat up to 24.3 mV from the S port at idle and 39 mV at its 1 mA p-p peak, which would leave the PX diode and legs about 0.10 V at ss 0 C with R_S high.
      - Medium
      - Every mirror joins its sources through a metal 1 bar and a metal 2 strap of the same size below each row, with a column of vias at every source column, and a metal 3 bus with via 2 arrays, all sized from the unit current that the call gives, for about 1 mV each. The aim is 5 mV at idle and 10 mV at 65 uA a unit from the S port to any source, with the drive and sense branches within 0.3 mV.
-     - ``make drop`` (``python -m sizing.drop``) on the extracted sample_cascode_mirror, in ``make check``: 2.420 mV at idle and 3.931 mV at 65 uA a unit at worst, with the OUT1 and OUT2 means 0.003 and 0.005 mV apart. The same shape drawn without cascodes by the library before the straps reads 25.0 and 40.7 mV. ``tests/test_drop.py`` holds the script to each aim and compares the drop along cascode_input's strap with a hand calculation (0.708 against 0.805 mV). The extracted iamp's drops come with its layout (step 5).
+     - ``make drop`` (``python -m sizing.drop``) on the extracted sample_cascode_mirror, in ``make check``: 2.420 mV at idle and 3.931 mV at 65 uA a unit at worst, with the OUT1 and OUT2 means 0.003 and 0.005 mV apart. The same shape drawn without cascodes by the library before the straps reads 25.0 and 40.7 mV. ``tests/test_drop.py`` holds the script to each aim and compares the drop along cascode_input's strap with a hand calculation (0.708 against 0.805 mV). On the extracted iamp, ``make budgets`` (``python -m sizing.budgets``) reads 4.30 mV on VDD and 3.73 mV on VSS at idle and 6.53 and 4.51 mV at the 1 mA p-p peaks from the pin to any source, and the drive and sense sources of X and Y 0.009 mV apart. ``tests/test_budgets.py`` holds each budget of the drawn iamp as its own case.
    * - Layout plan L3, no check sees headroom after extraction
      - zout_10k is taken at idle, THD only in the load, and sense_tracking moves by 1 % only after a stack has lost 1 to 2 % at one peak, so a PX stack pushed to about 0.10 V at ss 0 C by wiring moves no locked row.
      - Medium
      - The headroom check gains an extracted mode: both peaks held quasi-statically on the extracted netlist, every stack's node voltages read by their schematic names, and each margin taken as the schematic margin less the change of V_DS, at least 0.1 V at every corner.
-     - Not covered yet. The iamp layout step (5) adds the extracted mode to ``make headroom`` with a case just past the limit.
+     - ``make headroom`` runs ``python -m sizing.headroom --extracted`` on Magic's netlist of the drawn iamp at every corner, in ``make check``. The least extracted margin is 0.114 V, on the PY diode's cascode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic). ``tests/test_headroom.py`` holds the limit at 0.0999 and 0.1 V, picks the least in both orders, fails on a net that the extracted netlist lacks, and moves a margin by the hand-calculated drop of a resistor placed in one source.
    * - Layout plan L4, area
      - As drawn before the cascoded mirror, iamp's rows were 300 to 324 um (pfet) and 209 um (nfet) wide and cmfb's 261 and 292 um, 0.102 to 0.118 mm2 with their channels before the cascodes' own area, against the plan's 0.1 mm2.
      - Medium
      - The budget is 0.15 mm2 with an aspect ratio of at most 3 to 1, and the floorplan is fixed again from the drawn cells once the library additions land.
-     - ``pytest -s tests/test_cascode_mirror.py`` draws every cascoded mirror of iamp and prints its size: INP and INN 51.17 by 36.84 um, PX and PY 69.39 by 53.91 um, X and Y 61.21 by 53.78 um and PB 49.45 by 60.88 um, 0.0208 mm2 together. The whole block's area and aspect come from signoff's CELL.area_um2 once it is laid out (step 5).
+     - ``pytest -s tests/test_cascode_mirror.py`` draws every cascoded mirror of iamp and prints its size: INP and INN 51.17 by 36.84 um, PX and PY 69.39 by 53.91 um, X and Y 61.21 by 53.78 um and PB 49.45 by 60.88 um, 0.0208 mm2 together. iamp as laid out is 332.80 by 130.11 um (iamp.area_um2 = 43300 in ``signoff run signoff/transconductor.toml``), an aspect of 2.56. The whole block's area and aspect follow with the transconductor's layout (step 5).
 
 Later work that changes the architecture gets the same kind of review, and its findings are added to this table.

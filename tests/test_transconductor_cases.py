@@ -1,4 +1,3 @@
-import json
 import re
 import shutil
 import subprocess
@@ -55,12 +54,12 @@ class Simulation:
         return line[1]
 
 
-def project_copy(folder, *extra):
+def project_copy(folder):
     """The parts of the project that the transconductor's sign-off reads, copied into folder."""
-    for part in PARTS + extra:
+    for part in PARTS:
         source, target = ROOT / part, folder / part
         if not source.exists():
-            pytest.fail(f"{part} is missing from the project (make layouts draws the cells)")
+            pytest.fail(f"{part} is missing from the project")
         if source.is_dir():
             shutil.copytree(source, target)
         else:
@@ -125,40 +124,6 @@ def test_cmfb_midpoint_open_tran(tmp_path_factory):
     assert abs(unpatched) <= LIMIT_MV
     assert abs(patched) > LIMIT_MV
     assert opened.row("cm_error") == "missed"
-
-
-def test_ibias_raised(tmp_path, clean):
-    # the spec check extracts the drawn rsense for the benches
-    apply(project_copy(tmp_path, "build/gds/rsense.gds"), "ibias_raised.patch")
-
-    # Only spec, the check that R8 is about, is run. In a copy in tmp_path, lock finds no locked folder
-    # beside the project's root and compares nothing; drc, lvs and pex judge drawn cells that the bench
-    # patch leaves alone, and no fault is listed yet. Under --only, a run whose failures are all pending
-    # ends in SIGNOFF PARTIAL with exit 0, where a whole run ends in SIGNOFF OPEN. SIGNOFF FAIL also
-    # follows a missing file or a run that judges nothing, hence the check of the failing items.
-    result = subprocess.run(["signoff", "run", CONFIG, "--only", "spec"], cwd=tmp_path, capture_output=True, text=True)
-    verdicts = [line for line in result.stdout.splitlines() if line.startswith("SIGNOFF ")]
-    if not verdicts:
-        pytest.fail(f"signoff run printed no verdict:\n{result.stdout}{result.stderr}")
-    report_path = tmp_path / "build" / "signoff" / "transconductor" / "report.json"
-    if not report_path.exists():
-        pytest.fail(f"signoff run wrote no report.json:\n{result.stdout}{result.stderr}")
-    report = json.loads(report_path.read_text())
-    try:
-        items = report["checks"]["spec"]["items"]
-    except KeyError:
-        pytest.fail(f"report.json holds no items of the spec check:\n{report_path.read_text()}")
-    failing = [item for item in items if item["status"] != "pass" and "pending" not in item]
-    print(f"\n{verdicts[-1]}" + "".join(f"\n{item['status']} {item['name']}: {item['text']}" for item in failing))
-    print("idd_idle_ma unpatched: " + ", ".join(f"{clean.figure(corner, 'idd_idle_ma')} at {corner}"
-                                                for corner in ("tt_27C", "ss_70C")))
-
-    assert clean.row("supply_current_idle") == "met"
-    assert verdicts[-1].startswith("SIGNOFF FAIL "), result.stdout
-    assert result.returncode == 1
-    assert "supply_current_idle/schematic" in [item["name"] for item in failing]
-    for item in failing:
-        assert item["status"] == "fail" and item["name"].endswith("/schematic"), item
 
 
 # cmfb bench and the stand-in

@@ -72,7 +72,7 @@ Every leg device has a cascode. The pfet diodes (INP, INN, PX and PY) are diodes
 
 The legs idle at 0.4 mA. At 1 mA p-p each half of a leg swings by 0.25 mA, so no mirror node falls below 37 % of its idle current. At 1.8 mA p-p the half swing of 0.45 mA exceeds 0.4 mA, so the 1.8 mA point leaves class A at its peaks, and a peak of 0.9 mA needs 2.0 times the control setting of 1 mA p-p at tt 27 C in place of 1.8 times (`make headroom`). Legs of 0.45 mA would only reach zero current at that peak.
 
-iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10, drive_sense_pct within 1 % at every corner and as mean plus and minus 3 sigma of 40 samples, the gain at 10 MHz at least 0.85 of the gain at 1 kHz (so that the multiplier's 0.926 and the parasitics still fit in 3 dB), and at most 2.5 mA at idle, which is the iamp's share of the supply row. They are judged on the schematic by `make schematic` (`signoff sim signoff/iamp.toml iamp --schematic`), because `signoff run` judges rows after extraction and a row of the project's own cannot stand in signoff/pending, and they move into signoff/transconductor.toml with the layout. The bench drives iamp from the mult4q schematic at the 1 mA p-p control setting, found from the load current per volt of V_AC at 500 kHz, with the 400 ohm load and rsense. From `make schematic`:
+iamp's own rows are in signoff/transconductor.toml: the gain of each copy within 2 % of 10, drive_sense_pct within 1 % at every corner and as mean plus and minus 3 sigma of 40 samples, the gain at 10 MHz at least 0.85 of the gain at 1 kHz (so that the multiplier's 0.926 and the parasitics still fit in 3 dB), and at most 2.5 mA at idle, which is the iamp's share of the supply row. `signoff run` judges them on the extracted iamp (see Current amplifier layout), and `make schematic` (`signoff sim signoff/transconductor.toml iamp --schematic`) prints the schematic's figures. The bench drives iamp from mult4q at the 1 mA p-p control setting, found from the load current per volt of V_AC at 500 kHz, with the 400 ohm load and rsense. From `make schematic`:
 
 | figure | row | over the eleven corners | tt 27 C | 40 samples at tt 27 C |
 |---|---|---|---|---|
@@ -85,6 +85,53 @@ iamp's own rows are in signoff/iamp.toml: the gain of each copy within 2 % of 10
 | drain_v, idle | none | 3.63 (sf 0 C) to 3.91 V (fs 70 C) | 3.76 V | |
 
 `make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V and V_DC set so that the load current is 0.5 or 0.9 mA within 1 %. It fails when any margin at idle or 1 mA p-p is below 0.1 V, or when a peak misses its load current. The least margin is 0.129 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least of a pfet leg device is 0.138 V at ss 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero (-0.444 V at fs 70 C), the pfet leg devices keep only 0.019 V at ss 0 C, the NA and NB sinks fall to -0.035 V at sf 70 C, and the nfet sense cascodes to -0.193 V at ss 70 C, where R_S is high. The quad devices keep at least 1.99 V.
+
+### Current amplifier layout
+
+designs/transconductor/layout.py draws iamp from the library's mirrors and three single devices and joins them with `route.channel_block` (see Library), in two rows that face one routing channel. Every device of iamp.spice is drawn by a primitive, each unit of the schematic as two fingers of half its width, and the layout script never reads the schematic, so LVS compares two independent descriptions.
+
+| row | left to right |
+|---|---|
+| upper, pfet, turned over under the VDD rail | PCAS diode, PX, INP, PB, INN (mirrored), PY (mirrored), PCASI diode (mirrored) |
+| lower, nfet, on the VSS rail | NA, Y, IBIAS mirror, NCAS diode, X (mirrored), NB (mirrored) |
+
+The half that carries OUTP and SNSP (Y, PX, INP and NA) and the half that carries OUTN and SNSN (X, PY, INN and NB) are mirror images about the centre line, with the bias cells between them. Each differential pair of tracks has one width and mirrored ends, and shares one level where the two do not overlap (tests/test_channel_block.py checks both on the drawn cell). The nets that join a cell in one half to a cell in the other (X, Y, PX and PY) run about 118 um of track. OUTP, OUTN, SNSP and SNSN are 1 um tracks, every other signal 0.4 um. The VDD and VSS rails are 12 um of metal 4, and every cell's S and B ports are tied to them at the cell. The block is 332.80 by 130.11 um, 0.0433 mm2 with an aspect ratio of 2.56, and holds 1059 devices after extraction, 579 of them dummies with every terminal on a supply.
+
+![iamp layout](doc/transconductor/iamp_layout.png)
+
+The iamp layout, rendered by `make pictures`, with the two 12 um metal 4 rails across the rows' inner edges and the channel between them.
+
+signoff/transconductor.toml extracts iamp with the resistance of its wiring (parasitics = "rc"), and iamp's own rows are judged on that netlist, driven by the extracted mult4q and rsense. All six are met at every corner and over the 40 samples. The figures below are from `signoff run signoff/transconductor.toml` (extracted) and `signoff sim signoff/transconductor.toml iamp --schematic` (schematic) at this revision, set side by side by `python -m sizing.side_by_side`.
+
+| figure | row | schematic, eleven corners | extracted, eleven corners | extracted, tt 27 C |
+|---|---|---|---|---|
+| gain_drive | 9.8 to 10.2 | 9.948 to 9.979 (fs 70 C) | 9.921 (sf 0 C) to 9.953 (fs 70 C) | 9.933 |
+| gain_sense | 9.8 to 10.2 | 9.944 to 9.975 | 9.917 (ss 0 C) to 9.949 | 9.929 |
+| drive_sense_pct | -1 to 1 % | 0.032 to 0.045 % (ss 70 C) | 0.033 to 0.045 % (ss 70 C) | 0.039 % |
+| drive_sense_pct, 40 samples | mean plus and minus 3 sigma within 1 % | mean 0.051 %, 3 sigma 0.311 % | mean 0.028 %, 3 sigma 0.250 % | |
+| gain_10meg_ratio | at least 0.85 | 0.905 (fs 70 C) to 0.931 | 0.864 (ss 70 C) to 0.899 | 0.885 |
+| idd_ma, idle | at most 2.5 mA | 2.339 to 2.387 mA (ss 70 C) | 2.341 to 2.382 mA (ss 70 C) | 2.349 mA |
+
+The layout lowers the gain by 0.24 to 0.28 % and moves drive_sense_pct by 0.001 points at tt 27 C, against the 0.2 points that the architecture allows the layout. gain_10meg_ratio loses 0.031 to 0.042, to 0.864 at ss 70 C, with the capacitance that the layout adds to the mirror gate nodes (below).
+
+`make budgets` runs `python -m sizing.budgets` on the extracted iamp at tt 27 C, at idle and with V_AC held at plus and minus its 1 mA p-p peak (V_DC set for 0.5 mA in the load within 1 %). It reads the drop from each supply pin to every source on that net, the mean source potential of the drive and sense legs of X and of Y, and the drop from each output pin to every cascode drain on it, and it sums the extracted capacitance on each mirror gate node and on OUTP and OUTN with the junction capacitance of the drains and sources on them (from ad, as, pd and ps with the zero-bias junction parameters of the kit's models). tests/test_budgets.py holds each budget as a case of its own, and the six that the drawn iamp misses stand in signoff/pending.
+
+| budget, `make budgets` | worst | where | limit | met |
+|---|---|---|---|---|
+| VDD drop, idle and peaks | 4.30 and 6.53 mV | a source of the INN mirror's NB copy | 5 and 10 mV | yes |
+| VSS drop, idle and peaks | 3.73 and 4.51 mV | the NCAS diode, and a sense source of X | 5 and 10 mV | yes |
+| drive against sense sources, X and Y | 0.009 mV | | 0.3 mV | yes |
+| OUTP, OUTN drop at the peaks | 23.9 mV | a PX or PY cascode drain | 30 mV | yes |
+| SNSP, SNSN drop at the peaks | 23.0 mV | a PX or PY cascode drain | 30 mV | yes |
+| INP, INN | 115.6 and 115.7 fF | 95 fF of wiring | 100 fF | no |
+| X, Y | 253.3 and 251.4 fF | 228 and 226 fF of wiring | 100 fF | no |
+| NA, NB | 68.2 and 62.9 fF | | 100 fF | yes |
+| PX, PY | 201.3 and 204.3 fF | 188 and 191 fF of wiring | 100 fF | no |
+| OUTP, OUTN | 220.7 and 220.5 fF | 152 fF of wiring | 300 fF | yes |
+
+The gate capacitance budget is missed inside the mirror cells. Extracted alone, the X mirror carries 147.0 fF on its IN node (51.2 fF to the substrate, 41.9 fF to its own sources and 22.2 fF to its cascode gates), the PX mirror 136.4 fF and the INP mirror 66.7 fF, before any track. These were exploration extractions of the three cells, not kept. The tests compare one track and one node with hand figures: the OUTP track reads 3.685 ohm against 3.684 ohm from 78.4 squares of 1 um metal 3 at 0.047 ohm a square, and IBIAS reads 72.9 fF against 69.9 fF from the kit's area, perimeter and sidewall figures in its Magic technology file.
+
+`make headroom` runs the headroom check twice. After the schematic pass it extracts iamp (Magic's own netlist) and runs with `--extracted`, which simulates every corner on the schematic and then with the extracted iamp in its place, at the control settings that the schematic's run found, and holds every peak of the extracted run to its load current within 1 %. Device probes exist on the schematic only, so a device's extracted margin is its schematic margin plus the change of its V_DS between the two runs, read between the schematic names of its drain and source nets (v(xamp.pxs), v(vdd)) with the sign that makes a lost V_DS lower the margin. The check fails when such a margin at idle or 1 mA p-p is below 0.1 V at any corner, and when the extracted netlist lacks one of those nets. The least extracted margin is 0.114 V, on the cascode of the PY diode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic), the pfet legs keep 0.144 V at ss 0 C (0.138 V), and the largest change of V_DS is -23.5 mV, on the cascode of the fixed source FY at the 1.8 mA p-p peak at ss 70 C. Only a drop that moves the named piece of a net is seen, and the drop between that piece and a unit's own source terminal is left to the drop budgets above.
 
 ### Common-mode feedback
 
@@ -193,6 +240,7 @@ device.write("build")   # build/gds/NAME.gds, build/spice/NAME.spice, build/pins
 | `pair(layout, kind, w, l, fingers, dummies, ring, name, pattern)` | two devices of fingers fingers each on one diffusion with a shared source, pattern ABBA or ABAB |
 | `resistor_array(layout, width, length, count, dummies, ring, name)` | count sky130_fd_pr__res_high_po segments of one width class (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body length in um, dummies at each end tied to the ring, ports A1, B1, A2, B2 and so on, and B |
 | `guard_ring(layout, kind, box, name)` | kind ptap or nwell, box (left, bottom, right, top) in um that the ring encloses |
+| `route.channel_block(layout, name, lower, upper, connections, ports, widths, pairs, rail)` | two rows of cells, (instance, cell) or (instance, cell, "mirrored") left to right, facing one channel; connections maps each net to its (instance, port) pins, ports each signal port to the side where its track ends, widths a track width in um for some nets, pairs the nets whose tracks share a level, rail the supply rails' width in um (12 by default, at least 10) |
 
 The mirror places its units on the grid nearest to square on which every branch has its centroid at the centre: slots are taken in pairs mirrored through the centre, from the centre outwards, so that the branches interleave, and a branch with an odd count holds the centre slot. Only one branch can do so, so a ratio such as 1:3 is refused. Slots left empty become dummies at row ends. Its ports are IN (the input's drain and the common gate), OUT1, OUT2 and so on, S and B. The pair's ports are DA, DB, GA, GB, S and B. Both join their rows through metal 3 buses at their right edge, inside the ring.
 
@@ -222,6 +270,8 @@ Every diffusion must lie within 15 um of a contact on a tap of the other type (L
 
 A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise, and `mirror --ratio 1:10:10:2 --cascode 5 2 --cascoded 1,2,3 --middles 1 --current 65` for a cascoded mirror), and a bad parameter exits with status 2 and one line.
 
+A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a supply pin in the other row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
+
 `python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
 ## Use
@@ -230,10 +280,11 @@ On a fresh machine:
 
 ```
 make          # builds every layout, netlist and pin list into build/
-make check    # the tests, the structural check, the mirror's source drop, the iamp headroom, the cmfb loop, the iamp and cmfb rows, signoff run of every configuration, then the open items
+make check    # the tests, the structural check, the mirror's source drop, the iamp headroom on the schematic and the extracted iamp, the cmfb loop, the iamp and cmfb rows on the schematic, the filtered netlists, signoff run of every configuration, then the open items
 make sizing   # the sizing study, outside CI; it rewrites doc/sizing/
 make datasheet  # both transconductor benches at every corner and over the samples, outside CI; it rewrites doc/transconductor/
-make pictures # pictures of drawn cells, outside CI; it rewrites doc/primitives/
+make pictures # pictures of drawn cells, outside CI; it rewrites doc/primitives/ and doc/transconductor/iamp_layout.png
+make budgets  # the drops and node capacitance of the extracted iamp, outside make check, whose tests hold each budget
 ```
 
 The Makefile installs the package and its test extra into build/venv, and `make sizing` and `make datasheet` add matplotlib for their plots. The tools it needs are on the machine: Python 3.10 or newer, GNU make, and `signoff`, which runs the kit's KLayout DRC deck, Magic's DRC and extraction, netgen LVS and the benches. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the one list of unmet figures and unbuilt parts, which `make check` prints at the end.
@@ -241,8 +292,7 @@ The Makefile installs the package and its test extra into build/venv, and `make 
 | configuration | cells |
 |---|---|
 | signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) and the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
-| signoff/transconductor.toml | fvf, mult4q and rsense, the ac and tran benches, which hold the schematic to every row while iamp, cmfb and transconductor have no layout, and the iamp and supply benches, which no row uses |
-| signoff/iamp.toml | the transconductor configuration with iamp's own rows, for `signoff sim` on the schematic only |
+| signoff/transconductor.toml | fvf, mult4q, rsense and iamp, the ac and tran benches, which hold the schematic to every locked row while cmfb and transconductor have no layout, the iamp bench with iamp's own rows on the extracted iamp, the supply bench, which no row uses, and the fault ibias_raised (IBIAS raised by 30 % in the ac bench), which supply_current_idle must catch |
 | signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
 The limits files beside them are locked copies and are never edited.
@@ -261,7 +311,7 @@ The cascode holds the copy within 0.31 % where the same units alone lose 5.4 to 
 
 ## CI time
 
-CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine on 2026-12-23. The rows that the cascoded mirror changed (build, tests, structural check, source drop, the primitives sign-off and the whole .ci/run) were measured at 31c5854: on all 8 cores, and under `taskset -c 2,3` for two cores while the whole .ci/run ran under `taskset -c 0,1`. The other rows are from ed96dd7 on 8 cores and d287fcf, whose code is the same, on two cores, where the whole .ci/run took 1335 s under the same split. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only.
+CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine on 2026-12-23. The rows that the cascoded mirror changed (build, tests, structural check, source drop, the primitives sign-off and the whole .ci/run) were measured at 31c5854: on all 8 cores, and under `taskset -c 2,3` for two cores while the whole .ci/run ran under `taskset -c 0,1`. The other rows are from ed96dd7 on 8 cores and d287fcf, whose code is the same, on two cores, where the whole .ci/run took 1335 s under the same split. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only. The `make filtered` row was measured once in the working tree before its commit, under `taskset -c 4,5` while other simulations ran on the machine, and has no figure on 8 cores.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
@@ -273,8 +323,71 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 | cmfb loop | `make cmfb` | 9 s | 47 s |
 | iamp and cmfb rows on the schematic | `make schematic` | 32 s | 129 s |
 | tran bench, eleven corners at both amplitudes | `signoff sim signoff/transconductor.toml tran --schematic` | 35 s | 113 s |
+| netlists less the supply dummies, with the four-digit comparison | `make filtered` | | 70 s |
 | sign-off | `signoff run signoff/transconductor.toml` | 70 s | 303 s |
 | sign-off | `signoff run signoff/primitives.toml` | 25 s | 71 s |
 | all | `bash .ci/run` | 438 s | 978 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. The R8 case among them runs `signoff run --only spec`, so the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes (239 s of the tests on two cores), and the other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 22 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes, on the schematic. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation, and the table gains one extracted ac run and one extracted tran run when those exist.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 22 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes, on the schematic. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
+
+### Extracted netlists
+
+Every simulation of signoff/transconductor.toml, and of signoff/cmfb.toml, which includes it, runs with ngspice's KLU solver (`options = "klu"` in its [spice] table), which reaches each deck that signoff writes as `.option seed=1 klu`, and each log says "Using KLU as Direct Linear Solver". The sign-off simulates Magic's netlists of iamp and mult4q less the MOS devices whose drain, gate, source and body are all on VDD or VSS or on one of their pieces (NET__*). Such a dummy carries no current and joins no two nets. `python -m sizing.dummies IN OUT` (sizing/dummies.py) writes the netlist without them, keeps every other device, resistor and capacitor, and fails on a line that it cannot read, on a missing file and on a supply piece that would be left without a DC path. `make filtered` extracts both cells with `signoff extract -D filtered=`, which empties their `extracted` key, writes the filtered netlists into build/filtered/, where the key points, and runs the iamp bench at tt 27 C once on each netlist. It fails when any figure differs in its first four significant digits, and `make signoff` depends on it. signoff accepts the filtered netlists because they match the schematic and keep all of Magic's wiring capacitance (3774 fF for iamp in `signoff run signoff/transconductor.toml --only lvs,pex`).
+
+| cell | MOS devices in Magic's netlist | removed | kept | in the schematic |
+|---|---|---|---|---|
+| iamp | 1059 | 579 | 480 | 240 |
+| mult4q | 104 | 24 | 80 | 28 |
+
+The other 32 dummies of mult4q have their drain, gate and source on an inner net (a quad source or an fvf node) and stay. Of the wiring, iamp keeps 26133 resistors and 1102 capacitors, and the resistor count moves by a few tens from one extraction to the next. From `make filtered`:
+
+| figure | Magic's netlist | filtered |
+|---|---|---|
+| idd_ma | 2.34879 | 2.34879 |
+| drain_v | 3.7536 | 3.7536 |
+| correction_ua | 0.750718 | 0.750718 |
+| control_v | 0.32496 | 0.32496 |
+| gain_drive | 9.93297 | 9.93297 |
+| gain_sense | 9.92889 | 9.92889 |
+| drive_sense_pct | 0.0388134 | 0.0388132 |
+| gain_10meg_ratio | 0.885412 | 0.885413 |
+
+`python -m sizing.timing` (sizing/timing.py) times single ngspice runs at tt 27 C on one core and writes build/timing/timing.md. It takes each deck from `signoff sim`, so the kit's models and the start-up file are signoff's own, and it fails when a run does not name the solver that it was meant to use or prints no figures. The tran run of the iamp bench is designs/transconductor/benches/iamp_tran.sp, the same circuit driven at 500 kHz and 1 mA p-p for three periods, which is used for this timing only. The transconductor is not laid out yet, so its benches run on the schematic with the extracted iamp, mult4q and rsense put in place of theirs, and cmfb and the top stay on the schematic. The figures below are from one pass under `taskset -c 7` while other simulations ran on the machine, and two earlier passes gave times within 25 % of them.
+
+| iamp bench, ac run | solver | seconds | against the schematic with the default solver |
+|---|---|---|---|
+| schematic | default | 1.4 | 1.0 |
+| schematic | KLU | 1.5 | 1.1 |
+| extracted | default | 103.2 | 75 |
+| extracted | KLU | 33.1 | 24 |
+| extracted, filtered | default | 50.6 | 37 |
+| extracted, filtered | KLU | 17.2 | 12.6 |
+
+| iamp bench, tran run | solver | seconds | against the schematic with the default solver |
+|---|---|---|---|
+| schematic | default | 1.7 | 1.0 |
+| schematic | KLU | 1.6 | 0.9 |
+| extracted | default | 90.7 | 54 |
+| extracted | KLU | 25.6 | 15 |
+| extracted, filtered | default | 60.0 | 36 |
+| extracted, filtered | KLU | 21.2 | 12.7 |
+
+| transconductor bench, KLU | schematic | extracted | extracted, filtered |
+|---|---|---|---|
+| ac | 4.0 s | 123.8 s | 104.5 s |
+| tran at 1 mA p-p, whole | 4.0 s | stopped after 22 minutes | |
+| tran at 1 mA p-p, two transients to 0.5 us | | | 290.6 s |
+| tran at 1.8 mA p-p, whole | 6.5 s | | |
+
+The figures in build/timing/timing.md agree to five significant digits between the two solvers and between Magic's netlist and the filtered one. An operating point of one resistor with the kit's models takes 0.2 s, so loading the models costs little. The whole tran run on Magic's netlist was stopped in an earlier pass of the script, which ran it in full. In the short tran run on the filtered netlist the output common mode moves by up to 1.2 mV from one 10 ns point to the next, against 0.03 mV on the schematic, and the cause has not been looked into.
+
+From these times and the plan's count of extracted runs, with the 11 ac runs of ibias_raised added, the extracted runs before dac4 come to about 2150 core-minutes, so CI cannot stay within 60 minutes on two cores, and the extracted tran bench would pass the 30 minutes that signoff allows one run. Without the tran bench they come to 231 core-minutes, 115 minutes on two cores, which is past the limit before the rest of CI is counted. The ac times are a lower bound, since cmfb and the top are still simulated on the schematic.
+
+| extracted runs | count | seconds a run | core-minutes |
+|---|---|---|---|
+| transconductor ac bench, 11 corners and 40 samples | 51 | 104.5 | 88.8 |
+| transconductor tran bench at 1 mA p-p, 12 us | 11 | 3487, 12 times the run to 0.5 us, which holds 1 us of transient | 639 |
+| transconductor tran bench at 1.8 mA p-p, two transients of 12 us | 11 | 6974 | 1279 |
+| iamp bench, 11 corners and 40 samples | 51 | 17.2 | 14.6 |
+| faults, 40 + 11 + 11 ac runs and 11 for ibias_raised | 73 | 104.5 | 127 |
+| total | 197 | | 2148 |
