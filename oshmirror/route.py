@@ -34,20 +34,7 @@ def channel_row(layout, name, children, connections, ports):
     cells = dict(children)
     if len(cells) != len(children):
         raise ValueError("children: two instances share a name")
-    pinned = {}
-    for net, pins in connections.items():
-        for instance, port in pins:
-            if instance not in cells:
-                raise ValueError(f"connections: {net} names no instance {instance}")
-            if port not in cells[instance].ports:
-                raise ValueError(f"connections: {instance} has no port {port}")
-            if (instance, port) in pinned:
-                raise ValueError(f"connections: {instance}.{port} is on {pinned[instance, port]} and {net}")
-            pinned[instance, port] = net
-    for instance, child in children:
-        loose = [port for port in child.ports if (instance, port) not in pinned]
-        if loose:
-            raise ValueError(f"connections: {instance} leaves {', '.join(loose)} unconnected")
+    _check_pins(cells, connections)
     missing = [net for net in ports if net not in connections]
     if missing:
         raise ValueError(f"ports: {', '.join(missing)} join nothing")
@@ -94,6 +81,24 @@ def channel_row(layout, name, children, connections, ports):
         block.rectangle("met3", min(xs) - TRACK // 2, tracks[net], max(xs) + TRACK // 2, tracks[net] + TRACK)
     block.rectangle("boundary", row.left, row.bottom, row.right, top)
     return block
+
+
+def _check_pins(cells, connections):
+    """every pin on exactly one net, and every port of every cell on one"""
+    pinned = {}
+    for net, pins in connections.items():
+        for instance, port in pins:
+            if instance not in cells:
+                raise ValueError(f"connections: {net} names no instance {instance}")
+            if port not in cells[instance].ports:
+                raise ValueError(f"connections: {instance} has no port {port}")
+            if (instance, port) in pinned:
+                raise ValueError(f"connections: {instance}.{port} is on {pinned[instance, port]} and {net}")
+            pinned[instance, port] = net
+    for instance, child in cells.items():
+        loose = [port for port in child.ports if (instance, port) not in pinned]
+        if loose:
+            raise ValueError(f"connections: {instance} leaves {', '.join(loose)} unconnected")
 
 
 def _free(taken, left, right):
@@ -146,20 +151,7 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
                 raise ValueError(f"lower, upper: two instances are named {instance}")
             cells[instance] = child
     row_of = {instance: side for side, row in rows.items() for instance, _, _ in row}
-    pinned = {}
-    for net, pins in connections.items():
-        for instance, port in pins:
-            if instance not in cells:
-                raise ValueError(f"connections: {net} names no instance {instance}")
-            if port not in cells[instance].ports:
-                raise ValueError(f"connections: {instance} has no port {port}")
-            if (instance, port) in pinned:
-                raise ValueError(f"connections: {instance}.{port} is on {pinned[instance, port]} and {net}")
-            pinned[instance, port] = net
-    for instance, child in cells.items():
-        loose = [port for port in child.ports if (instance, port) not in pinned]
-        if loose:
-            raise ValueError(f"connections: {instance} leaves {', '.join(loose)} unconnected")
+    _check_pins(cells, connections)
     for supply, side in (("VSS", "lower"), ("VDD", "upper")):
         if supply not in connections:
             raise ValueError(f"connections: no pin is on {supply}")
