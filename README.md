@@ -101,7 +101,7 @@ The half that carries OUTP and SNSP (Y, PX, INP and NA) and the half that carrie
 
 The iamp layout, rendered by `make pictures`, with the two 12 um metal 4 rails across the rows' inner edges and the channel between them.
 
-signoff/transconductor.toml extracts iamp with the resistance of its wiring (parasitics = "rc"), and iamp's own rows are judged on that netlist, driven by the extracted mult4q and rsense. All six are met at every corner and over the 40 samples. The figures below are from `signoff run signoff/transconductor.toml` (extracted) and `signoff sim signoff/transconductor.toml iamp --schematic` (schematic) at this revision, set side by side by `python -m sizing.side_by_side`.
+signoff/transconductor.toml extracts iamp with the resistance of its wiring (parasitics = "rc"), and iamp's own rows are judged on that netlist, driven by the extracted mult4q and rsense. All six are met at every corner and over the 40 samples. The figures below are from the .ci/run at ff95303 on 8 cores, where `signoff run signoff/transconductor.toml` gives the extracted ones and `make schematic` (`signoff sim signoff/transconductor.toml iamp --schematic`) the schematic's, set side by side by `python -m sizing.side_by_side`.
 
 | figure | row | schematic, eleven corners | extracted, eleven corners | extracted, tt 27 C |
 |---|---|---|---|---|
@@ -116,7 +116,7 @@ The layout lowers the gain by 0.24 to 0.28 % and moves drive_sense_pct by 0.001 
 
 `make budgets` runs `python -m sizing.budgets` on the extracted iamp at tt 27 C, at idle and with V_AC held at plus and minus its 1 mA p-p peak (V_DC set for 0.5 mA in the load within 1 %). It reads the drop from each supply pin to every source on that net, the mean source potential of the drive and sense legs of X and of Y, and the drop from each output pin to every cascode drain on it, and it sums the extracted capacitance on each mirror gate node and on OUTP and OUTN with the junction capacitance of the drains and sources on them (from ad, as, pd and ps with the zero-bias junction parameters of the kit's models). tests/test_budgets.py holds each budget as a case of its own, and the six that the drawn iamp misses stand in signoff/pending.
 
-| budget, `make budgets` | worst | where | limit | met |
+| budget, `make budgets` at 53a8fba | worst | where | limit | met |
 |---|---|---|---|---|
 | VDD drop, idle and peaks | 4.30 and 6.53 mV | a source of the INN mirror's NB copy | 5 and 10 mV | yes |
 | VSS drop, idle and peaks | 3.73 and 4.51 mV | the NCAS diode, and a sense source of X | 5 and 10 mV | yes |
@@ -131,7 +131,7 @@ The layout lowers the gain by 0.24 to 0.28 % and moves drive_sense_pct by 0.001 
 
 The gate capacitance budget is missed inside the mirror cells. Extracted alone, the X mirror carries 147.0 fF on its IN node (51.2 fF to the substrate, 41.9 fF to its own sources and 22.2 fF to its cascode gates), the PX mirror 136.4 fF and the INP mirror 66.7 fF, before any track. These were exploration extractions of the three cells, not kept. The tests compare one track and one node with hand figures: the OUTP track reads 3.685 ohm against 3.684 ohm from 78.4 squares of 1 um metal 3 at 0.047 ohm a square, and IBIAS reads 72.9 fF against 69.9 fF from the kit's area, perimeter and sidewall figures in its Magic technology file.
 
-`make headroom` runs the headroom check twice. After the schematic pass it extracts iamp (Magic's own netlist) and runs with `--extracted`, which simulates every corner on the schematic and then with the extracted iamp in its place, at the control settings that the schematic's run found, and holds every peak of the extracted run to its load current within 1 %. Device probes exist on the schematic only, so a device's extracted margin is its schematic margin plus the change of its V_DS between the two runs, read between the schematic names of its drain and source nets (v(xamp.pxs), v(vdd)) with the sign that makes a lost V_DS lower the margin. The check fails when such a margin at idle or 1 mA p-p is below 0.1 V at any corner, and when the extracted netlist lacks one of those nets. The least extracted margin is 0.114 V, on the cascode of the PY diode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic), the pfet legs keep 0.144 V at ss 0 C (0.138 V), and the largest change of V_DS is -23.5 mV, on the cascode of the fixed source FY at the 1.8 mA p-p peak at ss 70 C. Only a drop that moves the named piece of a net is seen, and the drop between that piece and a unit's own source terminal is left to the drop budgets above.
+`make headroom` runs the headroom check twice. After the schematic pass it extracts iamp (Magic's own netlist) and runs with `--extracted`, which simulates every corner on the schematic and then with the extracted iamp in its place, at the control settings that the schematic's run found, and holds every peak of the extracted run to its load current within 1 %. Device probes exist on the schematic only, so a device's extracted margin is its schematic margin plus the change of its V_DS between the two runs, read between the schematic names of its drain and source nets (v(xamp.pxs), v(vdd)) with the sign that makes a lost V_DS lower the margin. The check fails when such a margin at idle or 1 mA p-p is below 0.1 V at any corner, and when the extracted netlist lacks one of those nets. In the .ci/run at ff95303 the least extracted margin is 0.114 V, on the cascode of the PY diode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic), the pfet legs keep 0.144 V at ss 0 C (0.138 V), and the largest change of V_DS is -24.6 mV, on the cascode of the fixed source FX at the negative 1.8 mA p-p peak at ss 70 C. Only a drop that moves the named piece of a net is seen, and the drop between that piece and a unit's own source terminal is left to the drop budgets above.
 
 ### Common-mode feedback
 
@@ -311,24 +311,24 @@ The cascode holds the copy within 0.31 % where the same units alone lose 5.4 to 
 
 ## CI time
 
-CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command in a fresh clone of main with a copy of shared/ beside it, measured on this machine on 2026-12-23. The rows that the cascoded mirror changed (build, tests, structural check, source drop, the primitives sign-off and the whole .ci/run) were measured at 31c5854: on all 8 cores, and under `taskset -c 2,3` for two cores while the whole .ci/run ran under `taskset -c 0,1`. The other rows are from ed96dd7 on 8 cores and d287fcf, whose code is the same, on two cores, where the whole .ci/run took 1335 s under the same split. `make` includes creating build/venv and installing the package from PyPI. `bash .ci/run` was run from an empty build folder with HOME empty, CI=true and the copy of shared/ read-only. The `make filtered` row was measured once in the working tree before its commit, under `taskset -c 4,5` while other simulations ran on the machine, and has no figure on 8 cores.
+CI must end within 60 minutes on two cores. Each figure below is the wall time of one run of the command, measured on this machine on 2026-12-23 in a fresh clone of main with a copy of shared/ beside it, read-only. On 8 cores the whole .ci/run ran at ff95303 and the single steps at 53a8fba, which differs from it only in the router's pin check and draws the same GDS. On two cores both ran at 53a8fba, the whole .ci/run under `taskset -c 0,1` while the steps ran one after another under `taskset -c 2,3`. `make` includes creating build/venv and installing the package from PyPI, and each step after it ran in the clone that `make` had built. `bash .ci/run` was run from an empty build folder with HOME empty and CI=true.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | 18 s | 16 s |
-| tests | `make test` | 310 s | 575 s |
-| structural check | `make structure` | 3 s | 3 s |
-| source drop of the cascoded sample | `make drop` | 7 s | 8 s |
-| iamp headroom | `make headroom` | 7 s | 23 s |
-| cmfb loop | `make cmfb` | 9 s | 47 s |
-| iamp and cmfb rows on the schematic | `make schematic` | 32 s | 129 s |
-| tran bench, eleven corners at both amplitudes | `signoff sim signoff/transconductor.toml tran --schematic` | 35 s | 113 s |
-| netlists less the supply dummies, with the four-digit comparison | `make filtered` | | 70 s |
-| sign-off | `signoff run signoff/transconductor.toml` | 70 s | 303 s |
-| sign-off | `signoff run signoff/primitives.toml` | 25 s | 71 s |
-| all | `bash .ci/run` | 438 s | 978 s |
+| build | `make` | 18 s | TWO_make |
+| tests | `make test` | 350 s | TWO_test |
+| structural check | `make structure` | 6 s | TWO_structure |
+| source drop of the cascoded sample | `make drop` | 9 s | TWO_drop |
+| iamp headroom, schematic and extracted | `make headroom` | 94 s | TWO_headroom |
+| cmfb loop | `make cmfb` | 8 s | TWO_cmfb |
+| iamp and cmfb rows on the schematic | `make schematic` | 26 s | TWO_schematic |
+| netlists less the supply dummies, with the four-digit comparison | `make filtered` | 77 s | TWO_filtered |
+| tran bench, eleven corners at both amplitudes | `signoff sim signoff/transconductor.toml tran --schematic` | 20 s | TWO_tran |
+| sign-off | `signoff run signoff/transconductor.toml` | 172 s | TWO_transconductor |
+| sign-off | `signoff run signoff/primitives.toml` | 31 s | TWO_primitives |
+| all | `bash .ci/run` | 830 s | TWO_all |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks and the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 22 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes, on the schematic. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 22 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
 
 ### Extracted netlists
 
