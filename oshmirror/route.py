@@ -130,16 +130,16 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
 
     lower and upper list (instance, Cell) or (instance, Cell, "mirrored") left to right. The lower row holds the
     nfet cells with their ports on the channel; the upper row's cells are turned over so that their ports face
-    it. A mirrored cell is also flipped left to right. Each row is centred on x = 0 and packed with the least
-    gap, so a row whose cells read the same from both ends, mirrored on the right, is a mirror image about
-    x = 0.
+    it. A mirrored cell is also flipped left to right. Both rows are packed with the least gap and centred on one
+    line, x = 0 or half a grid step right of it, so a row whose cells read the same from both ends, mirrored on
+    the right, is a mirror image about that line.
 
     connections maps each net to its (instance, port) pins. The pins on VSS (lower row) and VDD (upper row) are
     tied at the pin, through via 2 and via 3 arrays, to a rail of rail um on metal 4 that runs over the row's
     edge on the channel, so no supply current flows in a track; both rails are ports, labelled at x = 0. Every
     other net gets a metal 3 track in the channel, its own width from widths (um, 0.4 by default), with metal 2
     stubs from the lower row's pins and metal 4 stubs from the upper row's. Nets that share no x share a track
-    level, and each pair of pairs takes one level where both fit. ports maps each signal net that is a port of
+    level, and the two nets of each of pairs take one level where both fit. ports maps each signal net that is a port of
     the block to the side, "left" or "right", where its track ends on the block's edge.
     """
     rail = nanometres("rail", rail, 10000, "the least supply rail")
