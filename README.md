@@ -315,18 +315,18 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| build | `make` | 18 s | TWO_make |
-| tests | `make test` | 350 s | TWO_test |
-| structural check | `make structure` | 6 s | TWO_structure |
-| source drop of the cascoded sample | `make drop` | 9 s | TWO_drop |
-| iamp headroom, schematic and extracted | `make headroom` | 94 s | TWO_headroom |
-| cmfb loop | `make cmfb` | 8 s | TWO_cmfb |
-| iamp and cmfb rows on the schematic | `make schematic` | 26 s | TWO_schematic |
-| netlists less the supply dummies, with the four-digit comparison | `make filtered` | 77 s | TWO_filtered |
-| tran bench, eleven corners at both amplitudes | `signoff sim signoff/transconductor.toml tran --schematic` | 20 s | TWO_tran |
-| sign-off | `signoff run signoff/transconductor.toml` | 172 s | TWO_transconductor |
-| sign-off | `signoff run signoff/primitives.toml` | 31 s | TWO_primitives |
-| all | `bash .ci/run` | 830 s | TWO_all |
+| build | `make` | 18 s | 16 s |
+| tests | `make test` | 350 s | 471 s |
+| structural check | `make structure` | 6 s | 6 s |
+| source drop of the cascoded sample | `make drop` | 9 s | 9 s |
+| iamp headroom, schematic and extracted | `make headroom` | 94 s | 221 s |
+| cmfb loop | `make cmfb` | 8 s | 23 s |
+| iamp and cmfb rows on the schematic | `make schematic` | 26 s | 77 s |
+| netlists less the supply dummies, with the four-digit comparison | `make filtered` | 77 s | 62 s |
+| tran bench, eleven corners at both amplitudes | `signoff sim signoff/transconductor.toml tran --schematic` | 20 s | 60 s |
+| sign-off | `signoff run signoff/transconductor.toml` | 172 s | 593 s |
+| sign-off | `signoff run signoff/primitives.toml` | 31 s | 71 s |
+| all | `bash .ci/run` | 830 s | 1542 s |
 
 The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 22 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
 
