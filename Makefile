@@ -52,18 +52,14 @@ pictures: layouts
 
 # supply and output drops and node capacitance of the extracted iamp at tt 27 C, idle and at both 1 mA p-p peaks;
 # outside make check, where tests/test_budgets.py holds each budget as a case of its own
-budgets: layouts
-	signoff extract -D filtered= signoff/transconductor.toml iamp --to build/budgets/netlist --out build/signoff/budgets.extract
-	$(PY) -m sizing.budgets build/budgets/netlist/iamp.spice --out build/budgets
+budgets: filtered
+	$(PY) -m sizing.budgets build/filtered/magic/iamp.spice --out build/budgets
 
 # V_DS - V_DSAT of every iamp device and the quad at idle and at the 1 and 1.8 mA p-p peaks, on the schematic
-# and then on the extracted iamp. The extracted pass takes Magic's own netlist (filtered= left empty), so that it
-# does not wait for make filtered.
-headroom: layouts
+# and then on Magic's own netlist of the drawn iamp, which make filtered extracts
+headroom: filtered
 	$(PY) -m sizing.headroom --out build/headroom
-	signoff extract -D filtered= signoff/transconductor.toml iamp --to build/headroom_extracted/netlist \
-		--out build/signoff/headroom.extract
-	$(PY) -m sizing.headroom --extracted build/headroom_extracted/netlist/iamp.spice --out build/headroom_extracted
+	$(PY) -m sizing.headroom --extracted build/filtered/magic/iamp.spice --out build/headroom_extracted
 
 # phase margin of the output common-mode loop, idle and at the 1 mA p-p peak
 cmfb: $(VENV)/installed

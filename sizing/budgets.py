@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .analysis import StudyError, read_figures
 from .bench import DESIGNS
-from .headroom import bench_circuit, model_header
+from .headroom import bench_circuit, bench_nodes, model_header, subcircuit
 from .study import Run, design_point, execute, models
 
 CELL = "iamp"
@@ -218,18 +218,10 @@ def probes(netlist):
 
 def pins(netlist):
     """{port: bench node} from the bench's instance of the cell, checked against the schematic's ports"""
-    schematic = (DESIGNS / f"{CELL}.spice").read_text()
-    found = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", schematic, re.M | re.I)
-    wanted = found[1].split() if found else []
-    if [port.upper() for port in netlist.ports] != [port.upper() for port in wanted]:
+    wanted, _, _ = subcircuit((DESIGNS / f"{CELL}.spice").read_text(), CELL, f"the {CELL} schematic")
+    if [port.upper() for port in netlist.ports] != wanted:
         raise StudyError(f"the extracted ports {' '.join(netlist.ports)} are not the schematic's {' '.join(wanted)}")
-    for line in bench_circuit().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == "xamp" and fields[-1].lower() == CELL:
-            if len(fields) - 2 != len(netlist.ports):
-                raise StudyError(f"the bench's xamp has {len(fields) - 2} nodes for {len(netlist.ports)} ports")
-            return {port.upper(): node.lower() for port, node in zip(netlist.ports, fields[1:-1])}
-    raise StudyError(f"the iamp bench has no instance xamp of {CELL}")
+    return {port.upper(): node for port, node in bench_nodes(bench_circuit(), "xamp", wanted).items()}
 
 
 def voltage(node, connections):

@@ -131,7 +131,7 @@ The layout lowers the gain by 0.24 to 0.28 % and moves drive_sense_pct by 0.001 
 
 The gate capacitance budget is missed inside the mirror cells. Extracted alone, the X mirror carries 147.0 fF on its IN node (51.2 fF to the substrate, 41.9 fF to its own sources and 22.2 fF to its cascode gates), the PX mirror 136.4 fF and the INP mirror 66.7 fF, before any track. These were exploration extractions of the three cells, not kept. The tests compare one track and one node with hand figures: the OUTP track reads 3.685 ohm against 3.684 ohm from 78.4 squares of 1 um metal 3 at 0.047 ohm a square, and IBIAS reads 72.9 fF against 69.9 fF from the kit's area, perimeter and sidewall figures in its Magic technology file.
 
-`make headroom` runs the headroom check twice. After the schematic pass it extracts iamp (Magic's own netlist) and runs with `--extracted`, which simulates every corner on the schematic and then with the extracted iamp in its place, at the control settings that the schematic's run found, and holds every peak of the extracted run to its load current within 1 %. Device probes exist on the schematic only, so a device's extracted margin is its schematic margin plus the change of its V_DS between the two runs, read between the schematic names of its drain and source nets (v(xamp.pxs), v(vdd)) with the sign that makes a lost V_DS lower the margin. The check fails when such a margin at idle or 1 mA p-p is below 0.1 V at any corner, and when the extracted netlist lacks one of those nets. In the .ci/run at ff95303 the least extracted margin is 0.114 V, on the cascode of the PY diode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic), the pfet legs keep 0.144 V at ss 0 C (0.138 V), and the largest change of V_DS is -24.6 mV, on the cascode of the fixed source FX at the negative 1.8 mA p-p peak at ss 70 C. Only a drop that moves the named piece of a net is seen, and the drop between that piece and a unit's own source terminal is left to the drop budgets above.
+`make headroom` runs the headroom check twice. After the schematic pass it takes Magic's own netlist of the drawn iamp, which `make filtered` extracts, and runs with `--extracted`, which simulates every corner on the schematic and then with the extracted iamp in its place, at the control settings that the schematic's run found, and holds every peak of the extracted run to its load current within 1 %. Device probes exist on the schematic only, so a device's extracted margin is its schematic margin plus the change of its V_DS between the two runs, read between the schematic names of its drain and source nets (v(xamp.pxs), v(vdd)) with the sign that makes a lost V_DS lower the margin. The check fails when such a margin at idle or 1 mA p-p is below 0.1 V at any corner, and when the extracted netlist lacks one of those nets. In the .ci/run at ff95303 the least extracted margin is 0.114 V, on the cascode of the PY diode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic), the pfet legs keep 0.144 V at ss 0 C (0.138 V), and the largest change of V_DS is -24.6 mV, on the cascode of the fixed source FX at the negative 1.8 mA p-p peak at ss 70 C. Only a drop that moves the named piece of a net is seen, and the drop between that piece and a unit's own source terminal is left to the drop budgets above.
 
 ### Common-mode feedback
 
