@@ -2,7 +2,7 @@ import math
 import numbers
 
 from . import tech
-from .cell import new_cell
+from .cell import delete_cell, new_cell
 from .mos import LATCHUP, RINGS, enclose, refuse_out_of_reach
 from .parameters import choice, count, nanometres, snap
 from .ring import TAP, draw_strip
@@ -106,9 +106,10 @@ def mirror(layout, kind="nfet", w=5.0, l=2.0, ratio=(1, 10), dummies=1, ring=Non
         for bottom in strips:
             draw_strip(device, ring, box.left, box.right, bottom)
     except ValueError:
+        delete_cell(device)
         for child, _ in children:
-            layout.delete_cell_rec(child.cell.cell_index())
-        layout.delete_cell_rec(device.cell.cell_index())
+            if layout.is_valid_cell_index(child.cell.cell_index()):
+                delete_cell(child)
         raise
     refuse_out_of_reach(device, kind, width)
 

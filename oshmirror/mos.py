@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from . import tech
-from .cell import new_cell
+from .cell import delete_cell, new_cell
 from .parameters import choice, count, nanometres
-from .ring import draw_ring, out_of_reach
+from .ring import draw_ring, unreached
 from .rows import MODELS, VIA, draw_row, inner_box, instance_lines, length_text
 
 R = tech.RULES
@@ -77,7 +77,7 @@ def refuse_out_of_reach(device, kind, width):
     The channel counts as diffusion here, which Magic's LU.2 and LU.3 do not, so the limit is a little tighter
     than the kit's deck."""
     rule = LATCHUP[kind]
-    if not out_of_reach(device, kind).is_empty():
-        device.layout.delete_cell_rec(device.cell.cell_index())
+    if not unreached(device, kind).is_empty():
+        delete_cell(device)
         raise ValueError(f"w: {length_text(width)} um leaves diffusion more than {R[rule] / 1000:g} um from every "
                          f"tap contact ({rule})")

@@ -134,19 +134,16 @@ def _segment(array, x, width, length):
     # li and metal 1 reach li.5 over the body, as Magic's xpc does
     for bottom, top, li_bottom, li_top in ((-R["licon.1c"], 0, -HEAD, R["li.5"]),
                                            (length, length + R["licon.1c"], length - R["li.5"], length + HEAD)):
-        for left in slots:
-            array.rectangle("licon", left, bottom, left + size, top)
+        array.cuts("licon", slots, [bottom], size, top - bottom)
         array.rectangle("li", x, li_bottom, x + width, li_top)
         array.rectangle("met1", x, li_bottom, x + width, li_top)
-        for left in cuts(x + R["m1.5"], x + width - R["m1.5"], R["ct.1"], R["ct.2"]):
-            for low in cuts(li_bottom + R["m1.5"], li_top - R["m1.5"], R["ct.1"], R["ct.2"]):
-                array.rectangle("mcon", left, low, left + R["ct.1"], low + R["ct.1"])
+        array.cuts("mcon", cuts(x + R["m1.5"], x + width - R["m1.5"], R["ct.1"], R["ct.2"]),
+                   cuts(li_bottom + R["m1.5"], li_top - R["m1.5"], R["ct.1"], R["ct.2"]), R["ct.1"])
 
 
 def _via_row(array, x, width, y):
     """vias across a segment's metal 1 centred on y, under a metal 2 pad that it returns"""
     vias = cuts(x + R["via.5a"], x + width - R["via.5a"], VIA, R["via.2"])
-    for left in vias:
-        array.rectangle("via", left, y - VIA // 2, left + VIA, y + VIA - VIA // 2)
+    array.cuts("via", vias, [y - VIA // 2], VIA)
     return array.rectangle("met2", vias[0] - R["m2.5"], y - VIA // 2 - R["m2.4"], vias[-1] + VIA + R["m2.5"],
                            y + VIA - VIA // 2 + R["m2.4"])

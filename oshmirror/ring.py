@@ -38,10 +38,15 @@ def guard_ring(layout, kind="ptap", box=(0.0, 0.0, 1.0, 1.0), name=None):
 def draw_ring(layout, kind, box, name, port="B"):
     ring = new_cell(layout, name)
     outer = box.enlarged(TAP, TAP)
-    ring.region("tap", db.Region(outer) - db.Region(box))
-    implant = "psdm" if kind == "ptap" else "nsdm"
-    enclosure = R["psd.5a"] if kind == "ptap" else R["nsd.5a"]
-    ring.region(implant, db.Region(outer.enlarged(enclosure, enclosure)) - db.Region(box.enlarged(-enclosure, -enclosure)))
+
+    # sides, the top and bottom ones full length and the left and right ones between them
+    end = max(R["licon.7"], LI_INSET + R["li.5"])
+    for bottom in (box.bottom - TAP, box.top):
+        draw_side(ring, kind, db.Box(outer.left, bottom, outer.right, bottom + TAP), "x", end, LI_INSET, -LI_INSET)
+    for left in (box.left - TAP, box.right):
+        draw_side(ring, kind, db.Box(left, box.bottom, left + TAP, box.top), "y", R["licon.2"] - R["licon.5c"],
+                  R["ct.2"] - R["licon.5c"], LI_INSET)
+
     if kind == "nwell":
         well = outer.enlarged(R["difftap.19"], R["difftap.19"])
         ring.rectangle("nwell", well.left, well.bottom, well.right, well.top)
@@ -50,29 +55,6 @@ def draw_ring(layout, kind, box, name, port="B"):
         marker = outer.enlarged(R["difftap.22"], R["difftap.22"])
     ring.rectangle("hvi", marker.left, marker.bottom, marker.right, marker.top)
     ring.rectangle("boundary", marker.left, marker.bottom, marker.right, marker.top)
-
-    # contacts to the tap
-    size, space = R["licon.1"], R["licon.2"]
-    offset = R["licon.5c"]
-    end = max(R["licon.7"], LI_INSET + R["li.5"])
-    for x in cuts(outer.left + end, outer.right - end, size, space):
-        ring.rectangle("licon", x, box.bottom - TAP + offset, x + size, box.bottom - offset)
-        ring.rectangle("licon", x, box.top + offset, x + size, box.top + TAP - offset)
-    for y in cuts(box.bottom - offset + space, box.top + offset - space, size, space):
-        ring.rectangle("licon", box.left - TAP + offset, y, box.left - offset, y + size)
-        ring.rectangle("licon", box.right + offset, y, box.right + TAP - offset, y + size)
-
-    # local interconnect and metal 1
-    li_outer, li_inner = box.enlarged(TAP - LI_INSET, TAP - LI_INSET), box.enlarged(LI_INSET, LI_INSET)
-    ring.region("li", db.Region(li_outer) - db.Region(li_inner))
-    ring.region("met1", db.Region(outer) - db.Region(box))
-    size, space = R["ct.1"], R["ct.2"]
-    for x in cuts(li_outer.left, li_outer.right, size, space):
-        ring.rectangle("mcon", x, box.bottom - TAP + offset, x + size, box.bottom - offset)
-        ring.rectangle("mcon", x, box.top + offset, x + size, box.top + TAP - offset)
-    for y in cuts(box.bottom - offset + space, box.top + offset - space, size, space):
-        ring.rectangle("mcon", box.left - TAP + offset, y, box.left - offset, y + size)
-        ring.rectangle("mcon", box.right + offset, y, box.right + TAP - offset, y + size)
 
     ring.port(port, "met1", db.Box(outer.left, box.top, outer.right, outer.top))
     ring.subcircuit = f".subckt {name} {port}\n.ends\n"
@@ -83,23 +65,43 @@ def draw_ring(layout, kind, box, name, port="B"):
     return ring
 
 
+def draw_side(cell, kind, bar, along, licon_inset, mcon_inset, li_reach):
+    """One side of a ring, or a strip: the tap box bar with its implant, metal 1 over it, and along its long axis
+    (x or y) a row of contacts that stops licon_inset short of its ends, local interconnect that runs li_reach past
+    them and a row of metal contacts that stops mcon_inset short of them."""
+    cell.rectangle("tap", bar.left, bar.bottom, bar.right, bar.top)
+    implant, enclosure = ("psdm", R["psd.5a"]) if kind == "ptap" else ("nsdm", R["nsd.5a"])
+    cell.rectangle(implant, *_edges(bar.enlarged(enclosure, enclosure)))
+    offset = R["licon.5c"]
+    if along == "x":
+        start, stop, low, high = bar.left, bar.right, bar.bottom, bar.top
+    else:
+        start, stop, low, high = bar.bottom, bar.top, bar.left, bar.right
+
+    def across(values):
+        return (values, [low + offset]) if along == "x" else ([low + offset], values)
+
+    contacts = cell.cuts("licon", *across(cuts(start + licon_inset, stop - licon_inset, R["licon.1"], R["licon.2"])),
+                         R["licon.1"])
+    cell.tap_contacts.append((kind, contacts))
+    li = (start - li_reach, low + LI_INSET, stop + li_reach, high - LI_INSET)
+    cell.rectangle("li", *(li if along == "x" else (li[1], li[0], li[3], li[2])))
+    cell.cuts("mcon", *across(cuts(start + mcon_inset, stop - mcon_inset, R["ct.1"], R["ct.2"])), R["ct.1"])
+    cell.rectangle("met1", bar.left, bar.bottom, bar.right, bar.top)
+
+
 def draw_strip(cell, kind, left, right, bottom):
-    """A tap bar from x = left to right, bottom at y, with the cross-section of a ring side.
+    """A tap bar from x = left to right, bottom at y, drawn as a ring side.
 
     Its ends abut the ring drawn about (left, ..., right, ...), so the bar is tied to the ring through the tap,
     the local interconnect and metal 1 alike."""
-    top = bottom + TAP
-    tap = cell.rectangle("tap", left, bottom, right, top)
-    implant, enclosure = ("psdm", R["psd.5a"]) if kind == "ptap" else ("nsdm", R["nsd.5a"])
-    cell.region(implant, db.Region(tap.enlarged(enclosure, enclosure)))
-    offset = R["licon.5c"]
-    for x in cuts(left + R["licon.2"], right - R["licon.2"], R["licon.1"], R["licon.2"]):
-        cell.rectangle("licon", x, bottom + offset, x + R["licon.1"], top - offset)
-    cell.rectangle("li", left - LI_INSET, bottom + LI_INSET, right + LI_INSET, top - LI_INSET)
-    for x in cuts(left + R["ct.2"], right - R["ct.2"], R["ct.1"], R["ct.2"]):
-        cell.rectangle("mcon", x, bottom + offset, x + R["ct.1"], top - offset)
-    cell.rectangle("met1", left, bottom, right, top)
-    return tap
+    bar = db.Box(left, bottom, right, bottom + TAP)
+    draw_side(cell, kind, bar, "x", R["licon.2"], R["ct.2"], LI_INSET)
+    return bar
+
+
+def _edges(box):
+    return box.left, box.bottom, box.right, box.top
 
 
 def out_of_reach(cell, kind):
@@ -117,3 +119,17 @@ def out_of_reach(cell, kind):
     for contact in region("licon").inside(taps).each():
         covered.insert(contact.bbox().enlarged(reach, reach))
     return (region("diff") & region(diffusion_implant)) - covered
+
+
+def unreached(cell, kind):
+    """The diffusion of kind (nfet or pfet) that the library drew in cell, farther than LU.2 or LU.3 from every
+    contact of the rows of tap contacts that it drew there, on taps of the other implant.
+
+    The contacts of a row stand at the least pitch, far below twice the reach, so the row's box grown by the reach
+    covers exactly what its contacts cover. out_of_reach finds the same from the shapes of a finished cell."""
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"kind: {kind!r} is not one of nfet, pfet")
+    tap, rule = ("ptap", "LU.2") if kind == "nfet" else ("nwell", "LU.3")
+    reach = R[rule] - R["licon.1"] // 2
+    covered = db.Region([box.enlarged(reach, reach) for row_kind, box in cell.tap_contacts if row_kind == tap])
+    return db.Region([box for device_kind, box in cell.diffusions if device_kind == kind]) - covered

@@ -41,9 +41,7 @@ def cut_array(cell, layer, box, size, space, inset):
     ys = cuts(inner.bottom, inner.top, size, space)
     if not xs or not ys:
         raise ValueError(f"no {layer} fits in {box.width()} by {box.height()} nm")
-    for x in xs:
-        for y in ys:
-            cell.rectangle(layer, x, y, x + size, y + size)
+    cell.cuts(layer, xs, ys, size)
     return len(xs) * len(ys)
 
 
@@ -107,6 +105,7 @@ def draw_row(cell, kind, width, length, nets, gate_nets, source="S", bar=None, p
 
     # diffusion and implants
     diffusion = cell.rectangle("diff", columns[0] - HALF - R["licon.5c"], 0, columns[-1] + HALF + R["licon.5c"], width)
+    cell.diffusions.append((kind, diffusion))
     implant, enclosure = ("nsdm", R["nsd.5a"]) if kind == "nfet" else ("psdm", R["psd.5a"])
     cell.region(implant, db.Region(diffusion.enlarged(enclosure, enclosure)))
     if kind == "nfet":
@@ -129,21 +128,18 @@ def draw_row(cell, kind, width, length, nets, gate_nets, source="S", bar=None, p
     bar_top = metal_bottom - R["m1.2"]
     bar_bottom = bar_top - max(VIA + 2 * R["via.5a"], source_width or 0)
     tied = {index for gate, is_dummy in enumerate(dummies) if is_dummy for index in (gate, gate + 1)}
+    cell.cuts("licon", [x - HALF for x in columns], rows, CONTACT)
+    cell.cuts("mcon", [x - HALF for x in columns], metal_rows, R["ct.1"])
     for index, x in enumerate(columns):
         bottom = pad_bottom if index in tied else li_bottom
-        for y in rows:
-            cell.rectangle("licon", x - HALF, y, x + HALF, y + CONTACT)
         cell.rectangle("li", x - HALF, bottom, x + HALF, li_top)
-        for y in metal_rows:
-            cell.rectangle("mcon", x - HALF, y, x + HALF, y + R["ct.1"])
         low = bar_bottom if nets[index] == source else metal_bottom
         cell.rectangle("met1", x - COLUMN_METAL // 2, low, x + COLUMN_METAL // 2, metal_top)
     straps = {}
     for net in drains:
         xs = [x for x, column_net in zip(columns, nets) if column_net == net]
         y = vias[net]
-        for x in xs:
-            cell.rectangle("via", x - VIA // 2, y, x + VIA - VIA // 2, y + VIA)
+        cell.cuts("via", [x - VIA // 2 for x in xs], [y], VIA)
         straps[net] = cell.rectangle("met2", xs[0] - REACH, y - R["m2.4"], xs[-1] + REACH, y + VIA + R["m2.4"])
     sources = [x for x, net in zip(columns, nets) if net == source]
     source_bar = cell.rectangle("met1", sources[0] - COLUMN_METAL // 2, bar_bottom, sources[-1] + COLUMN_METAL // 2, bar_top)
@@ -212,16 +208,14 @@ def draw_row(cell, kind, width, length, nets, gate_nets, source="S", bar=None, p
         gate_right = columns[last] - HALF - R["licon.11"]
         cell.rectangle("poly", gate_left, poly_bar_bottom, gate_right, poly_bar_top)
         contacts = cuts(gate_left + R["licon.8a"], gate_right - R["licon.8a"], CONTACT, R["licon.2"])
-        for x in contacts:
-            cell.rectangle("licon", x, contact_bottom, x + CONTACT, contact_top)
+        cell.cuts("licon", contacts, [contact_bottom], CONTACT)
         cell.region("npc", db.Region(db.Box(contacts[0], contact_bottom, contacts[-1] + CONTACT, contact_top)
                                      .enlarged(R["licon.15"], R["licon.15"])))
         stub = max(columns[-1], columns[first + 1] + pitch(lengths[min(first + 1, len(lengths) - 1)]))
         li_right = max(contacts[-1] + CONTACT + R["li.5"], stub + REACH)
         cell.rectangle("li", contacts[0] - R["li.5"], contact_bottom, li_right, contact_top)
         metal_left = contacts[0] - R["li.5"]
-        for x in cuts(metal_left, li_right, R["ct.1"], R["ct.2"]):
-            cell.rectangle("mcon", x, contact_bottom, x + R["ct.1"], contact_top)
+        cell.cuts("mcon", cuts(metal_left, li_right, R["ct.1"], R["ct.2"]), [contact_bottom], R["ct.1"])
         gate_bar = cell.rectangle("met1", metal_left - R["m1.5"], contact_bottom - R["m1.5"],
                                   li_right + R["m1.5"], contact_top + R["m1.5"])
         middle_bar = (contact_bottom + contact_top) // 2

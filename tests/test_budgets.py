@@ -19,7 +19,7 @@ from sizing.budgets import (GATE_LIMIT, GATES, LEG_LIMIT, LOAD_LIMIT, LOADS, OUT
                             SUPPLY_LIMITS, Probe, apart, capacitance, drains, drop_figures, junction_capacitance,
                             junctions, largest, legs, loads, missed, number, on_net, potentials, read_netlist,
                             supply_sources, worst_over)
-from sizing.study import Run, execute
+from sizing.bench import Run, execute
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "budgets" / "iamp.spice"
@@ -387,15 +387,26 @@ def effective(netlist, net, pairs):
     return values
 
 
+def own_cuts(cell, layer):
+    """boxes of the cuts that the block places itself, as shapes or as arrays of a cut cell, not those of its rows"""
+    index = cell.layout.layer(*tech.LAYERS[layer])
+    boxes = [shape.bbox() for shape in cell.cell.shapes(index).each()]
+    for instance in cell.cell.each_inst():
+        child = instance.cell
+        if child.name.startswith(f"{layer}_") and child.child_instances() == 0:
+            for trans in instance.cell_inst.each_trans():
+                boxes += [shape.bbox().transformed(trans) for shape in child.shapes(index).each()]
+    return boxes
+
+
 def test_outp_track_against_the_sheet_resistance(extracted):
     """OUTP's track runs from the port at the block's left edge past the stub of one leg's cell to that of the other.
     Each cell hangs from the track by its own stub, so for a drain t in the nearer cell and u in the farther one,
     (R(port, t) + R(port, u) - R(t, u)) / 2 is the track alone, from the port's label to the nearer stub."""
     netlist, cell = extracted
     track, port = cell.tracks["OUTP"], cell.ports["OUTP"].box.center().x
-    stubs = sorted({shape.bbox().center().x for layer in ("via2", "via3")
-                    for shape in cell.cell.shapes(cell.layout.layer(*tech.LAYERS[layer])).each()
-                    if track.contains(shape.bbox().center())})
+    stubs = sorted({cut.center().x for layer in ("via2", "via3") for cut in own_cuts(cell, layer)
+                    if track.contains(cut.center())})
     assert len(stubs) == 2
     sheet = magic_figures()["resist"]["met3"] / 1000
     assert sheet == tech.RESISTANCE["met3"]

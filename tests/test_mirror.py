@@ -85,6 +85,7 @@ def without_strips(cell):
     flat = db.Layout()
     top = flat.create_cell("flat")
     top.copy_tree(cell.cell)
+    top.flatten(True)
     taps = strip_taps(cell)
     for name in ("tap", "licon"):
         shapes = top.shapes(flat.layer(*tech.LAYERS[name]))

@@ -407,6 +407,8 @@ def strip_contacts(sides, keep=0):
     """the ring's contacts removed from the named sides of its hole, but for keep of them on each side"""
     def change(layout, top):
         _, inner = ring_boxes(layout, top)
+        # the contacts are arrays of a cut cell, which flattening turns into shapes of the ring
+        ring_cell(layout, top).flatten(False)
         shapes = ring_cell(layout, top).shapes(layer(layout, "licon"))
         beyond = {"left": lambda box: box.right <= inner.left, "right": lambda box: box.left >= inner.right,
                   "bottom": lambda box: box.top <= inner.bottom and inner.left < box.right and box.left < inner.right,
