@@ -3,10 +3,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := primitives transconductor
 # every drawn cell that holds devices
-STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_cascode_mirror sample_pair mirror_copies mirror_pfet \
-	cascode_input cascode_legs cascode_bias fvf mult4q iamp
+STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_cascode_mirror sample_pair sample_pair_two pair_abba_6 \
+	pair_abba_10 mirror_copies mirror_pfet cascode_input cascode_legs cascode_bias fvf mult4q iamp
 
-.PHONY: all layouts check test structure drop headroom cmfb schematic filtered budgets signoff sizing datasheet pictures clean
+.PHONY: all layouts check test structure drop headroom cmfb schematic filtered budgets signoff sizing datasheet pictures benchmark clean
 
 all: layouts
 
@@ -31,6 +31,10 @@ datasheet: $(VENV)/installed
 	signoff sim signoff/transconductor.toml ac --schematic
 	signoff sim signoff/transconductor.toml tran --schematic
 	$(PY) -m sizing.datasheet --doc doc/transconductor
+
+# the library against Magic's device generator on 100 nfets, five paired runs; outside CI
+benchmark: $(VENV)/installed
+	$(PY) benchmarks/compare.py --rounds 5 --out build/benchmark
 
 # the rsense test extracts the drawn cell, so the layouts come first
 test: layouts

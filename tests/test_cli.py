@@ -23,7 +23,7 @@ def test_matched_primitives_write_three_files(tmp_path, arguments, name):
     (["mirror", "--ratio", "1:3"], "ratio: 1:3 cannot be centred"),
     (["mirror", "--ratio", "1:x"], "--ratio"),
     (["mirror", "--ratio", "4"], "ratio: 1 branch"),
-    (["pair", "--fingers", "6"], "fingers: 6 is not a multiple of 4"),
+    (["pair", "--fingers", "5"], "fingers: 5 is odd"),
     (["pair", "--pattern", "AABB"], "pattern: "),
     (["mos_finger", "--l", "0.45"], "l: 0.45 um is below 0.5 um (poly.13)"),
     (["mos_finger", "--fingers", "0"], "fingers: 0 is below 1"),

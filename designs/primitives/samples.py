@@ -36,6 +36,12 @@ CASCODE_CASES = [
                           current=20)),
 ]
 
+# ABBA pairs whose finger counts are not multiples of 4, with one unit of A split over the row's ends
+PAIR_CASES = [
+    ("pair_abba_6", dict(kind="pfet", w=4.0, l=1.0, fingers=6, dummies=1, pattern="ABBA")),
+    ("pair_abba_10", dict(kind="nfet", w=2.0, l=0.5, fingers=10, dummies=2, pattern="ABBA")),
+]
+
 
 def main(folder="build"):
     layout = db.Layout()
@@ -45,6 +51,8 @@ def main(folder="build"):
     oshmirror.mirror(layout, kind="pfet", w=10.0, l=1.0, ratio=(2, 10, 10), dummies=1, cascode=(10.0, 1.0), current=65,
                      name="sample_cascode_mirror").write(folder)
     oshmirror.pair(layout, kind="pfet", w=4.0, l=1.0, fingers=4, dummies=1, pattern="ABBA", name="sample_pair").write(folder)
+    oshmirror.pair(layout, kind="nfet", w=5.0, l=1.0, fingers=2, dummies=1, pattern="ABBA",
+                   name="sample_pair_two").write(folder)
     oshmirror.resistor_array(layout, width=2.85, length=7.52, count=2, dummies=1, name="sample_resistors").write(folder)
     oshmirror.guard_ring(layout, kind="ptap", box=(0.0, 0.0, 4.0, 3.0), name="sample_ptap_ring").write(folder)
     oshmirror.guard_ring(layout, kind="nwell", box=(0.0, 0.0, 4.0, 3.0), name="sample_nwell_ring").write(folder)
@@ -52,6 +60,8 @@ def main(folder="build"):
         oshmirror.resistor_array(layout, name=name, **arguments).write(folder)
     for name, arguments in MIRROR_CASES + CASCODE_CASES:
         oshmirror.mirror(layout, name=name, **arguments).write(folder)
+    for name, arguments in PAIR_CASES:
+        oshmirror.pair(layout, name=name, **arguments).write(folder)
 
 
 if __name__ == "__main__":
