@@ -7,15 +7,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .analysis import StudyError, read_figures
-from .bench import DESIGNS
-from .headroom import bench_circuit, bench_nodes, model_header, subcircuit
-from .study import Run, design_point, execute, models
+from .bench import DESIGNS, LOAD_TOLERANCE, VDD, Run, bench_circuit, design_point, execute, model_header, models
+from .headroom import bench_nodes, subcircuit
 
 CELL = "iamp"
-VDD = 5.0
 TEMPERATURE = 27
 PEAK_MA = 0.5
-LOAD_TOLERANCE = 0.01
 # V_AC is held at plus and minus its peak, and V_DC is scaled from the 1 mA p-p setting of the schematic until the
 # load current is 0.5 mA at the positive peak
 ITERATIONS = 4

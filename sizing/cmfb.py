@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from .analysis import StudyError, middlebrook, phase_margin, read_figures, read_table
-from .bench import DESIGNS
-from .headroom import LOAD_TOLERANCE, VDD, bench_circuit, chosen_corners, least, model_header
-from .study import Run, _templates, design_point, execute_all
+from .bench import (DESIGNS, LOAD_TOLERANCE, VDD, Run, bench_circuit, chosen_corners, design_point, execute_all, least,
+                    model_header, templates)
 
 BENCH = DESIGNS / "benches" / "ac.sp"
 CELLS = ("fvf.spice", "mult4q.spice", "iamp.spice", "rsense.spice")
@@ -127,7 +126,7 @@ def cmfb_run(corner, bench=BENCH):
               f".param vdd={VDD}"]
     header += [f".include {cell}" for cell in netlists]
     header.append(open_bench(bench_circuit(bench)))
-    deck = _templates.get_template("cmfb.sp.j2").render(header="\n".join(header), control=CONTROL,
+    deck = templates.get_template("cmfb.sp.j2").render(header="\n".join(header), control=CONTROL,
                                                          iterations=ITERATIONS, peak=PEAK_INPUT)
     return Run(name, deck, files)
 

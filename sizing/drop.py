@@ -6,10 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .analysis import StudyError, read_figures
-from .headroom import model_header
-from .study import Run, execute
-
-VDD = 5.0
+from .bench import VDD, Run, execute, model_header
 # uA of one unit: the legs' idle current and their 1 mA p-p peak, 0.4 and 0.65 mA over ten units
 POINTS = {"idle": 40.0, "peak": 65.0}
 AIMS = {"idle": 5.0, "peak": 10.0}

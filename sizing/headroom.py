@@ -2,13 +2,12 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .analysis import StudyError, read_figures
-from .bench import DESIGNS, ROOT
-from .study import Run, _templates, design_point, execute_all, models
+from .bench import (DESIGNS, IAMP_BENCH, LOAD_TOLERANCE, VDD, Run, bench_circuit, chosen_corners, design_point,
+                    execute_all, least, model_header, templates)
 
 LEAST = 0.1
 AMPLITUDES = {"1p0": 1.0, "1p8": 1.8}
@@ -17,9 +16,7 @@ POINTS = (("idle", None, 0), ("up_1p0", "1p0", 1), ("down_1p0", "1p0", -1), ("up
 BINDING = ("idle", "up_1p0", "down_1p0")
 PEAK = 0.5e-3
 ITERATIONS = 5
-LOAD_TOLERANCE = 0.01
-BENCH = DESIGNS / "benches" / "iamp.sp"
-VDD = 5.0
+BENCH = IAMP_BENCH
 QUAD = ("xq1", "xq2", "xq3", "xq4")
 AMPLIFIER = "xamp"
 MULTIPLIER = "xmult"
@@ -42,45 +39,6 @@ class Device:
 
 def voltage(node):
     return "0" if node == "0" else f"v({node})"
-
-
-def corners(path=ROOT / "signoff" / "transconductor.limits.toml"):
-    """the locked corners, as (name, process, temp, resistor and capacitor corner)"""
-    table = tomllib.loads(Path(path).read_text())
-    found = [(corner["name"], corner["process"], corner["temp"], corner.get("res", "nom"))
-             for corner in table.get("corner", [])]
-    if not found:
-        raise StudyError(f"{path} names no corner")
-    return found
-
-
-def chosen_corners(names):
-    """the locked corners of the given names, or all of them when none is given"""
-    known = corners()
-    unknown = sorted(set(names or []) - {corner[0] for corner in known})
-    if unknown:
-        raise StudyError(f"no corner named {', '.join(unknown)}")
-    return [corner for corner in known if not names or corner[0] in names]
-
-
-def model_header(process, passives):
-    """The kit's tt section with the transistor corner and the resistor and capacitor corner put in,
-    since the combined library has no section for ss with the high passives."""
-    text = models().read_text()
-    section = re.search(r"^\.lib tt\n(.*?)^\.endl tt", text, re.S | re.M)
-    if not section:
-        raise StudyError(f"{models()} has no tt section")
-    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[passives]
-    body = section.group(1)
-    for old, new in (("parameters_fet_tt", f"parameters_fet_{process}"), ("corners/tt", f"corners/{process}"),
-                     ("parameters_res_nom", f"parameters_res_{passives}"),
-                     ("parameters_cap_nom", f"parameters_cap_{passives}"),
-                     ("res_typical__cap_typical", rescap)):
-        if old not in body:
-            raise StudyError(f"the kit's tt section no longer names {old}")
-        body = body.replace(old, new)
-    folder = models().parent
-    return re.sub(r"^\.include (\S+)", lambda match: f".include {folder / match.group(1)}", body, flags=re.M)
 
 
 def subcircuit(text, cell, origin):
@@ -181,14 +139,6 @@ def read_extracted(path):
     return text
 
 
-def bench_circuit(path=BENCH):
-    """the iamp bench's circuit, without its title line and its control section"""
-    text = Path(path).read_text()
-    if "\n.control" not in text:
-        raise StudyError(f"{path} has no control section")
-    return text.split("\n.control", 1)[0].split("\n", 1)[1]
-
-
 def headroom_run(corner, extracted=None, folder=None, settings=None):
     """The deck at one corner on the iamp schematic or, given its text, on an extracted iamp, which has no device
     probes and runs with KLU. settings holds the control settings in V (control and one for each amplitude),
@@ -202,7 +152,7 @@ def headroom_run(corner, extracted=None, folder=None, settings=None):
         netlists["iamp.spice"] = extracted
         header.append(".options klu")
     header += [f".include {cell}" for cell in netlists]
-    control = _templates.get_template("headroom.sp.j2").render(
+    control = templates.get_template("headroom.sp.j2").render(
         control=0.32, gain=PEAK / point["amplitude"], sine=point["amplitude"], iterations=ITERATIONS,
         amplitudes=[{"name": name, "scale": scale, "load": scale * PEAK} for name, scale in AMPLITUDES.items()],
         points=[{"name": label, "amplitude": amplitude, "sine": sign * point["amplitude"]}
@@ -262,14 +212,6 @@ def missed_loads(currents):
             if abs(values[point] - wanted) > LOAD_TOLERANCE * abs(wanted):
                 missed.append((corner, point, values[point]))
     return missed
-
-
-def least(values):
-    """(value, key) of the smallest value of a dict"""
-    if not values:
-        raise StudyError("no margin to judge")
-    key = min(values, key=values.get)
-    return values[key], key
 
 
 def judge(tables):

@@ -1,20 +1,16 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from .analysis import (StudyError, choose_length, equation7_hd3, fit_law, harmonic_ratio, harmonic_sign, law_at,
                        middlebrook, mixed_derivative, phase_margin, read_figures, read_table, settled, slope_variation,
                        spectrum, total_distortion)
-from .bench import CORNERS, QUAD, ROOT, cell_netlists, instance_size
+from .bench import CORNERS, QUAD, Run, cell_netlists, design_point, execute_all, instance_size, models, templates
 from .report import proofs_hold, write
 
 DEVICE_CORNERS = ("tt_27C", "ss_0C", "ss_70C", "ff_0C", "ff_70C")
@@ -24,75 +20,6 @@ BUFFER_DEVICES = (("xm1", "nfet"), ("xm2", "nfet"), ("xm3", "pfet"), ("xm4", "nf
 PROBE = {"vgs_stop": 3.0, "vgs_step": 0.01, "source_start": 0.4, "source_stop": 1.6, "source_step": 0.05}
 GAIN = {"span": 0.02, "step": 0.01}
 DEVICE_SWEEP = {"vgs_max": 3.0, "vgs_step": 0.005, "vsb_max": 2.0, "vsb_step": 0.1}
-
-_templates = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "sizing" / "templates"), trim_blocks=True,
-                                lstrip_blocks=True, keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
-
-
-def design_point():
-    return tomllib.loads((ROOT / "sizing" / "design_point.toml").read_text())
-
-
-def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise StudyError(f"no sky130A model library at {path}")
-    return path
-
-
-def startup():
-    """the kit's ngspice start-up lines, which signoff runs with too"""
-    path = models().parent.parent / "ngspice" / "spinit"
-    if not path.is_file():
-        raise StudyError(f"no ngspice start-up file at {path}")
-    return path.read_text()
-
-
-@dataclass
-class Run:
-    name: str
-    deck: str
-    files: dict = field(default_factory=dict)
-
-
-def execute(run, folder):
-    """Runs one deck in its own folder with one ngspice thread; returns the folder."""
-    folder = Path(folder) / run.name
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in run.files.items():
-        (folder / name).write_text(text)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-    (folder / "deck.sp").write_text(run.deck)
-    # without the kit's HSPICE compatibility mode the ss and ff models read differently
-    if ".spiceinit" not in run.files:
-        (folder / ".spiceinit").write_text(startup())
-    log = folder / "ngspice.log"
-    notes = folder / "ngspice.err"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    # stderr goes to its own file, because ngspice's notes there can land in the middle of a printed line
-    try:
-        with log.open("w") as stream, notes.open("w") as errors:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=errors,
-                                    env=environment)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on the PATH") from None
-    errors = [line.strip() for path in (log, notes) for line in path.read_text(errors="replace").splitlines()
-              if line.lower().lstrip().startswith("error")]
-    if result.returncode != 0 or errors:
-        reason = "; ".join(errors[:3]) or f"exit status {result.returncode}"
-        raise StudyError(f"{folder}: ngspice failed: {reason}")
-    return folder
-
-
-def execute_all(runs, folder, jobs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        folders = list(pool.map(lambda run: execute(run, folder), runs))
-    return {run.name: path for run, path in zip(runs, folders)}
-
 
 def _bench(corner, netlists, point):
     """values that every multiplier and buffer deck shares: corner, models, bias diodes and currents"""
@@ -113,7 +40,7 @@ def _require(table, names, path):
 def device_run(kind, corner, point):
     process, temp = CORNERS[corner]
     devices = point["devices"]
-    deck = _templates.get_template("sweep.sp.j2").render(
+    deck = templates.get_template("sweep.sp.j2").render(
         kind=kind, corner=process, temp=temp, models=models(), polarity=1 if kind == "nfet" else -1,
         lengths=devices["lengths"], width=devices["width"], vds=devices["drain"], **DEVICE_SWEEP)
     return Run(f"{kind}_{corner}", deck)
@@ -123,7 +50,7 @@ def multiplier_run(name, corner, netlists, point, probe=True, points=(), bandwid
     """A multiplier deck: idle, and with probe the lone-device sweep and the gain grid, then the
     quasi-static sine at each point (name, source_current, control)."""
     step = 2 * math.pi / PHASE_POINTS
-    deck = _templates.get_template("multiplier.sp.j2").render(
+    deck = templates.get_template("multiplier.sp.j2").render(
         **_bench(corner, netlists, point), name=name, quad=instance_size(netlists["mult4q.spice"], "XQ1"),
         amplitude=point["amplitude"], quad_devices=[device.lower() for device in QUAD], buffers=["xf1", "xf2", "xf3", "xf4"],
         buffer_devices=BUFFER_DEVICES, probe=PROBE if probe else None, gain=GAIN,
@@ -164,7 +91,7 @@ def loop_loads(point):
 
 
 def loop_run(name, corner, netlists, point):
-    deck = _templates.get_template("loop.sp.j2").render(
+    deck = templates.get_template("loop.sp.j2").render(
         **_bench(corner, netlists, point), quad=instance_size(netlists["mult4q.spice"], "XQ1"), loads=loop_loads(point))
     return Run(name, deck, {"fvf_open.spice": open_loop(netlists["fvf.spice"])})
 
@@ -173,7 +100,7 @@ STEP = {"step": 0.01, "delay": "10n", "time_step": "0.05n", "stop": "300n", "aft
 
 
 def step_run(name, corner, netlists, point):
-    deck = _templates.get_template("step.sp.j2").render(
+    deck = templates.get_template("step.sp.j2").render(
         **_bench(corner, netlists, point), **{key: STEP[key] for key in ("step", "delay", "time_step", "stop")})
     return Run(name, deck, dict(netlists))
 

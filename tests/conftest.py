@@ -47,7 +47,7 @@ def run_script(script, folder):
 
 def strict_run(folder, name, text):
     """stdout of one ngspice run; any line that names an error, a missing vector or an unknown name fails"""
-    from sizing.study import Run, execute
+    from sizing.bench import Run, execute
     folder = execute(Run(name, text), folder)
     output = "".join((folder / item).read_text(errors="replace") for item in ("ngspice.log", "ngspice.err"))
     errors = re.findall(r"^.*(?:error|no such|not found|unknown).*$", output, re.M | re.I)

@@ -14,8 +14,7 @@ from sizing.analysis import StudyError, phase_margin, read_figures
 from sizing.bench import DESIGNS
 from sizing.cmfb import (LOAD_TOLERANCE, PEAK_LOAD_MA, POINTS, analyse, cmfb_run, judge, loop_figures, main,
                          missed_loads, open_bench, open_cmfb, open_top, peak_load, report)
-from sizing.headroom import bench_circuit, corners
-from sizing.study import Run, design_point, execute
+from sizing.bench import Run, bench_circuit, corners, design_point, execute
 
 CASES = Path(__file__).parent / "cases" / "cmfb"
 LIMIT = design_point()["least_phase_margin"]

@@ -9,11 +9,10 @@ import pytest
 
 from sizing import headroom
 from sizing.analysis import StudyError, read_figures
-from sizing.bench import DESIGNS, instance_size
-from sizing.headroom import (BINDING, LEAST, POINTS, Device, chosen_corners, corners, devices, extracted_margins,
-                             headroom_run, judge, largest_change, least, main, margins, model_header, read_extracted,
-                             report, shortfalls_by_device)
-from sizing.study import Run, execute
+from sizing.bench import (DESIGNS, Run, bench_circuit, chosen_corners, corners, execute, instance_size, least,
+                          model_header)
+from sizing.headroom import (BINDING, LEAST, POINTS, Device, devices, extracted_margins, headroom_run, judge,
+                             largest_change, main, margins, read_extracted, report, shortfalls_by_device)
 
 CASES = Path(__file__).parent / "cases" / "headroom"
 LOGGED = ["xxo1", "xpxo1"]
@@ -312,11 +311,11 @@ def test_bench_circuit_without_a_control_section_fails(tmp_path):
     deck = tmp_path / "bench.sp"
     deck.write_text("a bench\nvdd vdd 0 {vdd}\n.end\n")
     with pytest.raises(StudyError, match="no control section"):
-        headroom.bench_circuit(deck)
+        bench_circuit(deck)
 
 
 def test_bench_circuit_drops_title_and_control():
-    circuit = headroom.bench_circuit()
+    circuit = bench_circuit()
     assert "xamp inp inn outp outn snsp snsn corp corn ibias vdd 0 iamp" in circuit
     assert "iamp bench" not in circuit and ".control" not in circuit and "echo" not in circuit
 

@@ -8,8 +8,8 @@ from sizing.analysis import (Law, StudyError, choose_length, equation7_hd3, fit_
                              harmonic_sign, law_at, middlebrook, mixed_derivative, phase_margin, read_figures,
                              read_table, settled, slope_variation, spectrum, total_distortion, within_factor)
 from sizing.bench import instance_size, resize
-from sizing.study import (analyse_bandwidth, analyse_loop, analyse_point, analyse_step, design_point, execute,
-                          models, open_loop, Run)
+from sizing.bench import Run, design_point, execute, models
+from sizing.study import analyse_bandwidth, analyse_loop, analyse_point, analyse_step, open_loop
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 VGS = np.arange(0, 3.0001, 0.005)

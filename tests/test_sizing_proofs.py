@@ -3,10 +3,9 @@ import os
 import pytest
 
 from sizing.analysis import choose_length, gain_agrees, within_factor
-from sizing.bench import CORNERS, cell_netlists, instance_size
-from sizing.study import (PROOF_CORNERS, analyse_bandwidth, analyse_gain, analyse_loop, analyse_step, design_point,
-                          device_rows, device_run, execute_all, hd3_proof, loop_run, multiplier_run, proof_points,
-                          step_run)
+from sizing.bench import CORNERS, cell_netlists, design_point, execute_all, instance_size
+from sizing.study import (PROOF_CORNERS, analyse_bandwidth, analyse_gain, analyse_loop, analyse_step, device_rows,
+                          device_run, hd3_proof, loop_run, multiplier_run, proof_points, step_run)
 
 POINT = design_point()
 # the chosen length at every corner and the provisional one at three, the raw K at those three for both

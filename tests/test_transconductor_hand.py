@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing.headroom import chosen_corners, model_header
+from sizing.bench import chosen_corners, model_header
 from conftest import strict_run
 
 ROOT = Path(__file__).resolve().parent.parent
