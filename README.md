@@ -237,12 +237,12 @@ device.write("build")   # build/gds/NAME.gds, build/spice/NAME.spice, build/pins
 |---|---|
 | `mos_finger(layout, kind, w, l, fingers, dummies, ring, name)` | kind nfet or pfet, w of one finger and l in um, dummies at each end, ring ptap for the nfet and nwell for the pfet |
 | `mirror(layout, kind, w, l, ratio, dummies, ring, name, cascode, cascoded, middles, current)` | units of two w/l fingers sharing a drain, ratio the unit count of each branch with the diode-connected input first, dummies at each row end and dummy rows above and below, cascode (w, l) of a cascode finger over each finger of the branches numbered in cascoded (0 is the input, all by default), middles the branches whose middle node is a port, current the largest current of one unit in uA (20 by default) |
-| `pair(layout, kind, w, l, fingers, dummies, ring, name, pattern)` | two devices of fingers fingers each on one diffusion with a shared source, pattern ABBA or ABAB |
+| `pair(layout, kind, w, l, fingers, dummies, ring, name, pattern)` | two devices of fingers fingers each (an even count) on one diffusion with a shared source, pattern ABBA or ABAB |
 | `resistor_array(layout, width, length, count, dummies, ring, name)` | count sky130_fd_pr__res_high_po segments of one width class (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body length in um, dummies at each end tied to the ring, ports A1, B1, A2, B2 and so on, and B |
 | `guard_ring(layout, kind, box, name)` | kind ptap or nwell, box (left, bottom, right, top) in um that the ring encloses |
 | `route.channel_block(layout, name, lower, upper, connections, ports, widths, pairs, rail)` | two rows of cells, (instance, cell) or (instance, cell, "mirrored") left to right, facing one channel; connections maps each net to its (instance, port) pins, ports each signal port to the side where its track ends, widths a track width in um for some nets, pairs the nets whose tracks share a level, rail the supply rails' width in um (12 by default, at least 10) |
 
-The mirror places its units on the grid nearest to square on which every branch has its centroid at the centre: slots are taken in pairs mirrored through the centre, from the centre outwards, so that the branches interleave, and a branch with an odd count holds the centre slot. Only one branch can do so, so a ratio such as 1:3 is refused. Slots left empty become dummies at row ends. Its ports are IN (the input's drain and the common gate), OUT1, OUT2 and so on, S and B. The pair's ports are DA, DB, GA, GB, S and B. Both join their rows through metal 3 buses at their right edge, inside the ring.
+The mirror places its units on the grid nearest to square on which every branch has its centroid at the centre: slots are taken in pairs mirrored through the centre, from the centre outwards, so that the branches interleave, and a branch with an odd count holds the centre slot. Only one branch can do so, so a ratio such as 1:3 is refused. Slots left empty become dummies at row ends. Its ports are IN (the input's drain and the common gate), OUT1, OUT2 and so on, S and B. The pair's ports are DA, DB, GA, GB, S and B. Both join their rows through metal 3 buses at their right edge, inside the ring. The pair draws each device as units of two fingers that share a drain. ABBA with 4, 8 or 12 fingers a device places whole units about the centre (A B B A for 4). With 2, 6 or 10 it splits one unit of A into its two fingers at the row's ends and alternates B and A units between them, so the fingers read A B B A for 2 and A B B A A B B A A B B A for 6. Both ends of such a row are A's drain, so its end dummies are tied to DA, which carries their junction capacitance. sample_pair_two (nfet, 2 fingers of 5/1 um a device) is held to a hand-written netlist, and pair_abba_6 and pair_abba_10 are signed off beside it.
 
 A cascoded mirror stacks the cascode on each unit's own diffusion, so a cascoded unit reads S, mirror finger, middle, cascode finger, drain, cascode finger, middle, mirror finger, S, and the cascode's w must be the unit's. Each branch's middle nodes are joined (MID0 for the input, MIDn for OUTn), and every cascode gate is on the port CAS. A cascoded input has its common gate on its cascode's drain, IN, and an input that `cascoded` leaves out is a plain diode. A unit without a cascode in a cascoded mirror keeps the cascoded unit's width and centre, with its two fingers in the middle between dummies of the cascode's length, so every branch stays centred. The subcircuit has one line for each finger, as the plain mirror's, and never m=. A cascode on a branch that does not exist, a cascode length below poly.13, a cascode width other than the unit's and a middle port on a branch without a cascode are refused. The current amplifier's mirrors are drawn as below, each iamp.spice unit as two fingers of half its width (`pytest -s tests/test_cascode_mirror.py`, which holds each subcircuit to iamp.spice).
 
@@ -266,7 +266,20 @@ tests/test_drop.py holds the script to each aim just inside and just past, picks
 
 sample_cascode_mirror (PX's shape, 69.4 by 53.9 um), rendered by `make pictures` (`python -m oshmirror.picture`, KLayout's own renderer with the kit's layer colours): two rows of eleven units between dummy rows, the metal 2 drain and middle straps across each row, the cascode gate pads and the IN poly bar above it, the source bar and strap below it, and the buses at the right with the wide S bus last.
 
-Every diffusion must lie within 15 um of a contact on a tap of the other type (LU.2 for N-diffusion and a P-tap, LU.3 for P-diffusion and an N-tap), measured in x and y apart from the contact's centre, as Magic does. The library counts the channel as diffusion, which Magic does not, so its limit is a little tighter than the kit's deck. Where the ring alone would leave a middle row of a mirror out of reach, the mirror puts a tap strip across the ring between two rows, drawn with the cross-section of a ring side and abutting the ring at both ends, so the strip is part of the ring and adds nothing to the subcircuit. Strips are placed from the bottom up, each as late as the rows allow. At l = 2 um a 1:10 nfet mirror needs its first strip at units of 4.33 um, and mirror_copies (nfet 1:10:10 of 10/2 um units) carries two. A device whose fingers are too wide to be reached even between two strips (a 12-finger pfet pair at l = 2 um beyond w = 27.04 um, for example) is refused with a ValueError that names w and the rule.
+Every diffusion must lie within 15 um of a contact on a tap of the other type (LU.2 for N-diffusion and a P-tap, LU.3 for P-diffusion and an N-tap), measured in x and y apart from the contact's centre, as Magic does. The library counts the channel as diffusion, which Magic does not, so its limit is a little tighter than the kit's deck. Each primitive checks the reach from the geometry it places: every row of fingers records its diffusion box and every ring side and strip the box of its row of tap contacts, and the diffusion outside those boxes grown by the reach is out of reach. `oshmirror.ring.out_of_reach` finds the same from a finished cell's shapes, and tests/test_guard_ring.py holds the two to each other on wide devices, mirrors and pairs, also with the reach cut to 4 um. Where the ring alone would leave a middle row of a mirror out of reach, the mirror puts a tap strip across the ring between two rows, drawn by the same function as a ring side and abutting the ring at both ends, so the strip is part of the ring and adds nothing to the subcircuit. Strips are placed from the bottom up, each as late as the rows allow. At l = 2 um a 1:10 nfet mirror needs its first strip at units of 4.33 um, and mirror_copies (nfet 1:10:10 of 10/2 um units) carries two. A device whose fingers are too wide to be reached even between two strips (a 12-finger pfet pair at l = 2 um beyond w = 27.04 um, for example) is refused with a ValueError that names w and the rule.
+
+Contacts and vias are placed as arrays of one cut cell for each layer and size (licon_170x170, mcon_170x170, via_150x150 and so on), an array for each run of equal pitch, so the GDS holds one array reference where it held a box for every cut. signoff's Magic runs read each cell flattened.
+
+`make benchmark` runs benchmarks/compare.py, which draws 100 nfet_g5v0d10v5 devices (w = 4 um, l = 1 um, 1 to 10 fingers in turn, no dummies, each in its own P-tap ring, 20 um apart) into one GDS twice, once with the library (benchmarks/hundred_nfets.py) and once with Magic's sky130 device generator (benchmarks/hundred_nfets.tcl, `sky130::sky130_fd_pr__nfet_g5v0d10v5_draw` with w 4, l 1, nf 1 to 10 and guard 1, written by Magic's default `gds write`). It takes five pairs of whole-process runs, the order changing from pair to pair, and reports the median times, the median of the five ratios and both file sizes. It is a benchmark, outside CI, and gates nothing.
+
+| `make benchmark`, 8 cores, 2026-12-23 | library | Magic | library / Magic |
+|---|---|---|---|
+| whole-process time, median of 5, at b61a597 | 0.468 s | 2.544 s | 0.183 |
+| GDS size at b61a597 | 494934 bytes | 2125466 bytes | 0.233 |
+| whole-process time, median of 5, at a468871 | 0.795 s | 2.559 s | 0.311 |
+| GDS size at a468871 | 2584836 bytes | 2125466 bytes | 1.216 |
+
+The a468871 rows ran the same two scripts against the library as it was before the cut arrays, when every cut was a box of its own and the reach check ran region operations over the whole cell. Magic's default `gds write` also writes every cut as a box.
 
 A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise, and `mirror --ratio 1:10:10:2 --cascode 5 2 --cascoded 1,2,3 --middles 1 --current 65` for a cascoded mirror), and a bad parameter exits with status 2 and one line.
 
@@ -285,13 +298,14 @@ make sizing   # the sizing study, outside CI; it rewrites doc/sizing/
 make datasheet  # both transconductor benches at every corner and over the samples, outside CI; it rewrites doc/transconductor/
 make pictures # pictures of drawn cells, outside CI; it rewrites doc/primitives/ and doc/transconductor/iamp_layout.png
 make budgets  # the drops and node capacitance of the extracted iamp, outside make check, whose tests hold each budget
+make benchmark  # the library against Magic's device generator on 100 nfets, outside CI
 ```
 
 The Makefile installs the package and its test extra into build/venv, and `make sizing` and `make datasheet` add matplotlib for their plots. The tools it needs are on the machine: Python 3.10 or newer, GNU make, and `signoff`, which runs the kit's KLayout DRC deck, Magic's DRC and extraction, netgen LVS and the benches. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the one list of unmet figures and unbuilt parts, which `make check` prints at the end.
 
 | configuration | cells |
 |---|---|
-| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) and the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
+| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_pair_two (nfet ABBA, 2 x 5/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias) and two ABBA pairs with one unit of A split over the row's ends (pair_abba_6, pfet 6 x 4/1 um each, and pair_abba_10, nfet 10 x 2/0.5 um each with two dummies at each end), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
 | signoff/transconductor.toml | fvf, mult4q, rsense and iamp, the ac and tran benches, which hold the schematic to every locked row while cmfb and transconductor have no layout, the iamp bench with iamp's own rows on the extracted iamp, the supply bench, which no row uses, and the fault ibias_raised (IBIAS raised by 30 % in the ac bench), which supply_current_idle must catch |
 | signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
@@ -328,7 +342,7 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 | sign-off | `signoff run signoff/primitives.toml` | 31 s | 71 s |
 | all | `bash .ci/run` | 830 s | 1542 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checks 22 cells, runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checked 22 cells at 53a8fba (25 since sample_pair_two, pair_abba_6 and pair_abba_10), runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
 
 ### Extracted netlists
 
