@@ -83,7 +83,8 @@ def draw_side(cell, kind, bar, along, licon_inset, mcon_inset, li_reach):
 
     contacts = cell.cuts("licon", *across(cuts(start + licon_inset, stop - licon_inset, R["licon.1"], R["licon.2"])),
                          R["licon.1"])
-    cell.tap_contacts.append((kind, contacts))
+    if contacts is not None:
+        cell.tap_contacts.append((kind, contacts))
     li = (start - li_reach, low + LI_INSET, stop + li_reach, high - LI_INSET)
     cell.rectangle("li", *(li if along == "x" else (li[1], li[0], li[3], li[2])))
     cell.cuts("mcon", *across(cuts(start + mcon_inset, stop - mcon_inset, R["ct.1"], R["ct.2"])), R["ct.1"])
