@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .analysis import StudyError, read_figures
 from .bench import VDD, Run, execute, model_header
+
 # uA of one unit: the legs' idle current and their 1 mA p-p peak, 0.4 and 0.65 mA over ten units
 POINTS = {"idle": 40.0, "peak": 65.0}
 AIMS = {"idle": 5.0, "peak": 10.0}

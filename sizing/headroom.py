@@ -6,8 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .analysis import StudyError, read_figures
-from .bench import (DESIGNS, IAMP_BENCH, LOAD_TOLERANCE, VDD, Run, bench_circuit, chosen_corners, design_point,
-                    execute_all, least, model_header, templates)
+from .bench import (DESIGNS, LOAD_TOLERANCE, VDD, Run, bench_circuit, chosen_corners, design_point, execute_all, least,
+                    model_header, templates)
 
 LEAST = 0.1
 AMPLITUDES = {"1p0": 1.0, "1p8": 1.8}
@@ -16,7 +16,6 @@ POINTS = (("idle", None, 0), ("up_1p0", "1p0", 1), ("down_1p0", "1p0", -1), ("up
 BINDING = ("idle", "up_1p0", "down_1p0")
 PEAK = 0.5e-3
 ITERATIONS = 5
-BENCH = IAMP_BENCH
 QUAD = ("xq1", "xq2", "xq3", "xq4")
 AMPLIFIER = "xamp"
 MULTIPLIER = "xmult"
