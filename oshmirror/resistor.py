@@ -1,3 +1,7 @@
+import numbers
+import re
+from collections.abc import Mapping
+
 import klayout.db as db
 
 from . import parameters, tech
@@ -30,7 +34,7 @@ def model(width):
     return f"{MODEL}_{length_text(width).replace('.', 'p')}"
 
 
-def resistor_array(layout, width=0.35, length=10.0, count=2, dummies=1, ring="ptap", name=None):
+def resistor_array(layout, width=0.35, length=10.0, count=2, dummies=1, ring="ptap", name=None, taps=None):
     """count equal segments of sky130_fd_pr__res_high_po side by side, with dummies dummy segments at each end,
     in a P-tap guard ring.
 
@@ -39,6 +43,14 @@ def resistor_array(layout, width=0.35, length=10.0, count=2, dummies=1, ring="pt
     port An at its top end and Bn at its bottom end; B is the ring and the substrate. The ports are metal 2
     stubs that end on the top edge. Both ends of each dummy are tied by metal 1 to the ring, so the dummies sit
     on B and nothing floats.
+
+    With taps, a mapping of port name to a number of segments such as {"VOC": 20}, the segments are joined end
+    to end into one chain instead, by metal 1 straps between neighbouring heads, alternately at the bottom and
+    the top. The chain's ports are A at the top end of the first segment, Z at the free end of the last one
+    (the top end for an even count), each tap at the joint after its number of segments, and B. Each tap must lie
+    strictly between 0 and count, every name must be its own, also in SPICE, which ignores case, and none may be
+    A, Z, B or an inner node N1 to N(count - 1). An empty mapping gives a chain with A and Z only. The subcircuit
+    lists every segment of the chain as an instance of its own.
 
     resistance is one segment's resistance in ohm at tt: rcon + rsheet l, the end and body terms of the kit's
     model of the width class. It leaves out the model's voltage coefficients, which grow in short segments: the
@@ -53,14 +65,47 @@ def resistor_array(layout, width=0.35, length=10.0, count=2, dummies=1, ring="pt
     count = parameters.count("count", count, 1)
     dummies = parameters.count("dummies", dummies, 0)
     ring = choice("ring", ring, ("ptap",))
-    name = name or f"res_w{length_text(size).replace('.', 'p')}_l{length_text(body).replace('.', 'p')}_c{count}_d{dummies}"
+    taps = _taps(taps, count)
+    if not name:
+        name = f"res_w{length_text(size).replace('.', 'p')}_l{length_text(body).replace('.', 'p')}_c{count}_d{dummies}"
+        if taps is not None:
+            name += "_chain" + "".join(f"_{place}" for place in sorted(taps.values()))
     array = new_cell(layout, name)
-    _draw(array, size, body, count, dummies, ring)
+    _draw(array, size, body, count, dummies, ring, taps)
     array.resistance = END[size] + SHEET[size] * body / 1000
     return array
 
 
-def _draw(array, width, length, count, dummies, ring):
+def _taps(taps, count):
+    """taps as {name: segments}, or ValueError that names the rule it breaks"""
+    if taps is None:
+        return None
+    if not isinstance(taps, Mapping):
+        raise ValueError(f"taps: {taps!r} is not a mapping of port name to segments, such as {{'VOC': 20}}")
+    inner = {f"N{place}" for place in range(1, count)}
+    names, places = {}, {}
+    for name, place in taps.items():
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+            raise ValueError(f"taps: {name!r} must start with a letter and hold only letters, digits and underscores")
+        # SPICE folds case, so VOC and voc would be one node
+        folded = name.upper()
+        if folded in ("A", "Z", "B"):
+            raise ValueError(f"taps: {name} is one of the chain's own ports A, Z and B")
+        if folded in inner:
+            raise ValueError(f"taps: {name} is an inner node of the chain (N1 to N{count - 1})")
+        if folded in names:
+            raise ValueError(f"taps: {names[folded]} and {name} are one name in SPICE, which ignores case")
+        if isinstance(place, bool) or not isinstance(place, numbers.Integral):
+            raise ValueError(f"taps: {name} at {place!r} is not a whole number of segments")
+        if not 0 < place < count:
+            raise ValueError(f"taps: {name} at {place} is not strictly between 0 and count ({count})")
+        if place in places:
+            raise ValueError(f"taps: {places[place]} and {name} both sit after {place} segments")
+        names[folded], places[place] = name, name
+    return {name: int(place) for name, place in taps.items()}
+
+
+def _draw(array, width, length, count, dummies, ring, taps):
     # poly.9 between segments too, as the kit's generator spaces them; both decks check only poly.2 there
     lefts = [index * (width + R["poly.9"]) for index in range(count + 2 * dummies)]
     active = lefts[dummies:dummies + count]
@@ -74,25 +119,27 @@ def _draw(array, width, length, count, dummies, ring):
     implant = implant.enlarged(grow_x, grow_y)
     array.rectangle("rpm", implant.left, implant.bottom, implant.right, implant.top)
 
-    # top ends: a via row and the port stub straight up
     turn = length + HEAD // 2
-    stubs = {}
-    for number, x in enumerate(active, 1):
-        pad = _via_row(array, x, width, turn)
-        stubs[f"A{number}"] = (x + width // 2, pad.bottom)
+    if taps is None:
+        ports = [port for number in range(1, count + 1) for port in (f"A{number}", f"B{number}")]
+        tops = {f"A{number}": x for number, x in enumerate(active, 1)}
+        bottoms = {f"B{number}": x for number, x in enumerate(active, 1)}
+    else:
+        # node k follows k segments, the even ones at the top and the odd ones at the bottom
+        nodes = ["A"] + [f"N{place}" for place in range(1, count)] + ["Z"]
+        for port, place in taps.items():
+            nodes[place] = port
 
-    # bottom ends: metal 1 down to a track each, metal 2 to a metal 3 bus at the right
-    first_bus = array.bbox().right + R["m2.2"] + VIA2 // 2 + R["via2.4a"]
-    for number, x in enumerate(active, 1):
-        track = -HEAD // 2 - (number - 1) * LEVEL
-        bus = first_bus + (number - 1) * BUS_PITCH
-        array.rectangle("met1", x, track - VIA // 2 - R["via.5a"], x + width, -HEAD // 2)
-        pad = _via_row(array, x, width, track)
-        array.rectangle("met2", pad.left, pad.bottom, bus + VIA2 // 2 + R["via2.4a"], pad.top)
-        via2(array, bus, track)
-        array.rectangle("met3", bus - BUS // 2, track - BUS // 2, bus + BUS - BUS // 2, turn + BUS - BUS // 2)
-        via2(array, bus, turn)
-        stubs[f"B{number}"] = (bus, turn - VIA2_PAD // 2)
+        # metal 1 straps across the poly.9 gap between joined heads
+        for place in range(1, count):
+            head = (-HEAD, R["li.5"]) if place % 2 else (length - R["li.5"], length + HEAD)
+            array.rectangle("met1", active[place - 1], head[0], active[place] + width, head[1])
+        places = sorted([0, count] + list(taps.values()))
+        ports = [nodes[place] for place in places]
+        tops = {nodes[place]: active[max(place, 1) - 1] for place in places if place % 2 == 0}
+        bottoms = {nodes[place]: active[place - 1] for place in places if place % 2}
+    stubs = _top_ends(array, tops, width, turn)
+    stubs.update(_bottom_ends(array, bottoms, width, turn))
 
     box = inner_box(array) + poly.enlarged(R["poly.9"], R["poly.9"]) + array.bbox()
     # Segments wider than HugeM make huge metal 1: the straps down to the lower tracks, and the dummy ties with
@@ -103,7 +150,6 @@ def _draw(array, width, length, count, dummies, ring):
         box += metal.sized(max(R["m1.3a"], R["m1.3b"])).bbox()
     # psdm fills the ring to meet the ring's own, which poly.9 leaves under psd.2 away
     array.rectangle("psdm", box.left, box.bottom, box.right, box.top)
-    ports = [port for number in range(1, count + 1) for port in (f"A{number}", f"B{number}")]
     # own box, since poly.9 keeps the resistors further from the tap than inner_box allows for
     guard = enclose(array, ring, {port: stubs[port] for port in ports}, box=box)
 
@@ -112,12 +158,42 @@ def _draw(array, width, length, count, dummies, ring):
         array.rectangle("met1", x, guard.outer.bottom, x + width, -HEAD // 2)
         array.rectangle("met1", x, length + HEAD // 2, x + width, guard.outer.top)
 
-    instances = [(f"XDUMMY{index + 1}", "B B") for index in range(dummies)]
-    instances += [(f"XR{number}", f"A{number} B{number}") for number in range(1, count + 1)]
+    if taps is None:
+        segments = [(f"XR{number}", f"A{number} B{number}") for number in range(1, count + 1)]
+    else:
+        segments = [(f"XR{number}", f"{nodes[number - 1]} {nodes[number]}") for number in range(1, count + 1)]
+    instances = [(f"XDUMMY{index + 1}", "B B") for index in range(dummies)] + segments
     instances += [(f"XDUMMY{index + 1}", "B B") for index in range(dummies, 2 * dummies)]
     lines = [f"{label} {ends} B {model(width)} w={length_text(width)} l={length_text(length)}" for label, ends in instances]
     array.subcircuit = "\n".join([f".subckt {array.name} {' '.join(ports)} B"] + lines + [".ends", ""])
     array.width, array.length, array.model = width, length, model(width)
+
+
+def _top_ends(array, ends, width, turn):
+    """a via row on each named segment's top head, at x in ends, and the foot of its port stub straight above"""
+    stubs = {}
+    for port, x in ends.items():
+        pad = _via_row(array, x, width, turn)
+        stubs[port] = (x + width // 2, pad.bottom)
+    return stubs
+
+
+def _bottom_ends(array, ends, width, turn):
+    """metal 1 from each named bottom head down to a track of its own, metal 2 to a metal 3 bus at the right and
+    up to the top heads' level, where its port stub starts"""
+    stubs = {}
+    first_bus = array.bbox().right + R["m2.2"] + VIA2 // 2 + R["via2.4a"]
+    for level, (port, x) in enumerate(ends.items()):
+        track = -HEAD // 2 - level * LEVEL
+        bus = first_bus + level * BUS_PITCH
+        array.rectangle("met1", x, track - VIA // 2 - R["via.5a"], x + width, -HEAD // 2)
+        pad = _via_row(array, x, width, track)
+        array.rectangle("met2", pad.left, pad.bottom, bus + VIA2 // 2 + R["via2.4a"], pad.top)
+        via2(array, bus, track)
+        array.rectangle("met3", bus - BUS // 2, track - BUS // 2, bus + BUS - BUS // 2, turn + BUS - BUS // 2)
+        via2(array, bus, turn)
+        stubs[port] = (bus, turn - VIA2_PAD // 2)
+    return stubs
 
 
 def _segment(array, x, width, length):
