@@ -45,6 +45,9 @@ def parser():
     resistors.add_argument("--count", type=int, default=2, help="segments with ports")
     resistors.add_argument("--dummies", type=int, default=1, help="dummy segments at each end")
     resistors.add_argument("--ring", default="ptap")
+    resistors.add_argument("--taps", type=tap, nargs="*", metavar="NAME=SEGMENTS",
+                           help="join the segments into a chain with ports A and Z at its ends and a port NAME after "
+                                "SEGMENTS segments, such as VOC=20; alone, a chain without taps")
     resistors.add_argument("--name")
     resistors.add_argument("--out", default="build")
 
@@ -82,6 +85,27 @@ def branches(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not branch numbers joined by commas, such as 1,2") from None
 
 
+def tap(text):
+    name, equals, segments = text.partition("=")
+    try:
+        return name, int(segments)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a port name and a segment count joined by =, "
+                                         f"such as VOC=20") from None
+
+
+def chain_taps(pairs):
+    """--taps as a mapping of port name to segments; None without the option"""
+    if pairs is None:
+        return None
+    taps = {}
+    for name, segments in pairs:
+        if name in taps:
+            raise ValueError(f"taps: {name} is given twice")
+        taps[name] = segments
+    return taps
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     layout = db.Layout()
@@ -99,7 +123,8 @@ def main(argv=None):
                         dummies=arguments.dummies, ring=arguments.ring, name=arguments.name, pattern=arguments.pattern)
         elif arguments.primitive == "resistor_array":
             cell = resistor_array(layout, width=arguments.width, length=arguments.length, count=arguments.count,
-                                  dummies=arguments.dummies, ring=arguments.ring, name=arguments.name)
+                                  dummies=arguments.dummies, ring=arguments.ring, name=arguments.name,
+                                  taps=chain_taps(arguments.taps))
         else:
             cell = guard_ring(layout, kind=arguments.kind, box=tuple(arguments.box), name=arguments.name)
     except ValueError as error:
