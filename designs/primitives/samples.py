@@ -5,8 +5,8 @@ import klayout.db as db
 import oshmirror
 
 # resistor_array cases that sign-off draws and checks beside the samples: every width class, the least
-# length, one segment without dummies, many with two, and long segments of the widest class with straps of
-# huge metal 1
+# length, one segment without dummies, many with two, long segments of the widest class with straps of
+# huge metal 1, and a chain of an odd count with taps at both ends of its segments
 RESISTOR_CASES = [
     ("resistor_w0p35", dict(width=0.35, length=10.0, count=2, dummies=1)),
     ("resistor_w0p69", dict(width=0.69, length=10.0, count=2, dummies=1)),
@@ -17,6 +17,7 @@ RESISTOR_CASES = [
     ("resistor_single", dict(width=0.35, length=10.0, count=1, dummies=0)),
     ("resistor_many", dict(width=1.41, length=10.0, count=8, dummies=2)),
     ("resistor_wide", dict(width=5.73, length=34.8, count=6, dummies=1, ring="ptap")),
+    ("resistor_chain_odd", dict(width=5.73, length=2.0, count=5, dummies=1, taps={"T1": 1, "T2": 2, "T3": 3})),
 ]
 
 # mirror cases at the sizes of the current amplifier: an nfet input with two 1:10 copies, and a pfet 1:10
@@ -54,6 +55,8 @@ def main(folder="build"):
     oshmirror.pair(layout, kind="nfet", w=5.0, l=1.0, fingers=2, dummies=1, pattern="ABBA",
                    name="sample_pair_two").write(folder)
     oshmirror.resistor_array(layout, width=2.85, length=7.52, count=2, dummies=1, name="sample_resistors").write(folder)
+    oshmirror.resistor_array(layout, width=2.85, length=7.52, count=40, dummies=1, taps={"VOC": 20},
+                             name="sample_chain").write(folder)
     oshmirror.guard_ring(layout, kind="ptap", box=(0.0, 0.0, 4.0, 3.0), name="sample_ptap_ring").write(folder)
     oshmirror.guard_ring(layout, kind="nwell", box=(0.0, 0.0, 4.0, 3.0), name="sample_nwell_ring").write(folder)
     for name, arguments in RESISTOR_CASES:
