@@ -4,15 +4,19 @@ import subprocess
 
 import klayout.db as db
 import pytest
+from conftest import ROOT, statements
 from conftest import run_command_line as run
 
 import oshmirror
 from oshmirror import tech
+from oshmirror.resistor import END, SHEET
 
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 HUGE = tech.RULES["HugeM"]
 WIDE_SPACE = max(tech.RULES["m1.3a"], tech.RULES["m1.3b"])
 REVIEWED = dict(width=5.73, length=34.8, count=6, dummies=1, ring="ptap")
+CHAIN = dict(width=2.85, length=7.52, count=40, dummies=1, taps={"VOC": 20})
+ODD_CHAIN = dict(width=5.73, length=2.0, count=5, dummies=1, taps={"T1": 1, "T2": 2, "T3": 3})
 
 
 def region(cell, layer):
@@ -168,27 +172,36 @@ def test_written_netlist_is_unchanged(layout, tmp_path, arguments, netlist):
     assert cell.write(tmp_path)["spice"].read_text() == netlist
 
 
-def test_resistance_against_the_kit_model(tmp_path):
-    """One segment of each width class at 1 V across it, in one ngspice run of the kit's tt models."""
-    layout = db.Layout()
-    cells = [oshmirror.resistor_array(layout, width=width, length=2.0, count=1, dummies=0) for width in WIDTHS]
+def kit_operating_point(folder, circuit, figures):
+    """figures, each a name and an expression, at the operating point of circuit under the kit's tt resistor
+    models, in one ngspice run"""
     models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "ngspice")
     # the resistor part of sky130.lib.spice's tt section; its MOS models take 13 s to read
-    deck = ["resistance of one segment", ".param mc_mm_switch=0 mc_pr_switch=0"]
+    deck = ["operating point under the resistor models", ".param mc_mm_switch=0 mc_pr_switch=0"]
     deck += [f".include {models}/{name}" for name in ("r+c/res_typical__cap_typical.spice",
                                                      "r+c/res_typical__cap_typical__lin.spice",
                                                      "sky130_fd_pr__model__linear.model.spice")]
-    for index, cell in enumerate(cells):
-        deck += [cell.subcircuit, f"v{index} a{index} 0 1", f"x{index} a{index} 0 0 {cell.name}"]
-    deck += [".control", "set num_threads=1", "op"]
-    for index in range(len(cells)):
-        deck += [f"let r{index} = 1 / (-i(v{index}))", f'echo "r{index} = $&r{index}"']
-    (tmp_path / "segment.sp").write_text("\n".join(deck + [".endc", ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=tmp_path, capture_output=True, text=True)
+    deck += circuit + [".control", "set num_threads=1", "op"]
+    for name, expression in figures.items():
+        deck += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+    (folder / "deck.sp").write_text("\n".join(deck + [".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     errors = re.findall(r"^Error.*$", result.stdout + result.stderr, re.M)
     assert result.returncode == 0 and not errors, errors
-    found = {int(index): float(value) for index, value in re.findall(r"^r(\d+) = (\S+)$", result.stdout, re.M)}
-    assert [found[index] for index in range(len(cells))] == pytest.approx([cell.resistance for cell in cells], rel=0.05)
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return {name: float(found[name]) for name in figures}
+
+
+def test_resistance_against_the_kit_model(tmp_path):
+    """One segment of each width class at 1 V across it."""
+    layout = db.Layout()
+    cells = [oshmirror.resistor_array(layout, width=width, length=2.0, count=1, dummies=0) for width in WIDTHS]
+    circuit = []
+    for index, cell in enumerate(cells):
+        circuit += [cell.subcircuit, f"v{index} a{index} 0 1", f"x{index} a{index} 0 0 {cell.name}"]
+    found = kit_operating_point(tmp_path, circuit, {f"r{index}": f"1 / (-i(v{index}))" for index in range(len(cells))})
+    assert [found[f"r{index}"] for index in range(len(cells))] == pytest.approx([cell.resistance for cell in cells],
+                                                                                 rel=0.05)
 
 
 def test_command_line_writes_three_files(tmp_path):
@@ -208,5 +221,77 @@ def test_command_line_bad_parameter_exits_two_with_one_line(tmp_path, arguments,
     result = run("resistor_array", *arguments, "--out", str(tmp_path), cwd=tmp_path)
     assert result.returncode == 2
     assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1 and words in result.stderr
+    assert not any(tmp_path.iterdir())
+
+
+def test_chain_ports_end_on_the_top_edge(layout):
+    cell = oshmirror.resistor_array(layout, **ODD_CHAIN)
+    assert list(cell.ports) == ["A", "T1", "T2", "T3", "Z", "B"]
+    assert all(port.layer == "met2" and port.box.top == cell.bbox().top for port in cell.ports.values())
+    assert cell.subcircuit.splitlines()[1:-1] == [
+        "XDUMMY1 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=2", "XR1 A T1 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=2",
+        "XR2 T1 T2 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=2", "XR3 T2 T3 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=2",
+        "XR4 T3 N4 B sky130_fd_pr__res_high_po_5p73 w=5.73 l=2", "XR5 N4 Z B sky130_fd_pr__res_high_po_5p73 w=5.73 l=2",
+        "XDUMMY2 B B B sky130_fd_pr__res_high_po_5p73 w=5.73 l=2"]
+
+
+def test_chain_is_count_segments_in_series(layout, tmp_path):
+    """1 V from A to Z of the cmfb's chain: forty 2.85 by 7.52 um segments, VOC after twenty."""
+    cell = oshmirror.resistor_array(layout, name="chain", **CHAIN)
+    found = kit_operating_point(tmp_path, [cell.subcircuit, "va a 0 1", "x1 a voc 0 0 chain"],
+                                {"total": "1 / (-i(va))", "middle": "v(voc)"})
+    hand = 40 * (END[2850] + SHEET[2850] * 7.52)
+    assert hand == pytest.approx(39373, abs=1)
+    assert found["total"] == pytest.approx(hand, rel=0.05)
+    assert found["middle"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("taps, words", [
+    ({"VOC": 0}, "taps: VOC at 0 is not strictly between 0 and count (40)"),
+    ({"VOC": 40}, "taps: VOC at 40 is not strictly between 0 and count (40)"),
+    ({"VOC": 20, "MID": 20}, "taps: VOC and MID both sit after 20 segments"),
+    ({"VOC": 20, "voc": 10}, "taps: VOC and voc are one name in SPICE"),
+    ({"A": 20}, "taps: A is one of the chain's own ports A, Z and B"),
+    ({"b": 20}, "taps: b is one of the chain's own ports A, Z and B"),
+    ({"Z": 20}, "taps: Z is one of the chain's own ports A, Z and B"),
+    ({"N5": 20}, "taps: N5 is an inner node of the chain (N1 to N39)"),
+    ({"VOC": 20.0}, "taps: VOC at 20.0 is not a whole number of segments"),
+    ({"VOC": "20"}, "taps: VOC at '20' is not a whole number of segments"),
+    ({"2V": 20}, "taps: '2V' must start with a letter"),
+    ([("VOC", 20)], "taps: [('VOC', 20)] is not a mapping of port name to segments"),
+], ids=["zero", "count", "same_place", "same_name", "a", "b", "z", "inner", "float", "text", "name", "pairs"])
+def test_bad_taps_name_the_rule_and_draw_nothing(layout, taps, words):
+    with pytest.raises(ValueError) as error:
+        oshmirror.resistor_array(layout, **{**CHAIN, "taps": taps})
+    assert str(error.value).startswith(words)
+    assert layout.cells() == 0
+
+
+def test_taps_just_inside_the_ends_are_drawn(layout):
+    cell = oshmirror.resistor_array(layout, **{**CHAIN, "taps": {"FIRST": 1, "LAST": 39}})
+    assert list(cell.ports) == ["A", "FIRST", "LAST", "Z", "B"]
+
+
+def test_command_line_draws_a_chain(tmp_path):
+    result = run("resistor_array", "--width", "2.85", "--length", "7.52", "--count", "40", "--taps", "VOC=20",
+                 "--name", "cli_chain", "--out", str(tmp_path), cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [line.split()[0] for line in (tmp_path / "pins" / "cli_chain.pins").read_text().splitlines()] == [
+        "A", "VOC", "Z", "B"]
+    expected = (ROOT / "designs" / "primitives" / "sample_chain.spice").read_text().replace("sample_chain", "cli_chain")
+    assert statements((tmp_path / "spice" / "cli_chain.spice").read_text()) == statements(expected)
+
+
+@pytest.mark.parametrize("taps, words", [
+    (["VOC=0"], "taps: VOC at 0 is not strictly between 0 and count (40)"),
+    (["VOC=20", "VOC=10"], "taps: VOC is given twice"),
+    (["VOC=20.5"], "argument --taps: 'VOC=20.5' is not a port name and a segment count joined by ="),
+    (["VOC"], "argument --taps: 'VOC' is not a port name"),
+], ids=["zero", "twice", "float", "no_count"])
+def test_command_line_bad_taps_exit_two_with_one_line(tmp_path, taps, words):
+    result = run("resistor_array", "--width", "2.85", "--length", "7.52", "--count", "40", "--taps", *taps,
+                 "--out", str(tmp_path), cwd=tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
     assert len(result.stderr.splitlines()) == 1 and words in result.stderr
     assert not any(tmp_path.iterdir())
