@@ -45,6 +45,26 @@ class Row:
 
 
 @dataclasses.dataclass
+class Segment:
+    box: db.Box
+    axis: int | None
+    ends: tuple
+    hole: int | None = None
+    ring_net: int | None = None
+
+    @property
+    def dummy(self):
+        return self.ring_net is not None and self.ends[0] == self.ends[1] == self.ring_net
+
+
+@dataclasses.dataclass
+class SegmentRow:
+    box: db.Box
+    segments: list
+    axis: int | None
+
+
+@dataclasses.dataclass
 class Ring:
     polygon: db.Polygon
     kind: str | None
@@ -93,8 +113,9 @@ def check_cell(layout, cell):
     """Faults of one top cell, flattened, and its counts (rows, devices, rings)."""
     layers = {name: _region(layout, cell, name) for name in LAYERS}
     gates = layers["poly"] & layers["diff"]
-    if gates.is_empty():
-        return ["no devices: no poly (66/20) over diffusion (65/20)"], (0, 0, 0)
+    bodies = (layers["poly"] & layers["polyres"]).merged()
+    if gates.is_empty() and bodies.is_empty():
+        return ["no devices: no poly (66/20) over diffusion (65/20) or under polyres (66/13)"], (0, 0, 0)
     layers["sd"] = layers["diff"] - gates
     place = _Place(layout.dbu)
     nets = _Nets(cell.name, layout.dbu, layers)
@@ -102,14 +123,20 @@ def check_cell(layout, cell):
     holes = [Hole(db.Polygon(list(ring.polygon.each_point_hole(index))), number)
              for number, ring in enumerate(rings) for index in range(ring.polygon.holes())]
     rows = _rows(layers, nets, holes)
+    segment_rows = _segment_rows(bodies, nets, holes, rings)
     wells = layers["nwell"].merged()
     faults = []
     for row in rows:
         faults += _row_ends(row, place) + _ring_faults(row, holes, rings, place) + _well_faults(row, holes, rings,
                                                                                                wells, place)
-    faults += _contact_faults(rows, holes, rings, layers["licon"], place)
+    for row in segment_rows:
+        faults += _segment_row_ends(row, place) + _segment_ring_faults(row, holes, rings, place)
+    guarded = [gate.hole for row in rows for gate in row.gates]
+    guarded += [segment.hole for row in segment_rows for segment in row.segments]
+    faults += _contact_faults(guarded, holes, rings, layers["licon"], place)
     faults += _array_faults(rows, holes, rings, place)
-    counts = (len(rows), sum(len(row.gates) for row in rows), len(rings))
+    counts = (len(rows) + len(segment_rows),
+              sum(len(row.gates) for row in rows) + sum(len(row.segments) for row in segment_rows), len(rings))
     return list(dict.fromkeys(faults)), counts
 
 
@@ -131,6 +158,8 @@ class _Nets:
     def __init__(self, name, dbu, layers):
         # copies, since the extractor takes ownership of what it registers
         self.layers = {layer: layers[layer].dup() for layer in CONDUCTORS + tuple(CUTS)}
+        # a resistor body parts its two heads
+        self.layers["poly"] -= layers["polyres"]
         self.extractor = db.LayoutToNetlist(name, dbu)
         for layer, region in self.layers.items():
             self.extractor.register(region, layer)
@@ -209,10 +238,7 @@ def _rows(layers, nets, holes):
             hits = [sum(net is not None for net in pair) for pair in probes]
             axis = None if hits[0] == hits[1] else hits.index(max(hits))
             gate = Gate(box, _kind(polygon, layers), nets.at("poly", _inside(polygon)), probes, axis)
-            containing = [index for index, hole in enumerate(holes)
-                          if box.inside(hole.polygon.bbox()) and _covered(polygon, db.Region(hole.polygon))]
-            if containing:
-                gate.hole = min(containing, key=lambda index: holes[index].polygon.area())
+            gate.hole = _hole_of(polygon, holes)
             gates.append(gate)
         if not gates:
             continue
@@ -294,9 +320,10 @@ def _well_faults(row, holes, rings, wells, place):
     return faults
 
 
-def _contact_faults(rows, holes, rings, licon, place):
-    """Every hole of a ring that guards a gate needs a contact on the tap beyond each of its four sides."""
-    guarding = sorted({holes[gate.hole].ring for row in rows for gate in row.gates if gate.hole is not None})
+def _contact_faults(guarded, holes, rings, licon, place):
+    """Every hole of a ring that guards a gate or a resistor needs a contact on the tap beyond each of its four
+    sides; guarded holds the hole of each gate and resistor segment."""
+    guarding = sorted({holes[hole].ring for hole in guarded if hole is not None})
     faults = []
     for number in guarding:
         ring = rings[number]
@@ -322,6 +349,78 @@ def _contacted(tap, inside, licon, dx, dy, reach):
                             box.right + reach * (dx > 0), box.top + reach * (dy > 0)))
     pieces = (tap & swept).merged(True, 0)
     return not (licon & pieces.overlapping(border)).is_empty()
+
+
+def _hole_of(polygon, holes):
+    """the smallest hole that holds polygon, or None"""
+    box = polygon.bbox()
+    containing = [index for index, hole in enumerate(holes)
+                  if box.inside(hole.polygon.bbox()) and _covered(polygon, db.Region(hole.polygon))]
+    return min(containing, key=lambda index: holes[index].polygon.area()) if containing else None
+
+
+def _segment_rows(bodies, nets, holes, rings):
+    """Resistor segments, a body of poly under polyres each, grouped into rows: the segments of one hole that
+    run along one axis over the same span stand side by side across it."""
+    groups = {}
+    for body in bodies.each():
+        box = body.bbox()
+        middle = box.center()
+        # the heads are the poly just beyond the body's two ends
+        across_x = (nets.at("poly", db.Point(box.left - 1, middle.y)), nets.at("poly", db.Point(box.right + 1, middle.y)))
+        across_y = (nets.at("poly", db.Point(middle.x, box.bottom - 1)), nets.at("poly", db.Point(middle.x, box.top + 1)))
+        hits = [sum(net is not None for net in pair) for pair in (across_x, across_y)]
+        axis = None if hits[0] == hits[1] else hits.index(max(hits))
+        segment = Segment(box, axis, (across_x, across_y)[axis] if axis is not None else (None, None))
+        segment.hole = _hole_of(body, holes)
+        if segment.hole is not None:
+            ring = rings[holes[segment.hole].ring]
+            segment.ring_net = nets.at("tap", _inside(ring.polygon))
+        key = (segment.hole, axis, (_low(box, axis), _high(box, axis)) if axis is not None else (box.left, box.bottom))
+        groups.setdefault(key, []).append(segment)
+    rows = []
+    for (_, axis, _), segments in groups.items():
+        across = 1 - axis if axis is not None else 0
+        segments.sort(key=lambda segment: _centre(segment.box, across))
+        box = db.Box()
+        for segment in segments:
+            box += segment.box
+        rows.append(SegmentRow(box, segments, axis))
+    return rows
+
+
+def _segment_row_ends(row, place):
+    if all(segment.dummy for segment in row.segments):
+        return []
+    faults = []
+    for end, segment in (("starts", row.segments[0]), ("ends", row.segments[-1])):
+        if segment.dummy:
+            continue
+        if None in segment.ends:
+            reason = "it has no poly head beyond one end"
+        elif segment.ends[0] != segment.ends[1]:
+            reason = "its two ends are on different nets"
+        elif segment.ring_net is None:
+            reason = "it is in no ring whose net could tie it"
+        else:
+            reason = "its ends are not tied to its ring"
+        faults.append(f"row ends: resistor row at {place(row.box)} {end} with a segment at {place(segment.box)} "
+                      f"that is not a dummy, {reason}")
+    return faults
+
+
+def _segment_ring_faults(row, holes, rings, place):
+    faults = []
+    for segment in row.segments:
+        if segment.hole is None:
+            faults.append(f"guard ring: resistor row at {place(row.box)} is in no hole of {RING_NAMES['ptap']}")
+            continue
+        hole = holes[segment.hole]
+        kind = rings[hole.ring].kind
+        if kind != "ptap":
+            faults.append(f"guard ring: resistor row at {place(row.box)} is in the hole at "
+                          f"{place(hole.polygon.bbox())} of {RING_NAMES[kind]}, not of {RING_NAMES['ptap']}")
+    return faults
 
 
 def _in_ring(gate, holes, number):

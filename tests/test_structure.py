@@ -5,6 +5,7 @@ import pytest
 
 from conftest import run_script
 from oshmirror import tech
+from oshmirror.resistor import HEAD
 from oshmirror.structure import check_file, main
 
 
@@ -283,7 +284,7 @@ def both(*changes):
 
 
 @pytest.mark.parametrize("transform", TRANSFORMS, ids=list(TRANSFORMS))
-@pytest.mark.parametrize("name", ["sample_nfet", "sample_pfet", "sample_mirror"])
+@pytest.mark.parametrize("name", ["sample_nfet", "sample_pfet", "sample_mirror", "sample_chain"])
 def test_placed_cell_passes(gds, tmp_path, name, transform):
     (line,), _ = check_file(gds / f"{name}.gds")
     lines, passed = check_file(edited(gds / f"{name}.gds", tmp_path / "placed.gds", placed(TRANSFORMS[transform])))
@@ -585,3 +586,99 @@ def test_pfet_row_with_its_well_cut_outside_the_ring_passes(gds, tmp_path):
 
     lines, passed = check_file(edited(gds / "sample_pfet.gds", tmp_path / "trimmed.gds", cut_outside))
     assert passed, lines
+
+
+@pytest.mark.parametrize("name, counts", [
+    ("sample_chain", "1 rows, 42 devices, 1 rings"),
+    ("sample_resistors", "1 rows, 4 devices, 1 rings"),
+    ("resistor_chain_odd", "1 rows, 7 devices, 1 rings"),
+    ("resistor_many", "1 rows, 12 devices, 1 rings"),
+    ("rsense", "1 rows, 4 devices, 1 rings"),
+])
+def test_resistor_cells_pass(gds, name, counts):
+    assert check_file(gds / f"{name}.gds") == ([f"{name}: pass ({counts})"], True)
+
+
+def test_resistor_row_without_dummies_fails_at_both_ends(gds):
+    lines, passed = check_file(gds / "resistor_single.gds")
+    assert not passed and [line.split()[9] for line in lines] == ["starts", "ends"]
+    assert all(line.startswith("resistor_single: row ends: resistor row at (0.175, 5.000) um ") and
+               line.endswith("that is not a dummy, its two ends are on different nets") for line in lines)
+
+
+def end_segment(layout, top, end):
+    """the body box of the leftmost or rightmost segment, after the cell is flattened"""
+    top.flatten(True)
+    bodies = [shape.bbox() for shape in top.shapes(layer(layout, "polyres")).each()]
+    return (min if end == "left" else max)(bodies, key=lambda box: box.left)
+
+
+def remove_segment(end):
+    """the end dummy's poly and resistor marker removed"""
+    def change(layout, top):
+        body = end_segment(layout, top, end)
+        for name in ("poly", "polyres"):
+            shapes = top.shapes(layer(layout, name))
+            for shape in [shape for shape in shapes.each() if shape.bbox().overlaps(body)]:
+                shapes.erase(shape)
+    return change
+
+
+def untie_top(layout, top):
+    """the metal 1 between the left dummy's top head and the ring cut, so that only its bottom end is tied"""
+    _, inner = ring_boxes(layout, top)
+    body = end_segment(layout, top, "left")
+    shapes = top.shapes(layer(layout, "met1"))
+    kept = db.Region(shapes) - db.Region(db.Box(body.left, body.top + HEAD, body.right, inner.top))
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def behead(layout, top):
+    """the left dummy's top head cut off its body"""
+    body = end_segment(layout, top, "left")
+    shapes = top.shapes(layer(layout, "poly"))
+    kept = db.Region(shapes) - db.Region(db.Box(body.left, body.top, body.right, body.top + HEAD))
+    shapes.clear()
+    shapes.insert(kept)
+
+
+DIFFERENT = "its two ends are on different nets"
+
+
+@pytest.mark.parametrize("change, name, words, reason", [
+    (remove_segment("left"), "sample_chain", "starts with a segment at (4.755, 3.760) um", DIFFERENT),
+    (remove_segment("right"), "sample_chain", "ends with a segment at (134.625, 3.760) um", DIFFERENT),
+    (both(remove_segment("left"), placed(TRANSFORMS["r90"])), "sample_chain_placed", "starts with a segment at ",
+     DIFFERENT),
+    (both(remove_segment("right"), placed(TRANSFORMS["m45"])), "sample_chain_placed", "with a segment at ", DIFFERENT),
+    (untie_top, "sample_chain", "starts with a segment at (1.425, 3.760) um", DIFFERENT),
+    (behead, "sample_chain", "starts with a segment at (1.425, 3.760) um", "it has no poly head beyond one end"),
+], ids=["left_removed", "right_removed", "left_removed_r90", "right_removed_m45", "left_untied", "left_headless"])
+def test_resistor_row_without_an_end_dummy_fails(gds, tmp_path, change, name, words, reason):
+    lines, passed = check_file(edited(gds / "sample_chain.gds", tmp_path / "chain.gds", change))
+    assert not passed and len(lines) == 1
+    assert lines[0].startswith(f"{name}: row ends: resistor row at ") and words in lines[0]
+    assert lines[0].endswith(f"that is not a dummy, {reason}")
+
+
+@pytest.mark.parametrize("change, faults", [
+    (open_ring, ["row ends: resistor row at (6.420, 3.760) um starts with a segment at (1.425, 3.760) um that is not a "
+                 "dummy, it is in no ring whose net could tie it",
+                 "row ends: resistor row at (6.420, 3.760) um ends with a segment at (11.415, 3.760) um that is not a "
+                 "dummy, it is in no ring whose net could tie it",
+                 "guard ring: resistor row at (6.420, 3.760) um is in no hole of a P-tap ring"]),
+    (to_ntap, ["guard ring: resistor row at (6.420, 3.760) um is in the hole at (6.850, 3.760) um of an N-tap ring, "
+               "not of a P-tap ring"]),
+], ids=["open", "ntap"])
+def test_resistor_row_needs_a_closed_ptap_ring(gds, tmp_path, change, faults):
+    lines, passed = check_file(edited(gds / "sample_resistors.gds", tmp_path / "ring.gds", change))
+    assert (lines, passed) == ([f"sample_resistors: {fault}" for fault in faults], False)
+
+
+def test_resistor_ring_without_a_top_contact_fails(gds, tmp_path):
+    lines, passed = check_file(edited(gds / "sample_resistors.gds", tmp_path / "bare.gds", strip_contacts(["top"])))
+    # the flattened ring leaves its contact cell as a top cell of its own, which holds no devices
+    assert not passed and [line for line in lines if line.startswith("sample_resistors:")] == [
+        "sample_resistors: guard ring: ring at (6.850, 3.760) um has no contact (licon) on the top side of its hole at "
+        "(6.850, 3.760) um"]
