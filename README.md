@@ -238,11 +238,13 @@ device.write("build")   # build/gds/NAME.gds, build/spice/NAME.spice, build/pins
 | `mos_finger(layout, kind, w, l, fingers, dummies, ring, name)` | kind nfet or pfet, w of one finger and l in um, dummies at each end, ring ptap for the nfet and nwell for the pfet |
 | `mirror(layout, kind, w, l, ratio, dummies, ring, name, cascode, cascoded, middles, current)` | units of two w/l fingers sharing a drain, ratio the unit count of each branch with the diode-connected input first, dummies at each row end and dummy rows above and below, cascode (w, l) of a cascode finger over each finger of the branches numbered in cascoded (0 is the input, all by default), middles the branches whose middle node is a port, current the largest current of one unit in uA (20 by default) |
 | `pair(layout, kind, w, l, fingers, dummies, ring, name, pattern)` | two devices of fingers fingers each (an even count) on one diffusion with a shared source, pattern ABBA or ABAB |
-| `resistor_array(layout, width, length, count, dummies, ring, name)` | count sky130_fd_pr__res_high_po segments of one width class (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body length in um, dummies at each end tied to the ring, ports A1, B1, A2, B2 and so on, and B |
+| `resistor_array(layout, width, length, count, dummies, ring, name, taps)` | count sky130_fd_pr__res_high_po segments of one width class (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body length in um, dummies at each end tied to the ring, ports A1, B1, A2, B2 and so on, and B, or with taps (a mapping of port name to a number of segments) one chain with ports A, Z, the taps and B |
 | `guard_ring(layout, kind, box, name)` | kind ptap or nwell, box (left, bottom, right, top) in um that the ring encloses |
 | `route.channel_block(layout, name, lower, upper, connections, ports, widths, pairs, rail)` | two rows of cells, (instance, cell) or (instance, cell, "mirrored") left to right, facing one channel; connections maps each net to its (instance, port) pins, ports each signal port to the side where its track ends, widths a track width in um for some nets, pairs the nets whose tracks share a level, rail the supply rails' width in um (12 by default, at least 10) |
 
 The mirror places its units on the grid nearest to square on which every branch has its centroid at the centre: slots are taken in pairs mirrored through the centre, from the centre outwards, so that the branches interleave, and a branch with an odd count holds the centre slot. Only one branch can do so, so a ratio such as 1:3 is refused. Slots left empty become dummies at row ends. Its ports are IN (the input's drain and the common gate), OUT1, OUT2 and so on, S and B. The pair's ports are DA, DB, GA, GB, S and B. Both join their rows through metal 3 buses at their right edge, inside the ring. The pair draws each device as units of two fingers that share a drain. ABBA with 4, 8 or 12 fingers a device places whole units about the centre (A B B A for 4). With 2, 6 or 10 it splits one unit of A into its two fingers at the row's ends and alternates B and A units between them, so the fingers read A B B A for 2 and A B B A A B B A A B B A for 6. Both ends of such a row are A's drain, so its end dummies are tied to DA, which carries their junction capacitance. sample_pair_two (nfet, 2 fingers of 5/1 um a device) is held to a hand-written netlist, and pair_abba_6 and pair_abba_10 are signed off beside it.
+
+With taps the resistor array joins its segments end to end into a serpentine, by metal 1 straps across the poly.9 gap between neighbouring heads, at the bottom after the first segment, at the top after the second, and so on. Its ports are A at the top end of the first segment, Z at the free end of the last one (the top end for an even count), each tap at the joint after its number of segments, and B for the ring and the substrate, all metal 2 stubs on the top edge as in the array. The dummies stay tied to the ring. The subcircuit lists every segment as an instance of its own between inner nodes N1, N2 and so on, with each tap in place of its node. A tap at 0, at count or after a number of segments that is not whole, two taps at one joint, a name that does not start with a letter and hold only letters, digits and underscores, and a name equal to A, Z, B, an inner node or another tap without regard to case are refused (SPICE ignores case), and `--taps VOC=20` gives a chain from the command line. sample_chain, `resistor_array(width=2.85, length=7.52, count=40, dummies=1, taps={"VOC": 20})`, holds the cmfb's two resistors with their midpoint VOC and is held to a hand-written netlist. It is 141.28 by 13.58 um and reads 39.90 kohm from A to Z at tt, against 39.37 kohm from forty times the array's segment figure (130.36 ohm of ends and 113.56 ohm/um of body), with VOC at half the voltage (`pytest -s tests/test_resistor.py -k series`). resistor_chain_odd, five 5.73 by 2 um segments with taps after one, two and three of them, is signed off beside it for the ends that fall at the bottom, which reach the top edge through metal 3 buses at the right as the array's B ends do. Both are clean in DRC, LVS and extraction in `signoff run signoff/primitives.toml`. signoff merges series resistors and drops the shorted dummies before netgen compares the two sides, so netgen sees one resistor between each pair of neighbouring ports (two for sample_chain) and merges nothing itself.
 
 A cascoded mirror stacks the cascode on each unit's own diffusion, so a cascoded unit reads S, mirror finger, middle, cascode finger, drain, cascode finger, middle, mirror finger, S, and the cascode's w must be the unit's. Each branch's middle nodes are joined (MID0 for the input, MIDn for OUTn), and every cascode gate is on the port CAS. A cascoded input has its common gate on its cascode's drain, IN, and an input that `cascoded` leaves out is a plain diode. A unit without a cascode in a cascoded mirror keeps the cascoded unit's width and centre, with its two fingers in the middle between dummies of the cascode's length, so every branch stays centred. The subcircuit has one line for each finger, as the plain mirror's, and never m=. A cascode on a branch that does not exist, a cascode length below poly.13, a cascode width other than the unit's and a middle port on a branch without a cascode are refused. The current amplifier's mirrors are drawn as below, each iamp.spice unit as two fingers of half its width (`pytest -s tests/test_cascode_mirror.py`, which holds each subcircuit to iamp.spice).
 
@@ -285,7 +287,7 @@ A bad parameter raises a ValueError that begins with the parameter's name and gi
 
 A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a supply pin in the other row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
 
-`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
+`python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices but resistor_single, which is drawn without dummies. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a row of res_high_po segments (poly under polyres) does not start and end with a dummy segment (both heads on the net of its ring's tap), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a resistor segment is not inside a closed P-tap ring, when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A row of resistor segments holds the segments of one hole that run along one axis over the same span, side by side across it, and a segment's ends are the poly just beyond its body, which the check does not count as a conductor. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
 ## Use
 
@@ -305,7 +307,7 @@ The Makefile installs the package and its test extra into build/venv, and `make 
 
 | configuration | cells |
 |---|---|
-| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_pair_two (nfet ABBA, 2 x 5/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, and nine resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, and six long 5.73 um segments whose straps are huge metal 1), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias) and two ABBA pairs with one unit of A split over the row's ends (pair_abba_6, pfet 6 x 4/1 um each, and pair_abba_10, nfet 10 x 2/0.5 um each with two dummies at each end), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
+| signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_pair_two (nfet ABBA, 2 x 5/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, sample_chain (40 unit segments in series with VOC after 20), and ten resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, six long 5.73 um segments whose straps are huge metal 1, and resistor_chain_odd, a chain of five with three taps), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias) and two ABBA pairs with one unit of A split over the row's ends (pair_abba_6, pfet 6 x 4/1 um each, and pair_abba_10, nfet 10 x 2/0.5 um each with two dummies at each end), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
 | signoff/transconductor.toml | fvf, mult4q, rsense and iamp, the ac and tran benches, which hold the schematic to every locked row while cmfb and transconductor have no layout, the iamp bench with iamp's own rows on the extracted iamp, the supply bench, which no row uses, and the fault ibias_raised (IBIAS raised by 30 % in the ac bench), which supply_current_idle must catch |
 | signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
@@ -342,7 +344,7 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 | sign-off | `signoff run signoff/primitives.toml` | 31 s | 71 s |
 | all | `bash .ci/run` | 830 s | 1542 s |
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checked 22 cells at 53a8fba (25 since sample_pair_two, pair_abba_6 and pair_abba_10), runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checked 22 cells at 53a8fba (25 since sample_pair_two, pair_abba_6 and pair_abba_10, and 27 since sample_chain and resistor_chain_odd), runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
 
 ### Extracted netlists
 
