@@ -243,6 +243,9 @@ def test_chain_is_count_segments_in_series(layout, tmp_path):
                                 {"total": "1 / (-i(va))", "middle": "v(voc)"})
     hand = 40 * (END[2850] + SHEET[2850] * 7.52)
     assert hand == pytest.approx(39373, abs=1)
+    box = cell.bbox()
+    print(f"\nchain: {box.width() / 1000:.2f} by {box.height() / 1000:.2f} um, A to Z {found['total']:.1f} ohm at tt, "
+          f"{hand:.1f} ohm by hand, VOC at {found['middle']:.6f} V")
     assert found["total"] == pytest.approx(hand, rel=0.05)
     assert found["middle"] == pytest.approx(0.5, abs=1e-6)
 
