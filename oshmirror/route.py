@@ -136,7 +136,9 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
 
     connections maps each net to its (instance, port) pins. The pins on VSS (lower row) and VDD (upper row) are
     tied at the pin, through via 2 and via 3 arrays, to a rail of rail um on metal 4 that runs over the row's
-    edge on the channel, so no supply current flows in a track; both rails are ports, labelled at x = 0. Every
+    edge on the channel, so no supply current flows in a track; both rails are ports, labelled at x = 0. A VDD
+    pin of the lower row (the drain of an nfet follower) runs on metal 2 of its own width straight across the
+    channel to the VDD rail, so no pin of the upper row may stand within reach of its x. Every
     other net gets a metal 3 track in the channel, its own width from widths (um, 0.4 by default), with metal 2
     stubs from the lower row's pins and metal 4 stubs from the upper row's. Nets that share no x share a track
     level, and the two nets of each of pairs take one level where both fit. ports maps each signal net that is a port of
@@ -152,12 +154,13 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
             cells[instance] = child
     row_of = {instance: side for side, row in rows.items() for instance, _, _ in row}
     _check_pins(cells, connections)
-    for supply, side in (("VSS", "lower"), ("VDD", "upper")):
+    for supply in ("VSS", "VDD"):
         if supply not in connections:
             raise ValueError(f"connections: no pin is on {supply}")
-        wrong = [f"{instance}.{port}" for instance, port in connections[supply] if row_of[instance] != side]
-        if wrong:
-            raise ValueError(f"connections: {', '.join(wrong)} on {supply} must stand in the {side} row, under its rail")
+    wrong = [f"{instance}.{port}" for instance, port in connections["VSS"] if row_of[instance] != "lower"]
+    if wrong:
+        raise ValueError(f"connections: {', '.join(wrong)} on VSS must stand in the lower row, under its rail")
+    straps = [(instance, port) for instance, port in connections["VDD"] if row_of[instance] == "lower"]
     signals = [net for net in connections if net not in ("VSS", "VDD")]
     for net, side in ports.items():
         if net not in signals:
@@ -174,8 +177,6 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
         for net in (first, second):
             if net not in signals:
                 raise ValueError(f"pairs: {net} is not a signal net of connections")
-
-    block = new_cell(layout, name)
 
     # placement in x, each row centred on one centre line
     gaps = {}
@@ -215,6 +216,20 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     def pin_x(instance, port):
         box = cells[instance].ports[port].box.transformed(place(instance, 0 if row_of[instance] == "upper" else None))
         return box.center().x
+
+    def reach(instance, port):
+        box = cells[instance].ports[port].box.transformed(place(instance, 0 if row_of[instance] == "upper" else None))
+        half = max(box.width(), STUB, M3_PAD) // 2 + max(R["m2.2"], R["m3.2"])
+        return box.center().x - half, box.center().x + half
+
+    upper_pins = [(instance, port) for pins in connections.values() for instance, port in pins if row_of[instance] == "upper"]
+    for instance, port in straps:
+        low, high = reach(instance, port)
+        for other, other_port in upper_pins:
+            other_low, other_high = reach(other, other_port)
+            if low < other_high and other_low < high:
+                raise ValueError(f"connections: the VDD strap of {instance}.{port} would cross the channel within reach "
+                                 f"of {other}.{other_port} in the upper row; move one of the cells")
 
     # track levels, pairs first where both fit on one
     spans = {}
@@ -258,6 +273,7 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     tie_bottom = pad_bottom + PAD + TIE_CLEARANCE
     channel_top = tie_bottom + TIE
 
+    block = new_cell(layout, name)
     for instance in cells:
         trans = place(instance, channel_top if row_of[instance] == "upper" else None)
         block.cell.insert(db.CellInstArray(cells[instance].cell.cell_index(), trans))
@@ -273,7 +289,10 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     # supply ties and rails
     for supply, band in (("VSS", (0, TIE)), ("VDD", (tie_bottom, channel_top))):
         for instance, port in connections[supply]:
-            _tie(block, pin(instance, port), band, supply == "VDD")
+            if (instance, port) in straps:
+                _strap(block, pin(instance, port), band)
+            else:
+                _tie(block, pin(instance, port), band, supply == "VDD")
     lower_rail = block.rectangle("met4", left, TIE - rail, right, TIE)
     upper_rail = block.rectangle("met4", left, tie_bottom, right, tie_bottom + rail)
     for supply, rail_box in (("VSS", lower_rail), ("VDD", upper_rail)):
@@ -332,6 +351,18 @@ def _tie(block, pin, band, upper):
     cut_array(block, "via2", near, VIA2, R["via2.2"], (R["via2.4"], R["via2.4a"]))
     far = db.Box(metal.left, far.bottom, metal.right, far.top)
     cut_array(block, "via3", far, VIA3, R["via3.2"], (R["m4.3"], R["via3.5"]))
+
+
+def _strap(block, pin, band):
+    """metal 2 from a lower-row pin across the channel into the VDD tie band, via 2 in the band's lower half and
+    via 3 to the rail in its upper half"""
+    bottom, top = band
+    middle = (bottom + top) // 2
+    block.rectangle("met2", pin.left, pin.bottom, pin.right, middle)
+    widen = max(0, M3_PAD - pin.width())
+    metal = block.rectangle("met3", pin.left - widen // 2, bottom, pin.right + widen - widen // 2, top)
+    cut_array(block, "via2", db.Box(pin.left, bottom, pin.right, middle), VIA2, R["via2.2"], (R["via2.4"], R["via2.4a"]))
+    cut_array(block, "via3", db.Box(metal.left, middle, metal.right, top), VIA3, R["via3.2"], (R["m4.3"], R["via3.5"]))
 
 
 def _lower_stub(block, pin, track):

@@ -21,6 +21,45 @@ def small(layout):
     return rows, connections
 
 
+def follower(layout, beside):
+    """small() with an nfet follower in the lower row whose drain is on VDD, beside the mirror or alone"""
+    rows, connections = small(layout)
+    device = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, name="small_follower")
+    rows = (rows[0] + [("F", device)] if beside else [("F", device)], rows[1])
+    if not beside:
+        # a pfet of the follower's own drawing, whose drain pin lies at the follower's x once both are centred
+        above = oshmirror.mos_finger(layout, kind="pfet", w=5.0, l=1.0, fingers=2, name="small_above")
+        rows = (rows[0], [("D", above)])
+        connections = {"A": [("D", "D"), ("D", "G"), ("F", "G")], "VSS": [("F", "B")], "VDD": [("D", "S"), ("D", "B")]}
+    else:
+        connections["A"].append(("F", "G"))
+        connections["VSS"].append(("F", "B"))
+    connections["OUT"] = connections.get("OUT", []) + [("F", "S")]
+    connections["VDD"].append(("F", "D"))
+    return rows, connections
+
+
+def test_lower_row_vdd_pin_crosses_the_channel_to_its_rail(layout):
+    rows, connections = follower(layout, beside=True)
+    block = channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "right"})
+    placed = next(instance for instance in block.cell.each_inst() if instance.cell.name == "small_follower")
+    box = rows[0][1][1].ports["D"].box.transformed(placed.trans)
+    metal = {name: db.Region(block.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))) for name in ("met2", "met3", "via3")}
+    strap = metal["met2"].interacting(db.Region(box)).merged()
+    assert strap.bbox().top > block.tracks["OUT"].top and strap.bbox().top < block.rails["VDD"].top
+    # via 3 joins the strap's metal 3 to the VDD rail
+    pad = metal["met3"].interacting(strap).merged()
+    assert not (metal["via3"] & pad & db.Region(block.rails["VDD"])).is_empty()
+    assert (metal["via3"] & pad & db.Region(block.rails["VSS"])).is_empty()
+
+
+def test_lower_row_vdd_pin_under_an_upper_pin_draws_nothing(layout):
+    rows, connections = follower(layout, beside=False)
+    with pytest.raises(ValueError, match=r"the VDD strap of F\.D would cross the channel within reach of D\."):
+        channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "left"})
+    assert not layout.has_cell("block")
+
+
 @pytest.fixture(scope="module")
 def iamp():
     layout = db.Layout()
@@ -32,7 +71,7 @@ def iamp():
     (lambda rows, nets: nets["OUT"].append(("Q", "D")), "OUT names no instance Q"),
     (lambda rows, nets: nets["OUT"].append(("M", "CAS")), "M has no port CAS"),
     (lambda rows, nets: nets["OUT"].clear(), "M leaves OUT1 unconnected"),
-    (lambda rows, nets: nets["VDD"].append(nets["VSS"].pop()), "M.B on VDD must stand in the upper row"),
+    (lambda rows, nets: nets["VSS"].append(nets["VDD"].pop()), "D.B on VSS must stand in the lower row"),
     (lambda rows, nets: nets.update(VCC=nets.pop("VDD")), "no pin is on VDD"),
     (lambda rows, nets: rows[0].append(rows[1][0]), "two instances are named D"),
     (lambda rows, nets: rows[0].append(("N", rows[0][0][1], "flipped")), "N is marked 'flipped'"),
