@@ -18,16 +18,14 @@ NETLISTS = {
     "extracted": ["-D", f"filtered={MAGIC}"],
     "extracted, filtered": [],
 }
-SOLVERS = ("default", "klu")
-SOLVER_LINES = {"default": "Using SPARSE", "klu": "Using KLU"}
+# the configuration's own options last
+SOLVERS = {"default": ".option seed=1", "klu": ".option seed=1 klu", "klu, rshunt": ".option seed=1 klu rshunt=1e16"}
+SOLVER_LINES = {"default": "Using SPARSE", "klu": "Using KLU", "klu, rshunt": "Using KLU"}
 SHOWN = {"ac": ("gain_drive", "drive_sense_pct", "gain_10meg_ratio"), "tran": ("load_pp_ma", "sense_pp_ma", "idd_ma")}
-OPTION = re.compile(r"^\.option seed=1 klu$", re.M)
+OPTION = re.compile(r"^\.option seed=1 klu rshunt=1e16$", re.M)
 BODY = re.compile(r"^\.include cells\.spice\n(.*?^\.endc\n)", re.S | re.M)
 # the transconductor's own benches, the base of the projection
 BLOCK = {"ac bench": ("ac", []), "tran bench, 1 mA p-p": ("tran", []), "tran bench, 1.8 mA p-p": ("tran", ["--at", "ipp=1.8"])}
-# On the extracted iamp the tran bench took over 20 minutes, so it runs there only to 0.5 us. The amplitude
-# check then fails and the deck runs its second transient, so that run holds two transients of 0.5 us.
-SHORT_TRAN = ("tran 10n 12u 4u 10n", "tran 10n 0.5u 0 10n")
 BLOCK_SHOWN = {"ac": ("idd_idle_ma", "g_drive_ua_per_v", "gm_f3db_mhz"), "tran": ("control_v", "tran_runs")}
 MODELS_ONLY = "rone one 0 1\nvone one 0 1\n.control\nop\nlet one_v = v(one)\necho \"one_v = $&one_v\"\n.endc\n"
 
@@ -54,20 +52,18 @@ def signoff_deck(out, name, bench, options):
         if not needed.exists():
             raise TimingError(f"signoff sim left no {needed}")
     if not OPTION.search((run / "run.sp").read_text()):
-        raise TimingError(f"{run / 'run.sp'} has no '.option seed=1 klu' line, so the configuration's KLU did not arrive")
+        raise TimingError(f"{run / 'run.sp'} has no '{SOLVERS['klu, rshunt']}' line, so the configuration's options did not arrive")
     return run, start
 
 
-def variant(deck, body=None, solver="klu"):
-    """signoff's deck with another body in place of its own, and without KLU for the default solver"""
+def variant(deck, body=None, solver="klu, rshunt"):
+    """signoff's deck with another body in place of its own, and the options line of solver"""
     if body is not None:
         found = BODY.search(deck)
         if not found:
             raise TimingError("signoff's deck has no body between '.include cells.spice' and '.endc'")
         deck = deck[:found.start(1)] + body + deck[found.end(1):]
-    if solver == "default":
-        deck = OPTION.sub(".option seed=1", deck)
-    return deck
+    return OPTION.sub(SOLVERS[solver], deck)
 
 
 def subcircuits(text):
@@ -129,7 +125,7 @@ def measure(out, cpu):
                                       variant(deck, body, solver), solver, cpu, SHOWN[analysis])
                 iamp.append((analysis, netlist, solver, seconds, values))
         if netlist == "schematic":
-            seconds, _ = run(out, "models only", source, start, variant(deck, MODELS_ONLY), "klu", cpu, ["one_v"])
+            seconds, _ = run(out, "models only", source, start, variant(deck, MODELS_ONLY), "klu, rshunt", cpu, ["one_v"])
             block.append(("the kit's models and one resistor, op", seconds, []))
 
     # the cmfb and the top stay on the schematic, since neither is laid out yet
@@ -137,15 +133,9 @@ def measure(out, cpu):
         source, start = signoff_deck(out, f"block {name}", bench, ["--schematic", *options])
         deck, cells = (source / "run.sp").read_text(), (source / "cells.spice").read_text()
         for netlist in NETLISTS:
-            label, text = f"{name}, {netlist}", deck
-            if netlist != "schematic" and bench == "tran":
-                if "1.8" in name or netlist == "extracted":
-                    continue
-                if deck.count(SHORT_TRAN[0]) != 2:
-                    raise TimingError(f"signoff's tran deck does not run '{SHORT_TRAN[0]}' twice")
-                label, text = f"{name}, {netlist}, to 0.5 us", deck.replace(*SHORT_TRAN)
+            label = f"{name}, {netlist}"
             swapped = cells if netlist == "schematic" else with_extracted(cells, extracted[netlist])
-            seconds, values = run(out, f"block {label}", source, start, text, "klu", cpu, BLOCK_SHOWN[bench], swapped)
+            seconds, values = run(out, f"block {label}", source, start, deck, "klu, rshunt", cpu, BLOCK_SHOWN[bench], swapped)
             block.append((label, seconds, list(zip(BLOCK_SHOWN[bench], values))))
     return iamp, block
 
@@ -160,7 +150,7 @@ def tables(iamp, block):
         lines += [f"| {netlist} | {solver} | {seconds:.1f} | {seconds / base:.2f} | "
                   + " | ".join(f"{value:.6g}" for value in values) + " |" for _, netlist, solver, seconds, values in chosen]
         lines.append("")
-    lines += ["| run with KLU, on the iamp and mult4q netlist named | seconds | figures |", "|---|---|---|"]
+    lines += ["| run with KLU and rshunt, on the iamp and mult4q netlist named | seconds | figures |", "|---|---|---|"]
     lines += [f"| {name} | {seconds:.1f} | " + ", ".join(f"{figure} {value:.6g}" for figure, value in values) + " |"
               for name, seconds, values in block]
     return "\n".join(lines) + "\n"

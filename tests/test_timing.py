@@ -4,7 +4,7 @@ from sizing import timing
 from sizing.timing import TimingError
 
 DECK = """bench
-.option seed=1 klu
+.option seed=1 klu rshunt=1e16
 .include cells.spice
 vdeck deck 0 1
 .control
@@ -15,8 +15,9 @@ op
 RESISTOR = "rone one 0 1\nvone one 0 1\n.control\nop\nlet one_v = v(one)\necho \"one_v = $&one_v\"\n.endc\n"
 
 
-def test_the_default_solver_loses_only_the_klu_option():
-    assert timing.variant(DECK, solver="default") == DECK.replace(".option seed=1 klu", ".option seed=1")
+def test_each_solver_changes_only_the_options_line():
+    assert timing.variant(DECK, solver="default") == DECK.replace(".option seed=1 klu rshunt=1e16", ".option seed=1")
+    assert timing.variant(DECK, solver="klu") == DECK.replace(".option seed=1 klu rshunt=1e16", ".option seed=1 klu")
     assert timing.variant(DECK) == DECK
 
 
@@ -36,7 +37,7 @@ def test_extracted_subcircuits_replace_the_schematic_s():
         timing.with_extracted(cells, extracted, ("iamp", "mult4q"))
 
 
-@pytest.mark.parametrize("solver, fails", [("klu", False), ("default", True)])
+@pytest.mark.parametrize("solver, fails", [("klu, rshunt", False), ("klu", False), ("default", True)])
 def test_a_run_must_name_the_solver_it_was_meant_to_use(tmp_path, solver, fails):
     start = tmp_path / ".spiceinit"
     start.write_text("set num_threads=1\n")
@@ -59,5 +60,5 @@ def test_a_run_that_prints_no_figure_fails(tmp_path):
     source.mkdir()
     (source / "cells.spice").write_text("* no cells\n")
     with pytest.raises(TimingError, match="prints no one_v"):
-        timing.run(tmp_path, "resistor", source, start, timing.variant(DECK, RESISTOR.replace('echo "one_v', 'echo "two_v')), "klu",
+        timing.run(tmp_path, "resistor", source, start, timing.variant(DECK, RESISTOR.replace('echo "one_v', 'echo "two_v')), "klu, rshunt",
                    0, ["one_v"])
