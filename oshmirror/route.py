@@ -389,3 +389,147 @@ def _cut_box(x, track, along=None):
     """where the cuts from a stub centred on x land on a track, inside every enclosure"""
     along = R["via2.4a"] if along is None else along
     return db.Box(x - VIA2 // 2, track.bottom + along, x + VIA2 - VIA2 // 2, track.top - along)
+
+
+# blocks stacked over one another
+TIER_GAP = 4000
+COLUMN_CLEARANCE = 2000
+STRAP = 10000
+VIA4 = R["via4.1"]
+
+
+def stack(layout, name, tiers, connections, ports, widths=None):
+    """Blocks stacked bottom to top on one centre line, their side ports joined by metal 2 columns beside them and
+    their rails by metal 5 straps over them.
+
+    tiers lists (instance, Cell) from the bottom up, each a block as channel_block draws it, with its signal ports
+    on metal 3 at its left or right edge and its VDD and VSS rails on metal 4 (Cell.rails). connections maps each
+    signal net to its (instance, port) pins, which must all end on one side of the stack; each net gets a metal 2
+    column on that side, its own width from widths (um, 0.4 by default), and a metal 3 stub from each pin out to it.
+    ports maps each signal net that is a port of the stack to the side of its column, where a metal 2 pin is
+    labelled at the stack's bottom edge. VDD and VSS each get two 10 um metal 5 straps, mirrored about the centre
+    line, VSS halfway in from VDD, joined by via 4 arrays to every rail of their net, each widened on metal 4 to the
+    widest tier, and labelled at the bottom.
+    """
+    cells = dict(tiers)
+    if len(cells) != len(tiers):
+        raise ValueError("tiers: two instances share a name")
+    for instance, child in tiers:
+        if not getattr(child, "rails", None) or set(child.rails) != {"VDD", "VSS"}:
+            raise ValueError(f"tiers: {instance} has no VDD and VSS rails")
+    pinned = {}
+    for net, pins in connections.items():
+        if net in ("VDD", "VSS"):
+            raise ValueError(f"connections: {net} joins through the straps, not through a column")
+        for instance, port in pins:
+            if instance not in cells:
+                raise ValueError(f"connections: {net} names no instance {instance}")
+            if port not in cells[instance].ports:
+                raise ValueError(f"connections: {instance} has no port {port}")
+            if (instance, port) in pinned:
+                raise ValueError(f"connections: {instance}.{port} is on {pinned[instance, port]} and {net}")
+            pinned[instance, port] = net
+    for instance, child in cells.items():
+        loose = [port for port in child.ports if port not in ("VDD", "VSS") and (instance, port) not in pinned]
+        if loose:
+            raise ValueError(f"connections: {instance} leaves {', '.join(loose)} unconnected")
+    for net, side in ports.items():
+        if net not in connections:
+            raise ValueError(f"ports: {net} is not a net of connections")
+    sizes = {net: nanometres(f"widths[{net}]", value, TRACK, "the least track") for net, value in (widths or {}).items()}
+    for net in sizes:
+        if net not in connections:
+            raise ValueError(f"widths: {net} is not a net of connections")
+    sizes = {net: sizes.get(net, TRACK) for net in connections}
+
+    # tiers one above the other
+    offsets, y = {}, 0
+    for instance, child in tiers:
+        box = child.bbox()
+        offsets[instance] = db.Vector(0, y - box.bottom)
+        y += box.height() + TIER_GAP
+    top = y - TIER_GAP
+
+    def pin(instance, port):
+        return cells[instance].ports[port].box.moved(offsets[instance])
+
+    def edge(instance):
+        return cells[instance].bbox().moved(offsets[instance])
+
+    # the side of every net, from where its pins end
+    sides = {}
+    for net, pins in connections.items():
+        found = set()
+        for instance, port in pins:
+            box, outline = pin(instance, port), edge(instance)
+            if box.left == outline.left:
+                found.add("left")
+            elif box.right == outline.right:
+                found.add("right")
+            else:
+                raise ValueError(f"connections: {instance}.{port} of {net} ends on neither side of its block")
+        if net in ports:
+            if ports[net] not in SIDES:
+                raise ValueError(f"ports: {net} ends on {ports[net]!r}, not on left or right")
+            found.add(ports[net])
+        if len(found) != 1:
+            raise ValueError(f"connections: {net} has pins on both sides of the stack")
+        sides[net] = found.pop()
+
+    # columns outwards from the widest tier, nets with the lowest pins nearest
+    left = min(edge(instance).left for instance in cells)
+    right = max(edge(instance).right for instance in cells)
+    lows = {net: min(pin(instance, port).bottom for instance, port in connections[net]) for net in connections}
+    columns = {}
+    for side, sign, start in (("left", -1, left), ("right", 1, right)):
+        x = start + sign * COLUMN_CLEARANCE
+        for net in sorted((net for net in connections if sides[net] == side), key=lambda item: lows[item]):
+            width = max(sizes[net], VIA2 + 2 * R["via2.4a"])
+            centre = x + sign * (width // 2)
+            columns[net] = (centre - width // 2, centre + width - width // 2)
+            x += sign * (width + R["m2.2"] + 100)
+    reach = min(-left, right)
+    outer = reach - STRAP // 2 - COLUMN_CLEARANCE
+    inner = outer // 2 - (outer // 2) % tech.GRID
+    if inner - STRAP // 2 < STRAP // 2 + R["m5.2"] or outer - inner < STRAP + R["m5.2"]:
+        raise ValueError(f"tiers: the widest tier reaches {reach} nm from the centre line, too little for two straps a side")
+    straps = {"VDD": [-outer, outer], "VSS": [-inner, inner]}
+
+    block = new_cell(layout, name)
+    for instance, child in tiers:
+        block.cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(offsets[instance])))
+
+    # columns and stubs
+    for net, pins in connections.items():
+        low, high = columns[net]
+        boxes = [pin(instance, port) for instance, port in pins]
+        bottom = 0 if net in ports else min(box.bottom for box in boxes)
+        column = block.rectangle("met2", low, bottom, high, max(box.top for box in boxes))
+        for box in boxes:
+            if sides[net] == "left":
+                stub = block.rectangle("met3", column.left, box.bottom, box.left + box.height(), box.top)
+            else:
+                stub = block.rectangle("met3", box.right - box.height(), box.bottom, column.right, box.top)
+            cut_array(block, "via2", db.Box(column.left, stub.bottom, column.right, stub.top), VIA2, R["via2.2"],
+                      (R["via2.4a"], R["via2.4a"]))
+        if net in ports:
+            block.port(net, "met2", db.Box(low, 0, high, PORT_LENGTH))
+
+    # every rail widened to the widest tier, and supply straps over them
+    rails = {}
+    for instance, child in tiers:
+        for net, rail in child.rails.items():
+            rail = rail.moved(offsets[instance])
+            rails[instance, net] = block.rectangle("met4", left, rail.bottom, right, rail.top)
+    for net, xs in straps.items():
+        for x in xs:
+            strap = block.rectangle("met5", x - STRAP // 2, 0, x + STRAP // 2, top)
+            for instance, _ in tiers:
+                overlap = rails[instance, net] & strap
+                cut_array(block, "via4", overlap, VIA4, R["via4.2"], max(R["via4.4"], R["m5.3"]))
+        block.port(net, "met5", db.Box(xs[0] - STRAP // 2, 0, xs[0] + STRAP // 2, PORT_LENGTH))
+    outline = block.bbox()
+    block.rectangle("hvi", left, 0, right, top)
+    block.rectangle("boundary", outline.left, outline.bottom, outline.right, outline.top)
+    block.rails = {net: db.Box(xs[0] - STRAP // 2, 0, xs[0] + STRAP // 2, top) for net, xs in straps.items()}
+    return block

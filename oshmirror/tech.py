@@ -14,6 +14,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "hvi": (75, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -125,6 +127,13 @@ RULES = {
     "m4.3": 65,
     "m4.4a": 240000,       # area, nm^2
     "m4.5ab": 400,         # huge metal 4 to metal 4
+    # via 4 and metal 5
+    "via4.1": 800,
+    "via4.2": 800,
+    "via4.4": 190,
+    "m5.1": 1600,
+    "m5.2": 1600,
+    "m5.3": 310,
     # P+ poly resistor
     "poly.9": 480,         # poly resistor to poly, diffusion and tap
     "rpm.1a": 1270,
