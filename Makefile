@@ -6,7 +6,7 @@ CONFIGS := primitives transconductor
 STRUCTURE_CELLS := sample_nfet sample_pfet sample_mirror sample_cascode_mirror sample_pair sample_pair_two pair_abba_6 \
 	pair_abba_10 mirror_copies mirror_pfet cascode_input cascode_legs cascode_bias sample_resistors sample_chain \
 	resistor_w0p35 resistor_w0p69 resistor_w1p41 resistor_w2p85 resistor_w5p73 resistor_least resistor_many \
-	resistor_wide resistor_chain_odd fvf mult4q rsense iamp
+	resistor_wide resistor_chain_odd fvf mult4q rsense iamp cmfb
 
 .PHONY: all layouts check test structure drop headroom cmfb schematic filtered budgets signoff sizing datasheet pictures benchmark clean
 

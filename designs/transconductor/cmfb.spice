@@ -114,6 +114,9 @@ XMN DB OUTN DB DB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10
 
 * follower bias
 XBN NB PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
+
+* the PBIAS diode stands in the fixed sources' array
+XPBIASD PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 XNB1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 XNB2 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 .ends cmfb

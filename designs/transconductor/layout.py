@@ -134,13 +134,66 @@ def iamp(layout):
     return channel_block(layout, "iamp", lower, upper, connections, ports, widths, pairs)
 
 
+# cmfb, in the same units: nfets of two 5/2 um fingers, pfet sources of two 10/4 um fingers under 10/1 um
+# cascodes, the pair of 20/1 um fingers and the Miller capacitors of two 10/10 um fingers a side
+CMFB_MIRRORS = {
+    "nb": dict(NFET_UNIT, ratio=(2, 2, 2, 2), current=20),
+    "db": dict(NFET_UNIT, ratio=(1, 8, 8), current=20),
+    "sources": dict(kind="pfet", w=10.0, l=4.0, cascode=(10.0, 1.0), ratio=(1, 4, 4), cascoded=(1, 2), current=20),
+}
+# the tail and the follower bias take PBIAS beside the sources' array, which centres one odd branch only
+SOURCE = ("pfet", 2, 10.0, 4.0)
+FOLLOWER = ("nfet", 2, 10.0, 2.0)
+LOAD = ("nfet", 2, 5.0, 2.0)
+CMFB_PAIR = dict(kind="pfet", w=20.0, l=1.0, fingers=4, dummies=1, pattern="ABBA")
+MILLER = dict(kind="pfet", w=10.0, l=10.0, fingers=2, dummies=1, pattern="ABBA")
+CHAIN = dict(count=40, dummies=1, taps={"VOC": 20})
+
+
+def cmfb(layout):
+    cells = {name: oshmirror.mirror(layout, name=f"cmfb_{name}", **arguments) for name, arguments in CMFB_MIRRORS.items()}
+    follower = device(layout, "cmfb_follower", FOLLOWER)
+    width, length = RESISTOR_UNIT
+    chain = oshmirror.resistor_array(layout, width=width, length=length, name="cmfb_chain", **CHAIN)
+    pair = oshmirror.pair(layout, name="cmfb_pair", **CMFB_PAIR)
+    miller = oshmirror.pair(layout, name="cmfb_miller", **MILLER)
+    lower = [("FP", follower), ("NB", cells["nb"]), ("R", chain), ("DB", cells["db"]),
+             ("LA", device(layout, "cmfb_load", LOAD)), ("FR", follower), ("FN", follower, "mirrored")]
+    upper = [("MILLER", miller), ("PAIR", pair), ("TAIL", device(layout, "cmfb_tail", SOURCE)), ("SOURCES", cells["sources"]),
+             ("BN", device(layout, "cmfb_bias", SOURCE))]
+    connections = {
+        "OUTP": [("FP", "G"), ("MILLER", "GA")],
+        "OUTN": [("FN", "G"), ("MILLER", "GB")],
+        "VREF": [("FR", "G"), ("SOURCES", "CAS")],
+        "FP": [("FP", "S"), ("NB", "OUT1"), ("R", "A")],
+        "FN": [("FN", "S"), ("NB", "OUT2"), ("R", "Z")],
+        "FR": [("FR", "S"), ("NB", "OUT3"), ("PAIR", "GB")],
+        "VOC": [("R", "VOC"), ("PAIR", "GA")],
+        "NB": [("NB", "IN"), ("BN", "D")],
+        "TAIL": [("PAIR", "S"), ("PAIR", "B"), ("TAIL", "D")],
+        "DA": [("PAIR", "DA"), ("LA", "D"), ("LA", "G")],
+        "DB": [("PAIR", "DB"), ("DB", "IN")] + [("MILLER", port) for port in ("DA", "DB", "S", "B")],
+        "CORP": [("DB", "OUT1"), ("SOURCES", "OUT1")],
+        "CORN": [("DB", "OUT2"), ("SOURCES", "OUT2")],
+        "PBIAS": [("SOURCES", "IN"), ("TAIL", "G"), ("BN", "G")],
+        "VSS": [(name, "B") for name in ("FP", "FN", "FR", "R")] + [(name, port) for name in ("NB", "DB", "LA") for port in ("S", "B")],
+        "VDD": [(name, "D") for name in ("FP", "FN", "FR")] + [(name, port) for name in ("SOURCES", "TAIL", "BN") for port in ("S", "B")],
+    }
+    ports = {"OUTP": "left", "OUTN": "right", "VREF": "left", "CORP": "left", "CORN": "right", "PBIAS": "left"}
+    pairs = [("OUTP", "OUTN"), ("FP", "FN"), ("CORP", "CORN")]
+    return channel_block(layout, "cmfb", lower, upper, connections, ports, pairs=pairs)
+
+
 def main(folder="build"):
     layout = db.Layout()
     follower = fvf(layout)
     follower.write(folder)
     mult4q(layout, follower).write(folder)
     rsense(layout).write(folder)
-    iamp(layout).write(folder)
+    amplifier = iamp(layout)
+    amplifier.write(folder)
+    feedback = cmfb(layout)
+    feedback.write(folder)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ XCMFB OUTP OUTN VREF CORP CORN PBIAS VDD VSS cmfb
 * and the fvf sources and level shifts at 12 and 20 uA, as in the sizing study
 XPBIAS1 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 XPBIAS2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
-XPBIASD PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 XVBN VBN PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4
 XVBND VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
 XVBP VBP IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2

@@ -74,14 +74,14 @@ foreach group xcp xcn
   let counted = counted + branch
   echo "cmfb_{$group}_ua = $&branch_ua"
 end
-foreach group xtail xbn
+foreach group xtail xbn xpbiasd
   let branch_ua = 1e6 * @m.xdut.xcmfb.{$group}.{$pfet}[id]
   let counted = counted + branch_ua / 1e6
   echo "cmfb_{$group}_ua = $&branch_ua"
 end
 
 * bias mirrors of the top
-foreach group xpbiasd xvbn xvbpd
+foreach group xvbn xvbpd
   let branch_ua = 1e6 * @m.xdut.{$group}.{$pfet}[id]
   let counted = counted + branch_ua / 1e6
   echo "top_{$group}_ua = $&branch_ua"
