@@ -67,9 +67,11 @@ headroom: filtered
 	$(PY) -m sizing.headroom --out build/headroom
 	$(PY) -m sizing.headroom --extracted build/filtered/magic/iamp.spice --out build/headroom_extracted
 
-# phase margin of the output common-mode loop, idle and at the 1 mA p-p peak
-cmfb: $(VENV)/installed
+# phase margin of the output common-mode loop, idle and at the 1 mA p-p peak, on the schematic and then with the
+# extracted capacitance of OUTP, OUTN, VOC, DB and FR from Magic's netlists of iamp and cmfb
+cmfb: filtered
 	$(PY) -m sizing.cmfb --out build/cmfb
+	$(PY) -m sizing.cmfb --out build/cmfb_extracted --extracted build/filtered/magic/iamp.spice build/filtered/magic/cmfb.spice
 
 # the own rows of iamp and the cmfb, on the schematic; both run even after a failure
 schematic:
@@ -80,7 +82,7 @@ schematic:
 # sign-off simulates, and one run of the iamp bench at tt 27 C on each netlist, whose figures must agree to
 # four digits. An empty filtered var empties the cells' extracted key, so that signoff extract writes Magic's
 # own. A row missed in the two runs is left to the sign-off to report, so only the comparison stops make.
-FILTERED := iamp mult4q
+FILTERED := iamp mult4q cmfb
 FILTER_RUNS := signoff sim signoff/transconductor.toml iamp --corner tt_27C --samples 0 -j 1
 filtered: layouts
 	signoff extract -D filtered= signoff/transconductor.toml $(FILTERED) --to build/filtered/magic --out build/signoff/filtered.extract

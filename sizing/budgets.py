@@ -34,6 +34,7 @@ LOADS = ("OUTP", "OUTN")
 LOAD_LIMIT = 300.0
 
 MODEL = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5", re.I)
+PASSIVE = re.compile(r"sky130_fd_pr__res_high_po_\w+", re.I)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
             "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
@@ -79,11 +80,13 @@ class Netlist:
     devices: list
     resistors: list
     capacitors: list
+    passives: list = field(default_factory=list)
 
     def pieces(self, net):
         """every node of the netlist on net, the port itself and its pieces NET__*"""
         nodes = {node for device in self.devices for node in (device.drain, device.gate, device.source, device.body)}
         nodes |= {node for element in self.resistors + self.capacitors for node in (element.first, element.second)}
+        nodes |= {node for passive in self.passives for node in passive}
         nodes |= set(self.ports)
         found = {node for node in nodes if on_net(node, net)}
         if not found:
@@ -133,6 +136,10 @@ def _read_line(netlist, fields):
     kind = fields[0][0].upper()
     if kind == "X":
         positional = [word for word in fields if "=" not in word]
+        # the kit's poly resistors, whose own model holds their capacitance, give only their nodes
+        if len(positional) == 5 and PASSIVE.fullmatch(positional[4]):
+            netlist.passives.append(tuple(positional[1:4]))
+            return
         if len(positional) != 6 or not MODEL.fullmatch(positional[5]):
             raise ValueError
         parameters = {}

@@ -9,11 +9,16 @@ import numpy as np
 from .analysis import StudyError, middlebrook, phase_margin, read_figures, read_table
 from .bench import (DESIGNS, LOAD_TOLERANCE, VDD, Run, bench_circuit, chosen_corners, design_point, execute_all, least,
                     model_header, templates)
+from .budgets import capacitance, junction_capacitance, junctions, on_net, read_netlist
 
 BENCH = DESIGNS / "benches" / "ac.sp"
 CELLS = ("fvf.spice", "mult4q.spice", "iamp.spice", "rsense.spice")
 POINTS = ("idle", "peak")
 OPENED = ("VOC", "VOCG")
+# the cmfb's nets whose extracted capacitance joins the schematic in the extracted mode, the pair's gates being VOC
+# and FR, and the cells whose netlists carry each
+EXTRACTED_NETS = {"OUTP": ("iamp", "cmfb"), "OUTN": ("iamp", "cmfb"), "VOC": ("cmfb",), "DB": ("cmfb",),
+                  "FR": ("cmfb",)}
 CONTROL = 0.32
 ITERATIONS = 2
 PEAK_INPUT = 0.5
@@ -83,6 +88,38 @@ def open_cmfb(netlist):
     return _renamed(lines, start, end, body, "cmfb_open")
 
 
+def extracted_capacitance(netlists):
+    """{net: fF} of wiring and junction capacitance on each net of EXTRACTED_NETS, summed over the extracted cells
+    that carry it, from {cell: path} of Magic's netlists"""
+    read = {cell: read_netlist(path, cell) for cell, path in netlists.items()}
+    tables = {cell: junctions(netlist.devices)[0] for cell, netlist in read.items()}
+    found = {}
+    for net, cells in EXTRACTED_NETS.items():
+        missing = [cell for cell in cells if cell not in read]
+        if missing:
+            raise StudyError(f"no extracted netlist of {', '.join(missing)} for {net}")
+        found[net] = sum(capacitance(read[cell], net, tables[cell])[0] for cell in cells)
+        # a diffusion whose body is on the same net, as in the Miller capacitors on DB, adds nothing
+        found[net] += 1e15 * sum(junction_capacitance(device, side, tables[cell]) for cell in cells
+                                 for device in read[cell].devices for side, node in device.diffusions()
+                                 if on_net(node, net) and not on_net(device.body, net))
+    return found
+
+
+def with_capacitance(netlist, capacitance):
+    """cmfb_open with a capacitor to VSS on each net of capacitance, in fF"""
+    lines, start, end = _subcircuit(netlist, "cmfb_open")
+    nets = set().union(*(_nets(line) for line in lines[start + 1:end])) | {field.upper() for field in lines[start].split()[2:]}
+    added = []
+    for net, value in capacitance.items():
+        if net.upper() not in nets:
+            raise StudyError(f"cmfb_open has no net {net} for its extracted capacitance")
+        if not value > 0:
+            raise StudyError(f"the extracted capacitance of {net} is {value} fF")
+        added.append(f"CEXTRACTED_{net.upper()} {net.upper()} VSS {value:.4f}f")
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
 def open_top(netlist):
     """transconductor as transconductor_open, with VOC and VOCG of its cmfb instance brought out as ports"""
     lines, start, end = _subcircuit(netlist, "transconductor")
@@ -116,10 +153,12 @@ def open_bench(circuit):
     return "\n".join(lines) + "\n"
 
 
-def cmfb_run(corner, bench=BENCH):
+def cmfb_run(corner, bench=BENCH, capacitance=None):
     name, process, temp, passives = corner
     files = {cell: (DESIGNS / cell).read_text() for cell in CELLS}
     files["cmfb_open.spice"] = open_cmfb((DESIGNS / "cmfb.spice").read_text())
+    if capacitance:
+        files["cmfb_open.spice"] = with_capacitance(files["cmfb_open.spice"], capacitance)
     files["transconductor_open.spice"] = open_top((DESIGNS / "transconductor.spice").read_text())
     netlists = list(files)
     header = [f"cmfb loop gain at {name}", model_header(process, passives), f".temp {temp}", ".option seed=1",
@@ -211,9 +250,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/cmfb")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--corner", action="extend", nargs="+", help="corner names; all by default")
+    parser.add_argument("--extracted", nargs=2, metavar=("IAMP", "CMFB"),
+                        help="Magic's netlists of iamp and cmfb, whose capacitance on OUTP, OUTN, VOC, DB and FR joins "
+                             "the schematic")
     arguments = parser.parse_args(argv)
     try:
-        runs = [cmfb_run(corner) for corner in chosen_corners(arguments.corner)]
+        capacitance = None
+        if arguments.extracted:
+            capacitance = extracted_capacitance(dict(zip(("iamp", "cmfb"), arguments.extracted)))
+            print("extracted capacitance: " + ", ".join(f"{net} {value:.1f} fF" for net, value in capacitance.items()))
+        runs = [cmfb_run(corner, capacitance=capacitance) for corner in chosen_corners(arguments.corner)]
         folders = execute_all(runs, Path(arguments.out), arguments.jobs)
         loads = {name: peak_load(folder) for name, folder in folders.items()}
     except StudyError as error:

@@ -12,8 +12,10 @@ from scipy.optimize import brentq
 from sizing import cmfb
 from sizing.analysis import StudyError, phase_margin, read_figures
 from sizing.bench import DESIGNS
-from sizing.cmfb import (LOAD_TOLERANCE, PEAK_LOAD_MA, POINTS, analyse, cmfb_run, judge, loop_figures, main,
-                         missed_loads, open_bench, open_cmfb, open_top, peak_load, report)
+from sizing.budgets import junction_capacitance, junctions, read_netlist
+from sizing.cmfb import (LOAD_TOLERANCE, PEAK_LOAD_MA, POINTS, analyse, cmfb_run, extracted_capacitance, judge,
+                         loop_figures, main, missed_loads, open_bench, open_cmfb, open_top, peak_load, report,
+                         with_capacitance)
 from sizing.bench import Run, bench_circuit, corners, design_point, execute
 
 CASES = Path(__file__).parent / "cases" / "cmfb"
@@ -358,3 +360,75 @@ def test_crossover_against_the_miller_integrator(tt_run, stages):
     assert hand == pytest.approx(simulated, rel=HAND_TOLERANCE)
     for factor in (0.5, 2):
         assert hand * factor != pytest.approx(simulated, rel=HAND_TOLERANCE)
+
+
+EXTRACTED = {"iamp": CASES / "extracted_iamp.spice", "cmfb": CASES / "extracted_cmfb.spice"}
+
+
+def test_extracted_capacitance_against_the_hand_sums():
+    found = extracted_capacitance(EXTRACTED)
+    # capacitors from a piece of the net to another net, in fF; OUTP__t1 to OUTP holds no charge between nets
+    assert found["OUTP"] == pytest.approx(10 + 5 + 0.5 + 20)
+    assert found["OUTN"] == pytest.approx(7 + 0.5 + 30)
+    assert found["VOC"] == pytest.approx(2 + 1.5)
+    assert found["FR"] == pytest.approx(1.5 + 6)
+    # the pair unit's drain on DB counts its junction, the Miller capacitor with its body on DB none
+    netlist = read_netlist(EXTRACTED["cmfb"], "cmfb")
+    table = junctions(netlist.devices)[0]
+    unit = next(device for device in netlist.devices if device.name == "X2")
+    assert found["DB"] == pytest.approx(4 + 1e15 * junction_capacitance(unit, "d", table))
+
+
+def test_a_miller_capacitor_with_its_body_off_db_counts_both_junctions(tmp_path):
+    moved = tmp_path / "cmfb.spice"
+    moved.write_text(EXTRACTED["cmfb"].read_text().replace("X3 DB OUTN DB__t2 DB ", "X3 DB OUTN DB__t2 VSS "))
+    before = extracted_capacitance(EXTRACTED)["DB"]
+    after = extracted_capacitance(EXTRACTED | {"cmfb": moved})["DB"]
+    netlist = read_netlist(moved, "cmfb")
+    table = junctions(netlist.devices)[0]
+    miller = next(device for device in netlist.devices if device.name == "X3")
+    both = sum(junction_capacitance(miller, side, table) for side in ("d", "s"))
+    assert after - before == pytest.approx(1e15 * both) and both > 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("FR__t1", "FQ__t1").replace("VOC FR 1.5f", "VOC VSS 1.5f").replace("Rw3 FR FQ__t1", "Rw3 FQ FQ__t1"),
+     "no net FR"),
+    (lambda text: text.replace("Cw3 OUTN VSS 7f", "Cw3 OUTN VSS seven"), "cannot read Cw3"),
+    (lambda text: text.replace(".ends\n", ""), "has no .ends"),
+])
+def test_a_broken_extracted_netlist_fails(tmp_path, change, message):
+    broken = tmp_path / "cmfb.spice"
+    broken.write_text(change(EXTRACTED["cmfb"].read_text()))
+    with pytest.raises(StudyError, match=message):
+        extracted_capacitance(EXTRACTED | {"cmfb": broken})
+
+
+def test_extracted_capacitance_needs_both_netlists():
+    with pytest.raises(StudyError, match="no extracted netlist of iamp for OUTP"):
+        extracted_capacitance({"cmfb": EXTRACTED["cmfb"]})
+
+
+def test_capacitors_join_the_opened_cmfb():
+    opened = open_cmfb((DESIGNS / "cmfb.spice").read_text())
+    added = with_capacitance(opened, {"OUTP": 35.5, "DB": 0.25})
+    lines = added.splitlines()
+    end = lines.index(".ends cmfb_open")
+    assert lines[end - 2:end] == ["CEXTRACTED_OUTP OUTP VSS 35.5000f", "CEXTRACTED_DB DB VSS 0.2500f"]
+    assert added.replace("CEXTRACTED_OUTP OUTP VSS 35.5000f\nCEXTRACTED_DB DB VSS 0.2500f\n", "") == opened
+
+
+@pytest.mark.parametrize("capacitance, message", [
+    ({"NOWHERE": 1.0}, "no net NOWHERE"),
+    ({"DB": 0.0}, "capacitance of DB is 0.0 fF"),
+    ({"DB": float("nan")}, "capacitance of DB is nan fF"),
+])
+def test_capacitance_on_a_missing_net_or_not_positive_fails(capacitance, message):
+    with pytest.raises(StudyError, match=message):
+        with_capacitance(open_cmfb((DESIGNS / "cmfb.spice").read_text()), capacitance)
+
+
+def test_a_missing_extracted_netlist_fails_on_the_command_line(tmp_path, capsys):
+    status = main(["--out", str(tmp_path), "--corner", "tt_27C", "--extracted", str(tmp_path / "none.spice"),
+                   str(EXTRACTED["cmfb"])])
+    assert status == 1 and "cannot read" in capsys.readouterr().err

@@ -157,6 +157,8 @@ From `make cmfb`. At tt 27 C and idle the loop gain at 1 kHz is 0.8 % under its 
 | fs 0 C | 62.1 and 57.9 dB | 10.05 MHz | 75.6 and 75.6 degrees |
 | fs 70 C | 60.4 and 56.2 dB | 8.41 MHz | 76.2 and 76.2 degrees |
 
+After its schematic pass, `make cmfb` runs again with `--extracted`, which adds to the opened cmfb a capacitor to VSS on OUTP, OUTN, VOC, DB and FR (the pair's gates are VOC and FR) holding the wiring capacitance that Magic's netlists of the drawn iamp and cmfb carry on that net, and the zero-bias junction capacitance of every drain and source on it whose body is on another net. The Miller capacitors, whose drains, sources and well are all on DB, add no junction. From `make cmfb` on the layouts at 41fb9bc, the capacitance is 278.7 fF on OUTP, 279.6 fF on OUTN, 24.3 fF on VOC, 297.6 fF on DB and 95.9 fF on FR. The crossover falls to 8.03 (ss 70 C) to 9.77 MHz (ff 0 C), and the least phase margin is 71.1 degrees, at ss 0 C at the peak, against 74.6 degrees on the schematic. The capacitance of the top's wiring between iamp and cmfb is not in these figures yet, because the top is not laid out. tests/test_cmfb_loop.py sums the capacitance of two cut-down extracted netlists by hand and fails on a missing net, a garbled line and a capacitance that is not positive.
+
 The cmfb bench (designs/transconductor/benches/cmfb.sp) reads the correction from the device currents of the sinks and the fixed sources, so it runs on the schematic only, and its rows are in signoff/cmfb.toml, judged by `make schematic` (`signoff sim signoff/cmfb.toml cmfb --schematic`). It forces a common-mode current into both outputs, 60 uA either way and 150 uA either way, which is past the range. The range is the lesser of the two outputs at 150 uA. The correction at idle must stay within half of the architecture's 60 uA.
 
 | figure | row | over the eleven corners | tt 27 C | 40 samples at tt 27 C |
@@ -170,9 +172,20 @@ The cmfb bench (designs/transconductor/benches/cmfb.sp) reads the correction fro
 
 The pair works in weak inversion and saturates early, so 60 uA of forced current moves the common mode by 115 to 152 mV over the corners, while the largest correction over the 40 samples, 11.0 uA, keeps vcm_idle_mv within -25.1 to 16.7 mV (see the ac figures below). With the cmfb in place of the iamp bench's ideal stand-in, drive_sense_pct moves by -0.018 % at every corner (-0.0175 to -0.0194 %), because the correction sinks' output conductance at CORP lowers the drive legs' output resistance a little. In one exploration run, not kept, every cmfb device and every bias device of the top kept at least 0.53 V of V_DS - V_DSAT at idle and at both 1 mA p-p peaks at every corner (the fixed sources, at sf 0 C). The headroom check covers iamp only.
 
+### Common-mode feedback layout
+
+cmfb is drawn by `cmfb()` in designs/transconductor/layout.py with `route.channel_block`, in two rows facing one channel, and every device of cmfb.spice comes from a primitive. The 20/4 um pfet units of the tail, the fixed sources and the follower bias are two fingers of 10/4 um, and the PBIAS diode (XPBIASD, which the top's schematic held before) stands in cmfb.spice, so that it sits in one common-centroid array with the fixed sources that it sets. The tail and the follower bias stand beside that array, because a common centroid takes one branch with an odd count of units only.
+
+| row | left to right |
+|---|---|
+| upper, pfet, turned over under the VDD rail | Miller capacitors (one ABBA pair of 2 x 10/10 um a side, every terminal but the gates on DB), input pair (ABBA, 4 x 20/1 um a side, body on TAIL), tail, fixed sources (1:4:4 of 2 x 10/4 um units under 10/1 um cascodes, the PBIAS diode as input), follower bias |
+| lower, nfet, on the VSS rail | follower FP, follower sinks (NB mirror 2:2:2:2), resistor chain (40 unit segments with VOC after 20), pair load and correction sinks (DB mirror 1:8:8), load LA, replica follower FR, follower FN (mirrored) |
+
+The followers' drains are on VDD in the lower row, so each runs on metal 2 straight across the channel to the VDD rail (see Library). The block is 259.38 by 109.03 um, 0.0283 mm2 (cmfb.area_um2 = 28280 in `signoff run signoff/transconductor.toml --only drc,lvs,pex`, which found it clean in DRC, LVS and extraction), and the structural check finds 23 rows, 272 devices and 12 rings in it.
+
 ### Transconductor
 
-designs/transconductor/transconductor.spice joins mult4q, iamp and cmfb. IBIAS enters iamp's bias diode (two 10/2 um nfet units), and the top's bias mirrors copy it: two nfet units into the pfet diode PBIAS (20/4 um at 20 uA), whose units bias the cmfb and the fvf level shifts (a 5/4 um nfet diode at 20 uA), and a 12/2 um nfet into the fvf source diode (20/2 um pfet at 12 uA, the length of the fvf source itself). No ideal element is inside. Each fvf buffer draws 33.9 uA in the top, against 32 uA in the sizing study (12 uA in its source and 20 uA in its level shift), because the bias copies' drains sit higher than their diodes (supply bench).
+designs/transconductor/transconductor.spice joins mult4q, iamp and cmfb. IBIAS enters iamp's bias diode (two 10/2 um nfet units), and the top's bias mirrors copy it: two nfet units into the pfet diode PBIAS (20/4 um at 20 uA, drawn in cmfb), whose units bias the cmfb and the fvf level shifts (a 5/4 um nfet diode at 20 uA), and a 12/2 um nfet into the fvf source diode (20/2 um pfet at 12 uA, the length of the fvf source itself). No ideal element is inside. Each fvf buffer draws 33.9 uA in the top, against 32 uA in the sizing study (12 uA in its source and 20 uA in its level shift), because the bias copies' drains sit higher than their diodes (supply bench).
 
 The ac bench (designs/transconductor/benches/ac.sp) holds every operating-point and small-signal row. The 400 ohm load stays for every operating point, is opened with ac=1T for the output impedance only, and is put back with `alter` to ac=400 for the transconductance and the drive and sense gains. The control setting for 1 mA p-p comes from the load current per volt of V_AC at 500 kHz, found twice. The rows are held on the schematic by `signoff run signoff/transconductor.toml` while the block has no layout, and remain open in signoff/pending for the extracted netlist. From `signoff sim signoff/transconductor.toml ac --schematic`, which runs the same decks:
 
@@ -308,7 +321,7 @@ The Makefile installs the package and its test extra into build/venv, and `make 
 | configuration | cells |
 |---|---|
 | signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_pair_two (nfet ABBA, 2 x 5/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, sample_chain (40 unit segments in series with VOC after 20), and ten resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, six long 5.73 um segments whose straps are huge metal 1, and resistor_chain_odd, a chain of five with three taps), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias) and two ABBA pairs with one unit of A split over the row's ends (pair_abba_6, pfet 6 x 4/1 um each, and pair_abba_10, nfet 10 x 2/0.5 um each with two dummies at each end), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
-| signoff/transconductor.toml | fvf, mult4q, rsense and iamp, the ac and tran benches, which hold the schematic to every locked row while cmfb and transconductor have no layout, the iamp bench with iamp's own rows on the extracted iamp, the supply bench, which no row uses, and the fault ibias_raised (IBIAS raised by 30 % in the ac bench), which supply_current_idle must catch |
+| signoff/transconductor.toml | fvf, mult4q, rsense, iamp and cmfb, the ac and tran benches, which hold the schematic to every locked row while the transconductor has no layout, the iamp bench with iamp's own rows on the extracted iamp, the supply bench, which no row uses, and the fault ibias_raised (IBIAS raised by 30 % in the ac bench), which supply_current_idle must catch |
 | signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
 The limits files beside them are locked copies and are never edited.
