@@ -138,7 +138,7 @@ Where the test or run that covers a finding is not built yet, the table names th
      - Magic's netlist keeps every finger and dummy, so iamp, cmfb and mult4q extract to about 1470 devices against 384 in the schematic. A finger-level copy of the schematic with the dummies took 4.3 times the schematic's time for an ac run and 5.5 times for a tran run, and the planned extracted runs came to at least 81 core-minutes before dac4, against 76 on two cores.
      - High
      - Three levers that cut no row, corner or sample: KLU in every deck that runs on an extracted netlist, no test that repeats the whole sign-off (the R8 case becomes a ``[[fault]]`` entry on supply_current_idle), and the sign-off simulating Magic's netlist less the dummies whose every terminal is on a supply, through signoff's ``extracted`` key, with the filter as tested product code.
-     - Not closed. With iamp laid out, ``python -m sizing.timing`` timed the iamp bench on one core: an ac run takes 1.4 s on the schematic, 103.2 s on the extracted iamp, 33.1 s with KLU and 17.2 s with KLU on the netlist less its 579 supply dummies (``make filtered``, which agrees with Magic's netlist to four digits), and a tran run 1.7, 90.7, 25.6 and 21.2 s. The R8 case is the fault ibias_raised, which signoff counts on supply_current_idle, and no test repeats the whole sign-off. The filtered netlist holds 480 devices against the schematic's 240 and 26133 wire resistors, and takes 12.6 times as long. The transconductor's ac bench with the extracted iamp and mult4q takes 104.5 s and its tran bench about 58 minutes a run, so the extracted runs before dac4 still come to about 2150 core-minutes, and the cmfb and top layout step (5) needs a further lever. With the iamp bench on the extracted iamp, the extracted headroom check and the budget cases, the whole .ci/run took 1542 s on two cores at 53a8fba. The figures are in the README (CI time, Extracted netlists).
+     - Not closed. With iamp laid out, ``python -m sizing.timing`` timed the iamp bench on one core: an ac run takes 1.4 s on the schematic, 103.2 s on the extracted iamp, 33.1 s with KLU and 17.2 s with KLU on the netlist less its 579 supply dummies (``make filtered``, which agrees with Magic's netlist to four digits), and a tran run 1.7, 90.7, 25.6 and 21.2 s. The R8 case is the fault ibias_raised, which signoff counts on supply_current_idle, and no test repeats the whole sign-off. The filtered netlist holds 480 devices against the schematic's 240 and 26133 wire resistors, and takes 12.6 times as long. The transconductor's ac bench with the extracted iamp and mult4q takes 104.5 s and its tran bench about 58 minutes a run, so the extracted runs before dac4 still come to about 2150 core-minutes, and the cmfb and top layout step (5) needs a further lever. With the iamp bench on the extracted iamp, the extracted headroom check and the budget cases, the whole .ci/run took 1542 s on two cores at 53a8fba. A fourth lever followed: KLU alone needed about 48 Newton iterations a time point on the extracted block, and ``rshunt=1e16`` beside KLU brings that to 3 and the extracted tran run from about 58 minutes to 83 s (1 mA p-p) and 109 s (1.8 mA p-p), with the default solver's figures in every printed digit. The ac run takes 79 s, and the extracted runs before dac4 come to about 217 core-minutes, still past the 120 that two cores give in 60 minutes, so the resistor mesh, which makes each operating point about 7 times slower than the netlist without wire resistance, is the next lever. The figures are in the README (CI time, Extracted netlists).
    * - Layout plan L2, supply drop inside the mirror cells
      - Each row of a mirror joined its sources through a 0.32 um metal 1 bar and single vias to a 0.33 um metal 3 bus. PX's shape sat up to 24.3 mV from the S port at idle and 39 mV at its 1 mA p-p peak, which would leave the PX diode and legs about 0.10 V at ss 0 C with R_S high.
      - Medium

@@ -52,7 +52,6 @@ echo "load_dc_ma = $&load_dc_ma"
 alter vac dc=0
 
 * drive and sense gains at 500 kHz, each into its own load, with their sign
-op
 ac lin 1 500k 500k
 let g_drive = i(vload)
 let g_sense = (i(vsensep) - i(vsensen)) / 2
@@ -78,11 +77,12 @@ echo "gm_f3db_mhz = $&gm_f3db_mhz"
 alter vac ac=0
 alter izout ac=1
 alter rload ac=1T
-ac lin 1 10k 10k
-let zout_10k_kohm = abs(v(outp) - v(outn)) / 1000
+* one sweep holds both frequencies, 10 kHz and 1 MHz, so that the operating point is solved once
+ac dec 1 10k 1Meg
+let zout = abs(v(outp) - v(outn)) / 1000
+let zout_10k_kohm = zout[0]
+let zout_1meg_kohm = zout[2]
 echo "zout_10k_kohm = $&zout_10k_kohm"
-ac lin 1 1Meg 1Meg
-let zout_1meg_kohm = abs(v(outp) - v(outn)) / 1000
 echo "zout_1meg_kohm = $&zout_1meg_kohm"
 alter rload ac=400
 alter izout ac=0

@@ -361,7 +361,7 @@ The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buff
 
 ### Extracted netlists
 
-Every simulation of signoff/transconductor.toml, and of signoff/cmfb.toml, which includes it, runs with ngspice's KLU solver (`options = "klu"` in its [spice] table), which reaches each deck that signoff writes as `.option seed=1 klu`, and each log says "Using KLU as Direct Linear Solver". The sign-off simulates Magic's netlists of iamp and mult4q less the MOS devices whose drain, gate, source and body are all on VDD or VSS or on one of their pieces (NET__*). Such a dummy carries no current and joins no two nets. `python -m sizing.dummies IN OUT` (sizing/dummies.py) writes the netlist without them, keeps every other device, resistor and capacitor, and fails on a line that it cannot read, on a missing file and on a supply piece that would be left without a DC path. `make filtered` extracts both cells with `signoff extract -D filtered=`, which empties their `extracted` key, writes the filtered netlists into build/filtered/, where the key points, and runs the iamp bench at tt 27 C once on each netlist. It fails when any figure differs in its first four significant digits, and `make signoff` depends on it. signoff accepts the filtered netlists because they match the schematic and keep all of Magic's wiring capacitance (3774 fF for iamp in `signoff run signoff/transconductor.toml --only lvs,pex`).
+Every simulation of signoff/transconductor.toml, and of signoff/cmfb.toml, which includes it, runs with ngspice's KLU solver and rshunt (`options = "klu rshunt=1e16"` in its [spice] table), which reaches each deck that signoff writes as `.option seed=1 klu rshunt=1e16`, and each log says "Using KLU as Direct Linear Solver". Without rshunt KLU needs many Newton iterations on the extracted block (see the timing below). The sign-off simulates Magic's netlists of iamp and mult4q less the MOS devices whose drain, gate, source and body are all on VDD or VSS or on one of their pieces (NET__*). Such a dummy carries no current and joins no two nets. `python -m sizing.dummies IN OUT` (sizing/dummies.py) writes the netlist without them, keeps every other device, resistor and capacitor, and fails on a line that it cannot read, on a missing file and on a supply piece that would be left without a DC path. `make filtered` extracts both cells with `signoff extract -D filtered=`, which empties their `extracted` key, writes the filtered netlists into build/filtered/, where the key points, and runs the iamp bench at tt 27 C once on each netlist. It fails when any figure differs in its first four significant digits, and `make signoff` depends on it. signoff accepts the filtered netlists because they match the schematic and keep all of Magic's wiring capacitance (3774 fF for iamp in `signoff run signoff/transconductor.toml --only lvs,pex`).
 
 | cell | MOS devices in Magic's netlist | removed | kept | in the schematic |
 |---|---|---|---|---|
@@ -381,42 +381,45 @@ The other 32 dummies of mult4q have their drain, gate and source on an inner net
 | drive_sense_pct | 0.0388134 | 0.0388132 |
 | gain_10meg_ratio | 0.885412 | 0.885413 |
 
-`python -m sizing.timing` (sizing/timing.py) times single ngspice runs at tt 27 C on one core and writes build/timing/timing.md. It takes each deck from `signoff sim`, so the kit's models and the start-up file are signoff's own, and it fails when a run does not name the solver that it was meant to use or prints no figures. The tran run of the iamp bench is designs/transconductor/benches/iamp_tran.sp, the same circuit driven at 500 kHz and 1 mA p-p for three periods, which is used for this timing only. The transconductor is not laid out yet, so its benches run on the schematic with the extracted iamp, mult4q and rsense put in place of theirs, and cmfb and the top stay on the schematic. The figures below are from one pass under `taskset -c 7` while other simulations ran on the machine, and two earlier passes gave times within 25 % of them.
+`python -m sizing.timing` (sizing/timing.py) times single ngspice runs at tt 27 C on one core and writes build/timing/timing.md. It takes each deck from `signoff sim`, so the kit's models and the start-up file are signoff's own, and it runs each with the default solver, with KLU, and with KLU and rshunt, as the configuration has it. It fails when a run does not name the solver that it was meant to use or prints no figures. The tran run of the iamp bench is designs/transconductor/benches/iamp_tran.sp, the same circuit driven at 500 kHz and 1 mA p-p for three periods, which is used for this timing only. The transconductor is not laid out yet, so its benches run on the schematic with the extracted iamp, mult4q and rsense put in place of theirs, and cmfb and the top stay on the schematic. The figures below are from one pass at 4c57642 under `taskset -c 7` while other simulations ran on the machine.
 
 | iamp bench, ac run | solver | seconds | against the schematic with the default solver |
 |---|---|---|---|
-| schematic | default | 1.4 | 1.0 |
-| schematic | KLU | 1.5 | 1.1 |
-| extracted | default | 103.2 | 75 |
-| extracted | KLU | 33.1 | 24 |
-| extracted, filtered | default | 50.6 | 37 |
-| extracted, filtered | KLU | 17.2 | 12.6 |
+| schematic | default | 1.2 | 1.0 |
+| schematic | KLU and rshunt | 1.2 | 0.9 |
+| extracted | default | 157.1 | 127 |
+| extracted | KLU | 40.3 | 32 |
+| extracted | KLU and rshunt | 42.8 | 34 |
+| extracted, filtered | default | 84.7 | 68 |
+| extracted, filtered | KLU | 24.9 | 20 |
+| extracted, filtered | KLU and rshunt | 22.5 | 18 |
 
 | iamp bench, tran run | solver | seconds | against the schematic with the default solver |
 |---|---|---|---|
-| schematic | default | 1.7 | 1.0 |
-| schematic | KLU | 1.6 | 0.9 |
-| extracted | default | 90.7 | 54 |
-| extracted | KLU | 25.6 | 15 |
-| extracted, filtered | default | 60.0 | 36 |
-| extracted, filtered | KLU | 21.2 | 12.7 |
+| schematic | default | 1.6 | 1.0 |
+| schematic | KLU and rshunt | 1.5 | 0.9 |
+| extracted | default | 152.5 | 96 |
+| extracted | KLU | 57.0 | 36 |
+| extracted | KLU and rshunt | 43.3 | 27 |
+| extracted, filtered | default | 110.4 | 69 |
+| extracted, filtered | KLU | 33.7 | 21 |
+| extracted, filtered | KLU and rshunt | 23.3 | 15 |
 
-| transconductor bench, KLU | schematic | extracted | extracted, filtered |
+| transconductor bench, KLU and rshunt | schematic | extracted | extracted, filtered |
 |---|---|---|---|
-| ac | 4.0 s | 123.8 s | 104.5 s |
-| tran at 1 mA p-p, whole | 4.0 s | stopped after 22 minutes | |
-| tran at 1 mA p-p, two transients to 0.5 us | | | 290.6 s |
-| tran at 1.8 mA p-p, whole | 6.5 s | | |
+| ac | 4.2 s | 126.4 s | 78.9 s |
+| tran at 1 mA p-p | 4.5 s | 113.9 s | 82.7 s |
+| tran at 1.8 mA p-p, two transients | 12.1 s | 165.0 s | 108.9 s |
 
-The figures in build/timing/timing.md agree to five significant digits between the two solvers and between Magic's netlist and the filtered one. An operating point of one resistor with the kit's models takes 0.2 s, so loading the models costs little. The whole tran run on Magic's netlist was stopped in an earlier pass of the script, which ran it in full. In the short tran run on the filtered netlist the output common mode moves by up to 1.2 mV from one 10 ns point to the next, against 0.03 mV on the schematic, and the cause has not been looked into.
+The iamp bench's figures agree to five significant digits between the solvers and between Magic's netlist and the filtered one, except that KLU alone moved the filtered tran run's load current in the fourth (1.00263 against 1.00269 mA). With KLU alone, the transconductor's tran bench on the extracted iamp took about 48 Newton iterations a time point (10126 for 211 accepted points over the first 1 us at tt 27 C), and its operating points needed source stepping, and the earlier timing put the whole run at about 58 minutes. rshunt puts a 1e16 ohm resistor from every node to ground, and with it the same microsecond took 310 iterations for 108 points. The ac and tran figures at tt 27 C with KLU and rshunt equal those of the default solver without it in every printed digit (vcm_dc_mv -3.29395 mV, thd_pct 0.12695 %, vcm_err_mv -3.56951 mV), where KLU alone read -3.28791 and -3.56584 mV. These comparisons were run once from signoff's decks at c5bc3e8, outside sizing.timing, and their logs were not kept.
 
-From these times and the plan's count of extracted runs, with the 11 ac runs of ibias_raised added, the extracted runs before dac4 come to about 2150 core-minutes, so CI cannot stay within 60 minutes on two cores, and the extracted tran bench would pass the 30 minutes that signoff allows one run. Without the tran bench they come to 231 core-minutes, 115 minutes on two cores, which is past the limit before the rest of CI is counted. The ac times are a lower bound, since cmfb and the top are still simulated on the schematic.
+From these times and the plan's count of extracted runs, with the 11 ac runs of ibias_raised added, the extracted runs before dac4 come to about 220 core-minutes, 110 minutes on two cores, which is still past the limit before the rest of CI is counted. The ac deck solves seven operating points, two fewer than before, since the two output impedance frequencies now share one sweep and a spare operating point is gone (the figures at tt 27 C on the schematic are unchanged in every printed digit). Each takes about 6 s on the extracted netlist against 0.9 s with the wire resistors shorted, so the resistor mesh is the next lever.
 
 | extracted runs | count | seconds a run | core-minutes |
 |---|---|---|---|
-| transconductor ac bench, 11 corners and 40 samples | 51 | 104.5 | 88.8 |
-| transconductor tran bench at 1 mA p-p, 12 us | 11 | 3487, 12 times the run to 0.5 us, which holds 1 us of transient | 639 |
-| transconductor tran bench at 1.8 mA p-p, two transients of 12 us | 11 | 6974 | 1279 |
-| iamp bench, 11 corners and 40 samples | 51 | 17.2 | 14.6 |
-| faults, 40 + 11 + 11 ac runs and 11 for ibias_raised | 73 | 104.5 | 127 |
-| total | 197 | | 2148 |
+| transconductor ac bench, 11 corners and 40 samples | 51 | 78.9 | 67 |
+| transconductor tran bench at 1 mA p-p | 11 | 82.7 | 15 |
+| transconductor tran bench at 1.8 mA p-p, two transients | 11 | 108.9 | 20 |
+| iamp bench, 11 corners and 40 samples | 51 | 22.5 | 19 |
+| faults, 40 + 11 + 11 ac runs and 11 for ibias_raised | 73 | 78.9 | 96 |
+| total | 197 | | 217 |
