@@ -289,10 +289,7 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     # supply ties and rails
     for supply, band in (("VSS", (0, TIE)), ("VDD", (tie_bottom, channel_top))):
         for instance, port in connections[supply]:
-            if (instance, port) in straps:
-                _strap(block, pin(instance, port), band)
-            else:
-                _tie(block, pin(instance, port), band, supply == "VDD")
+            _tie(block, pin(instance, port), band, row_of[instance] == "upper")
     lower_rail = block.rectangle("met4", left, TIE - rail, right, TIE)
     upper_rail = block.rectangle("met4", left, tie_bottom, right, tie_bottom + rail)
     for supply, rail_box in (("VSS", lower_rail), ("VDD", upper_rail)):
@@ -336,8 +333,9 @@ def _row_list(name, row):
 
 
 def _tie(block, pin, band, upper):
-    """via 2 and via 3 arrays from a supply pin to its rail, in the band between the row and the channel;
-    the via 2 cuts stand in the half next to the row and the via 3 cuts in the other, never stacked"""
+    """via 2 and via 3 arrays from a supply pin to its rail, in the rail's band, and metal 2 from the pin to the
+    band, across the channel for a strap; the via 2 cuts stand in the half that the metal 2 enters and the via 3
+    cuts in the other, never stacked"""
     bottom, top = band
     middle = (bottom + top) // 2
     if upper:
@@ -351,18 +349,6 @@ def _tie(block, pin, band, upper):
     cut_array(block, "via2", near, VIA2, R["via2.2"], (R["via2.4"], R["via2.4a"]))
     far = db.Box(metal.left, far.bottom, metal.right, far.top)
     cut_array(block, "via3", far, VIA3, R["via3.2"], (R["m4.3"], R["via3.5"]))
-
-
-def _strap(block, pin, band):
-    """metal 2 from a lower-row pin across the channel into the VDD tie band, via 2 in the band's lower half and
-    via 3 to the rail in its upper half"""
-    bottom, top = band
-    middle = (bottom + top) // 2
-    block.rectangle("met2", pin.left, pin.bottom, pin.right, middle)
-    widen = max(0, M3_PAD - pin.width())
-    metal = block.rectangle("met3", pin.left - widen // 2, bottom, pin.right + widen - widen // 2, top)
-    cut_array(block, "via2", db.Box(pin.left, bottom, pin.right, middle), VIA2, R["via2.2"], (R["via2.4"], R["via2.4a"]))
-    cut_array(block, "via3", db.Box(metal.left, middle, metal.right, top), VIA3, R["via3.2"], (R["m4.3"], R["via3.5"]))
 
 
 def _lower_stub(block, pin, track):
