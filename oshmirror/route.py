@@ -138,11 +138,12 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     tied at the pin, through via 2 and via 3 arrays, to a rail of rail um on metal 4 that runs over the row's
     edge on the channel, so no supply current flows in a track; both rails are ports, labelled at x = 0. A VDD
     pin of the lower row (the drain of an nfet follower) runs on metal 2 of its own width straight across the
-    channel to the VDD rail, so no pin of the upper row may stand within reach of its x. Every
-    other net gets a metal 3 track in the channel, its own width from widths (um, 0.4 by default), with metal 2
-    stubs from the lower row's pins and metal 4 stubs from the upper row's. Nets that share no x share a track
-    level, and the two nets of each of pairs take one level where both fit. ports maps each signal net that is a port of
-    the block to the side, "left" or "right", where its track ends on the block's edge.
+    channel to the VDD rail, and a VSS pin of the upper row (the body of an nfet there) likewise down to the VSS
+    rail, so no pin of the other row may stand within reach of such a strap's x. Every other net gets a metal 3
+    track in the channel, its own width from widths (um, 0.4 by default), with metal 2 stubs from the lower
+    row's pins and metal 4 stubs from the upper row's. Nets that share no x share a track level, and the two
+    nets of each of pairs take one level where both fit. ports maps each signal net that is a port of the block
+    to the side, "left" or "right", where its track ends on the block's edge.
     """
     rail = nanometres("rail", rail, 10000, "the least supply rail")
     rows = {"lower": _row_list("lower", lower), "upper": _row_list("upper", upper)}
@@ -157,10 +158,9 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     for supply in ("VSS", "VDD"):
         if supply not in connections:
             raise ValueError(f"connections: no pin is on {supply}")
-    wrong = [f"{instance}.{port}" for instance, port in connections["VSS"] if row_of[instance] != "lower"]
-    if wrong:
-        raise ValueError(f"connections: {', '.join(wrong)} on VSS must stand in the lower row, under its rail")
-    straps = [(instance, port) for instance, port in connections["VDD"] if row_of[instance] == "lower"]
+    # supply pins that cross the channel to the other row's rail
+    straps = {"VDD": [(instance, port) for instance, port in connections["VDD"] if row_of[instance] == "lower"],
+              "VSS": [(instance, port) for instance, port in connections["VSS"] if row_of[instance] == "upper"]}
     signals = [net for net in connections if net not in ("VSS", "VDD")]
     for net, side in ports.items():
         if net not in signals:
@@ -222,14 +222,16 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
         half = max(box.width(), STUB, M3_PAD) // 2 + max(R["m2.2"], R["m3.2"])
         return box.center().x - half, box.center().x + half
 
-    upper_pins = [(instance, port) for pins in connections.values() for instance, port in pins if row_of[instance] == "upper"]
-    for instance, port in straps:
-        low, high = reach(instance, port)
-        for other, other_port in upper_pins:
-            other_low, other_high = reach(other, other_port)
-            if low < other_high and other_low < high:
-                raise ValueError(f"connections: the VDD strap of {instance}.{port} would cross the channel within reach "
-                                 f"of {other}.{other_port} in the upper row; move one of the cells")
+    for supply, facing in (("VDD", "upper"), ("VSS", "lower")):
+        facing_pins = [(instance, port) for pins in connections.values() for instance, port in pins
+                       if row_of[instance] == facing]
+        for instance, port in straps[supply]:
+            low, high = reach(instance, port)
+            for other, other_port in facing_pins:
+                other_low, other_high = reach(other, other_port)
+                if low < other_high and other_low < high:
+                    raise ValueError(f"connections: the {supply} strap of {instance}.{port} would cross the channel "
+                                     f"within reach of {other}.{other_port} in the {facing} row; move one of the cells")
 
     # track levels, pairs first where both fit on one
     spans = {}

@@ -60,6 +60,46 @@ def test_lower_row_vdd_pin_under_an_upper_pin_draws_nothing(layout):
     assert not layout.has_cell("block")
 
 
+def sink(layout, beside):
+    """small() with an nfet turned over in the upper row whose body is on VSS, beside the diode or alone"""
+    rows, connections = small(layout)
+    device = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, name="small_sink")
+    if beside:
+        rows = (rows[0], rows[1] + [("N", device)])
+        connections["A"].append(("N", "G"))
+        connections["OUT"].append(("N", "S"))
+        connections["VSS"].append(("N", "B"))
+        connections["VDD"].append(("N", "D"))
+        return rows, connections
+    # an nfet of the same drawing below, whose pins lie at the upper one's x once both are centred
+    below = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, name="small_below")
+    rows = ([("F", below)], [("N", device)])
+    connections = {"A": [("N", "G"), ("F", "G")], "OUT": [("N", "S"), ("F", "D")],
+                   "VSS": [("F", "S"), ("F", "B"), ("N", "B")], "VDD": [("N", "D")]}
+    return rows, connections
+
+
+def test_upper_row_vss_pin_crosses_the_channel_to_its_rail(layout):
+    rows, connections = sink(layout, beside=True)
+    block = channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "right"})
+    placed = next(instance for instance in block.cell.each_inst() if instance.cell.name == "small_sink")
+    box = rows[1][1][1].ports["B"].box.transformed(placed.trans)
+    metal = {name: db.Region(block.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))) for name in ("met2", "met3", "via3")}
+    strap = metal["met2"].interacting(db.Region(box)).merged()
+    assert strap.bbox().bottom < block.tracks["OUT"].bottom and strap.bbox().bottom > block.rails["VSS"].bottom
+    # via 3 joins the strap's metal 3 to the VSS rail
+    pad = metal["met3"].interacting(strap).merged()
+    assert not (metal["via3"] & pad & db.Region(block.rails["VSS"])).is_empty()
+    assert (metal["via3"] & pad & db.Region(block.rails["VDD"])).is_empty()
+
+
+def test_upper_row_vss_pin_over_a_lower_pin_draws_nothing(layout):
+    rows, connections = sink(layout, beside=False)
+    with pytest.raises(ValueError, match=r"the VSS strap of N\.B would cross the channel within reach of F\."):
+        channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "left"})
+    assert not layout.has_cell("block")
+
+
 @pytest.fixture(scope="module")
 def iamp():
     layout = db.Layout()
@@ -71,7 +111,6 @@ def iamp():
     (lambda rows, nets: nets["OUT"].append(("Q", "D")), "OUT names no instance Q"),
     (lambda rows, nets: nets["OUT"].append(("M", "CAS")), "M has no port CAS"),
     (lambda rows, nets: nets["OUT"].clear(), "M leaves OUT1 unconnected"),
-    (lambda rows, nets: nets["VSS"].append(nets["VDD"].pop()), "D.B on VSS must stand in the lower row"),
     (lambda rows, nets: nets.update(VCC=nets.pop("VDD")), "no pin is on VDD"),
     (lambda rows, nets: rows[0].append(rows[1][0]), "two instances are named D"),
     (lambda rows, nets: rows[0].append(("N", rows[0][0][1], "flipped")), "N is marked 'flipped'"),
