@@ -121,6 +121,7 @@ PAD = 750
 VIA3 = R["via3.1"]
 M4_STUB = VIA3 + 2 * R["m4.3"]
 M3_PAD = VIA2 + 2 * R["m3.4"]
+PAD_PITCH = max(M3_PAD + R["m3.2"], M4_STUB + R["m4.2"])
 PORT_LENGTH = 1000
 SIDES = ("left", "right")
 
@@ -141,9 +142,11 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     channel to the VDD rail, and a VSS pin of the upper row (the body of an nfet there) likewise down to the VSS
     rail, so no pin of the other row may stand within reach of such a strap's x. Every other net gets a metal 3
     track in the channel, its own width from widths (um, 0.4 by default), with metal 2 stubs from the lower
-    row's pins and metal 4 stubs from the upper row's. Nets that share no x share a track level, and the two
-    nets of each of pairs take one level where both fit. ports maps each signal net that is a port of the block
-    to the side, "left" or "right", where its track ends on the block's edge.
+    row's pins and metal 4 stubs from the upper row's. An upper pin closer to another upper signal pin than a
+    pad's pitch (a port of a channel row, such as the fvf's) drops to its track on metal 2 instead, under the
+    straps' rule. Nets that share no x share a track level, and the two nets of each of pairs take one level
+    where both fit. ports maps each signal net that is a port of the block to the side, "left" or "right", where
+    its track ends on the block's edge.
     """
     rail = nanometres("rail", rail, 10000, "the least supply rail")
     rows = {"lower": _row_list("lower", lower), "upper": _row_list("upper", upper)}
@@ -222,16 +225,23 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
         half = max(box.width(), STUB, M3_PAD) // 2 + max(R["m2.2"], R["m3.2"])
         return box.center().x - half, box.center().x + half
 
-    for supply, facing in (("VDD", "upper"), ("VSS", "lower")):
-        facing_pins = [(instance, port) for pins in connections.values() for instance, port in pins
-                       if row_of[instance] == facing]
-        for instance, port in straps[supply]:
-            low, high = reach(instance, port)
-            for other, other_port in facing_pins:
-                other_low, other_high = reach(other, other_port)
-                if low < other_high and other_low < high:
-                    raise ValueError(f"connections: the {supply} strap of {instance}.{port} would cross the channel "
-                                     f"within reach of {other}.{other_port} in the {facing} row; move one of the cells")
+    # upper pins too close together for a pad each
+    upper_signal = {(instance, port): pin_x(instance, port) for net in signals for instance, port in connections[net]
+                    if row_of[instance] == "upper"}
+    drops = {pin for pin, x in upper_signal.items()
+             if any(other != pin and abs(other_x - x) < PAD_PITCH for other, other_x in upper_signal.items())}
+
+    # metal 2 across the channel, clear of the other row's pins
+    crossings = [("the VDD strap of", pin, "upper") for pin in straps["VDD"]]
+    crossings += [("the VSS strap of", pin, "lower") for pin in straps["VSS"]]
+    crossings += [("the metal 2 stub of", pin, "lower") for pin in upper_signal if pin in drops]
+    for what, (instance, port), facing in crossings:
+        low, high = reach(instance, port)
+        for other, other_port in [pin for pins in connections.values() for pin in pins if row_of[pin[0]] == facing]:
+            other_low, other_high = reach(other, other_port)
+            if low < other_high and other_low < high:
+                raise ValueError(f"connections: {what} {instance}.{port} would cross the channel within reach of "
+                                 f"{other}.{other_port} in the {facing} row; move one of the cells")
 
     # track levels, pairs first where both fit on one
     spans = {}
@@ -307,6 +317,8 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
             box = pin(instance, port)
             if row_of[instance] == "lower":
                 _lower_stub(block, box, tracks[net])
+            elif (instance, port) in drops:
+                _drop_stub(block, box, tracks[net])
             else:
                 _upper_stub(block, box, tracks[net], pad_bottom)
         if net in ports:
@@ -357,6 +369,13 @@ def _lower_stub(block, pin, track):
     x = pin.center().x
     cuts = _cut_box(x, track)
     block.rectangle("met2", x - STUB // 2, pin.bottom, x + STUB - STUB // 2, cuts.top + R["via2.4a"])
+    cut_array(block, "via2", cuts, VIA2, R["via2.2"], 0)
+
+
+def _drop_stub(block, pin, track):
+    x = pin.center().x
+    cuts = _cut_box(x, track)
+    block.rectangle("met2", x - STUB // 2, cuts.bottom - R["via2.4a"], x + STUB - STUB // 2, pin.top)
     cut_array(block, "via2", cuts, VIA2, R["via2.2"], 0)
 
 

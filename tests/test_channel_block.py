@@ -4,7 +4,7 @@ from conftest import load_script
 
 import oshmirror
 from oshmirror import tech
-from oshmirror.route import channel_block
+from oshmirror.route import channel_block, channel_row
 
 LAYOUT = load_script("designs/transconductor/layout.py")
 PAIRS = [("NA", "NB"), ("Y", "X"), ("INP", "INN"), ("PX", "PY")]
@@ -97,6 +97,45 @@ def test_upper_row_vss_pin_over_a_lower_pin_draws_nothing(layout):
     rows, connections = sink(layout, beside=False)
     with pytest.raises(ValueError, match=r"the VSS strap of N\.B would cross the channel within reach of F\."):
         channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "left"})
+    assert not layout.has_cell("block")
+
+
+def close_pins(layout):
+    """an nfet drawn as a channel row, whose four ports stand one stub pitch apart, closer than a pad's pitch"""
+    device = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, name="small_close_device")
+    connections = {"P": [("T", "D")], "Q": [("T", "G")], "R": [("T", "S")], "VSS": [("T", "B")]}
+    return channel_row(layout, "small_close", [("T", device)], connections, ["P", "Q", "R", "VSS"])
+
+
+def test_upper_row_pins_closer_than_a_pad_drop_to_their_tracks_on_metal_2(layout):
+    rows, connections = small(layout)
+    close = close_pins(layout)
+    rows = (rows[0], rows[1] + [("U", close)])
+    connections["A"].append(("U", "P"))
+    connections["OUT"].append(("U", "Q"))
+    connections["C"] = [("U", "R")]
+    connections["VSS"].append(("U", "VSS"))
+    block = channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "right"})
+    placed = next(instance for instance in block.cell.each_inst() if instance.cell.name == "small_close")
+    metal = {name: db.Region(block.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+             for name in ("met2", "via2", "met4")}
+    for port, net in (("P", "A"), ("Q", "OUT"), ("R", "C")):
+        box = close.ports[port].box.transformed(placed.trans)
+        stub = metal["met2"].interacting(db.Region(box)).merged()
+        track = db.Region(block.tracks[net])
+        assert block.tracks[net].bottom <= stub.bbox().bottom < block.tracks[net].top, port
+        assert not (metal["via2"] & stub & track).is_empty(), port
+        # no pad and no metal 4 stub in the channel above the pin
+        column = db.Box(box.left, block.rails["VSS"].top, box.right, block.rails["VDD"].bottom)
+        assert (metal["met4"] & db.Region(column)).is_empty(), port
+
+
+def test_upper_row_pin_closer_than_a_pad_over_a_lower_pin_draws_nothing(layout):
+    close = close_pins(layout)
+    connections = {"A": [("U", "P"), ("L", "P")], "B": [("U", "Q"), ("L", "Q")], "C": [("U", "R"), ("L", "R")],
+                   "VSS": [("L", "VSS")], "VDD": [("U", "VSS")]}
+    with pytest.raises(ValueError, match=r"the metal 2 stub of U\.P would cross the channel within reach of L\."):
+        channel_block(layout, "block", [("L", close)], [("U", close)], connections, {"A": "left"})
     assert not layout.has_cell("block")
 
 

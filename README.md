@@ -285,7 +285,7 @@ The a468871 rows ran the same two scripts against the library as it was before t
 
 A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise, and `mirror --ratio 1:10:10:2 --cascode 5 2 --cascoded 1,2,3 --middles 1 --current 65` for a cascoded mirror), and a bad parameter exits with status 2 and one line.
 
-A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. A VDD pin of the lower row, such as the drain of an nfet source follower, runs on metal 2 of the pin's width straight across the channel into the VDD tie band, where via 2 and via 3 arrays join it to the rail. A VSS pin of the upper row, such as the body of an nfet turned over there, runs down into the VSS tie band in the same way. Such a strap crosses the tracks on metal 2 without touching them, so no pin of the other row may stand within one pad and one spacing of its x, and such a placement is refused. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a strap within reach of a pin of the other row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
+A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. A VDD pin of the lower row, such as the drain of an nfet source follower, runs on metal 2 of the pin's width straight across the channel into the VDD tie band, where via 2 and via 3 arrays join it to the rail. A VSS pin of the upper row, such as the body of an nfet turned over there, runs down into the VSS tie band in the same way. Such a strap crosses the tracks on metal 2 without touching them, so no pin of the other row may stand within one pad and one spacing of its x, and such a placement is refused. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. The metal 4 stub stands on a metal 3 pad, so a pin of the upper row that stands closer to another signal pin of that row than a pad and its spacing (the ports of a channel row such as fvf, one stub pitch apart) drops to its track on metal 2 instead, under the same rule as a strap. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a strap or a metal 2 drop within reach of a pin of the other row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
 
 `python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices but resistor_single, which is drawn without dummies. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a row of res_high_po segments (poly under polyres) does not start and end with a dummy segment (both heads on the net of its ring's tap), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a resistor segment is not inside a closed P-tap ring, when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A row of resistor segments holds the segments of one hole that run along one axis over the same span, side by side across it, and a segment's ends are the poly just beyond its body, which the check does not count as a conductor. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
