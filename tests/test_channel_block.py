@@ -221,3 +221,30 @@ def test_iamp_output_tracks_are_wide_and_pairs_share_levels(iamp):
         assert block.tracks[left].bottom == block.tracks[right].bottom, (left, right)
     area = block.bbox().width() * block.bbox().height() / 1e12
     print(f"\niamp: {block.bbox().width() / 1000:.2f} by {block.bbox().height() / 1000:.2f} um, {area:.4f} mm2")
+
+
+def test_mult4q_halves_are_mirror_images():
+    layout = db.Layout()
+    block = LAYOUT.mult4q(layout, LAYOUT.fvf(layout))
+    bbox = block.bbox()
+    axis = bbox.left + bbox.right
+    assert axis in (0, tech.GRID)
+
+    def mirrored(box):
+        return (axis - box.right, box.bottom, axis - box.left, box.top)
+
+    boxes = {}
+    for instance in block.cell.each_inst():
+        boxes.setdefault(instance.cell.name, []).append(instance.bbox())
+    followers = {(box.left, box.bottom, box.right, box.top) for box in boxes["fvf"]}
+    assert len(followers) == 4 and {mirrored(box) for box in boxes["fvf"]} == followers
+    for left, right in ((1, 2), (3, 4)):
+        (first,), (second,) = boxes[f"mult4q_q{left}"], boxes[f"mult4q_q{right}"]
+        assert (first.left, first.bottom, first.right, first.top) == mirrored(second), (left, right)
+    for left, right in (("I1", "I2"), ("I3", "I4"), ("S1", "S2"), ("S3", "S4")):
+        first, second = block.tracks[left], block.tracks[right]
+        assert (first.left, first.right) == (axis - second.right, axis - second.left), (left, right)
+        assert (first.bottom, first.top) == (second.bottom, second.top), (left, right)
+    assert block.tracks["I1"].left == block.tracks["I3"].left == bbox.left
+    assert block.tracks["I2"].right == block.tracks["I4"].right == bbox.right
+    print(f"\nmult4q: {bbox.width() / 1000:.2f} by {bbox.height() / 1000:.2f} um, {bbox.width() * bbox.height() / 1e12:.4f} mm2")

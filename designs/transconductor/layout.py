@@ -63,8 +63,10 @@ def fvf(layout):
 
 def mult4q(layout, follower):
     quad = {index: device(layout, f"mult4q_q{index}", QUAD) for index in range(1, 5)}
-    children = [("F1", follower), ("Q1", quad[1]), ("Q2", quad[2]), ("F2", follower),
-                ("F3", follower), ("Q3", quad[3]), ("Q4", quad[4]), ("F4", follower)]
+    # a quad turned over above a quad would put its body strap within reach of a pin below, so the upper row
+    # holds its quads at the ends
+    lower = [("F1", follower, "mirrored"), ("Q1", quad[1]), ("Q2", quad[2], "mirrored"), ("F2", follower)]
+    upper = [("Q3", quad[3], "mirrored"), ("F3", follower), ("F4", follower, "mirrored"), ("Q4", quad[4])]
     followers = ("F1", "F2", "F3", "F4")
     connections = {
         "VACP": [("Q1", "G"), ("Q2", "G")],
@@ -78,8 +80,11 @@ def mult4q(layout, follower):
         "VDD": [(name, "VDD") for name in followers],
         "VSS": [(name, "VSS") for name in followers] + [(f"Q{index}", "B") for index in range(1, 5)],
     }
-    ports = ["VACP", "VACN", "VDCP", "VDCN", "VBP", "VBN", "I1", "I2", "I3", "I4", "VDD", "VSS"]
-    return channel_row(layout, "mult4q", children, connections, ports)
+    # I1 and I3 join iamp's INP, I2 and I4 its INN
+    ports = {"I1": "left", "I3": "left", "I2": "right", "I4": "right", "VACP": "left", "VACN": "right",
+             "VDCP": "left", "VDCN": "right", "VBP": "left", "VBN": "right"}
+    pairs = [("I1", "I2"), ("I3", "I4"), ("S1", "S2"), ("S3", "S4"), ("VACP", "VACN"), ("VDCP", "VDCN"), ("VBP", "VBN")]
+    return channel_block(layout, "mult4q", lower, upper, connections, ports, pairs=pairs)
 
 
 def rsense(layout):

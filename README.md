@@ -64,6 +64,25 @@ R_S and the DAC's resistors share one unit segment, a 2.85 by 7.52 um res_high_p
 
 For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor sources current out of OUTP into the load and out of SNSP into its sense resistor, and the rows drive_polarity and sense_polarity fail when either current is reversed. The sense resistors R_S are the signed-off cell rsense, drawn from the same res_high_po unit segment as the DAC's resistors, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)). Every transconductor bench loads SNSP and SNSN with rsense and OUTP and OUTN with 400 ohm.
 
+### Multiplier layout
+
+designs/transconductor/layout.py draws mult4q with `route.channel_block` (see Library) in two rows that face one routing channel, each fvf buffer next to its own quad device. The fvf cell is the signed-off fvf, placed unchanged.
+
+| row | left to right |
+|---|---|
+| upper, turned over under the VDD rail | Q3 (mirrored), F3, F4 (mirrored), Q4 |
+| lower, on the VSS rail | F1 (mirrored), Q1, Q2 (mirrored), F2 |
+
+The half that carries I1 and I3 (Q1, Q3, F1 and F3), which join iamp's INP, and the half that carries I2 and I4 (Q2, Q4, F2 and F4), which join INN, are mirror images about the centre line (tests/test_channel_block.py checks the cells and these tracks on the drawn cell). Each buffer's OUT faces its quad's source across one well gap, so the tracks of the quad sources S1 to S4 are about 5 um long. I1 and I2, I3 and I4, and S1 to S4 in pairs share one level each. The quad devices cannot stand above one another, because the body of a quad turned over in the upper row crosses the channel to the VSS rail on metal 2 and would pass within reach of the body or gate pin of the quad below. Q1 and Q2 therefore stand side by side at the centre of the lower row, 53.65 um apart centre to centre, and Q3 and Q4 at the ends of the upper row, 267.89 um apart. The ports of the fvf cell stand one stub pitch apart, so in the upper row they drop to their tracks on metal 2.
+
+| side | ports |
+|---|---|
+| left edge, metal 3 | I1, I3, VACP, VDCP, VBP |
+| right edge, metal 3 | I2, I4, VACN, VDCN, VBN |
+| centre line, metal 4 | VDD, VSS |
+
+The block is 319.54 by 51.35 um, against 638.48 by 33.75 um as the single channel row that it replaces. `signoff run signoff/transconductor.toml --only drc,lvs,pex` gives it an area of 16408 um2 (0.0164 mm2) and finds it clean in DRC, LVS and extraction.
+
 ### Current amplifier
 
 iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's own current, which grows with the square of the inputs, is never multiplied by 10. Each input diode (4 pfet units of 20/1 um) holds its quad drains at 3.63 to 3.91 V over the corners and copies half of its sum into two difference nodes. X receives half of I1 + I3 and a fixed I0 of 40 uA and gives up half of I2 + I4 through the nfet diode NB, so it carries I0 + D/2, and Y carries I0 - D/2. X and Y are nfet diodes of one 10/2 um unit. Each feeds two legs of 10 units and, through a copy of 2 units, a pfet diode of 2 units (PX from X, PY from Y) that feeds two pfet legs of 10 units of 20/1 um. The pfet at OUTP thus carries 10 I0 + 5 D and the nfet at OUTP 10 I0 - 5 D, so OUTP sources 10 D, and every leg idles at 0.4 mA. The sense copy is built the same way on the same diodes.
