@@ -68,22 +68,24 @@ def mult4q(layout, follower):
     lower = [("F1", follower, "mirrored"), ("Q1", quad[1]), ("Q2", quad[2], "mirrored"), ("F2", follower)]
     upper = [("Q3", quad[3], "mirrored"), ("F3", follower), ("F4", follower, "mirrored"), ("Q4", quad[4])]
     followers = ("F1", "F2", "F3", "F4")
+    # drains and sources first, so that their tracks take the lowest levels under VACN, which spans the block,
+    # and each sees the same neighbours as its partner in the other half
     connections = {
-        "VACP": [("Q1", "G"), ("Q2", "G")],
+        **{f"I{index}": [(f"Q{index}", "D")] for index in range(1, 5)},
+        **{f"S{index}": [(f"F{index}", "OUT"), (f"Q{index}", "S")] for index in range(1, 5)},
         "VACN": [("Q3", "G"), ("Q4", "G")],
+        "VACP": [("Q1", "G"), ("Q2", "G")],
         "VDCP": [("F2", "IN"), ("F3", "IN")],
         "VDCN": [("F1", "IN"), ("F4", "IN")],
         "VBP": [(name, "VBP") for name in followers],
         "VBN": [(name, "VBN") for name in followers],
-        **{f"I{index}": [(f"Q{index}", "D")] for index in range(1, 5)},
-        **{f"S{index}": [(f"F{index}", "OUT"), (f"Q{index}", "S")] for index in range(1, 5)},
         "VDD": [(name, "VDD") for name in followers],
         "VSS": [(name, "VSS") for name in followers] + [(f"Q{index}", "B") for index in range(1, 5)],
     }
     # I1 and I3 join iamp's INP, I2 and I4 its INN
-    ports = {"I1": "left", "I3": "left", "I2": "right", "I4": "right", "VACP": "left", "VACN": "right",
+    ports = {"I1": "left", "I3": "left", "I2": "right", "I4": "right", "VACN": "left", "VACP": "right",
              "VDCP": "left", "VDCN": "right", "VBP": "left", "VBN": "right"}
-    pairs = [("I1", "I2"), ("I3", "I4"), ("S1", "S2"), ("S3", "S4"), ("VACP", "VACN"), ("VDCP", "VDCN"), ("VBP", "VBN")]
+    pairs = [("I1", "I2"), ("I3", "I4"), ("S1", "S2"), ("S3", "S4")]
     return channel_block(layout, "mult4q", lower, upper, connections, ports, pairs=pairs)
 
 

@@ -73,12 +73,14 @@ designs/transconductor/layout.py draws mult4q with `route.channel_block` (see Li
 | upper, turned over under the VDD rail | Q3 (mirrored), F3, F4 (mirrored), Q4 |
 | lower, on the VSS rail | F1 (mirrored), Q1, Q2 (mirrored), F2 |
 
-The half that carries I1 and I3 (Q1, Q3, F1 and F3), which join iamp's INP, and the half that carries I2 and I4 (Q2, Q4, F2 and F4), which join INN, are mirror images about the centre line (tests/test_channel_block.py checks the cells and these tracks on the drawn cell). Each buffer's OUT faces its quad's source across one well gap, so the tracks of the quad sources S1 to S4 are about 5 um long. I1 and I2, I3 and I4, and S1 to S4 in pairs share one level each. The quad devices cannot stand above one another, because the body of a quad turned over in the upper row crosses the channel to the VSS rail on metal 2 and would pass within reach of the body or gate pin of the quad below. Q1 and Q2 therefore stand side by side at the centre of the lower row, 53.65 um apart centre to centre, and Q3 and Q4 at the ends of the upper row, 267.89 um apart. The ports of the fvf cell stand one stub pitch apart, so in the upper row they drop to their tracks on metal 2.
+The half that carries I1 and I3 (Q1, Q3, F1 and F3), which join iamp's INP, and the half that carries I2 and I4 (Q2, Q4, F2 and F4), which join INN, are mirror images about the centre line (tests/test_channel_block.py checks the cells and these tracks on the drawn cell). Q1 and Q2 stand side by side at the centre of the lower row, 53.65 um apart centre to centre, and Q3 and Q4 at the ends of the upper row, 267.89 um apart. The quad devices cannot stand above one another, because the body of a quad turned over in the upper row crosses the channel to the VSS rail on metal 2 and would pass within reach of the body or gate pin of the quad below. Each buffer's OUT faces its quad's source across one well gap, so the tracks of the quad sources S1 to S4 are about 5 um long. The ports of the fvf cell stand one stub pitch apart, so in the upper row they drop to their tracks on metal 2.
+
+The drains and sources take the two lowest levels of the channel, I1 and I2 the first and I3, I4 and S1 to S4 the second, under VACN, which spans the block, so each of these tracks has the same neighbours as its partner in the other half. In Magic's netlist of mult4q from `make filtered`, the extracted capacitance is 25.8 fF on I1 and on I2, 15.1 fF on I3 and on I4, and 121.6 to 123.1 fF on the quad sources.
 
 | side | ports |
 |---|---|
-| left edge, metal 3 | I1, I3, VACP, VDCP, VBP |
-| right edge, metal 3 | I2, I4, VACN, VDCN, VBN |
+| left edge, metal 3 | I1, I3, VACN, VDCP, VBP |
+| right edge, metal 3 | I2, I4, VACP, VDCN, VBN |
 | centre line, metal 4 | VDD, VSS |
 
 The block is 319.54 by 51.35 um, against 638.48 by 33.75 um as the single channel row that it replaces. `signoff run signoff/transconductor.toml --only drc,lvs,pex` gives it an area of 16408 um2 (0.0164 mm2) and finds it clean in DRC, LVS and extraction.
