@@ -376,18 +376,18 @@ Every simulation of signoff/transconductor.toml, and of signoff/cmfb.toml, which
 | iamp | 1059 | 579 | 480 | 240 |
 | mult4q | 104 | 24 | 80 | 28 |
 
-The other 32 dummies of mult4q have their drain, gate and source on an inner net (a quad source or an fvf node) and stay. Of the wiring, iamp keeps 26133 resistors and 1102 capacitors, and the resistor count moves by a few tens from one extraction to the next. From `make filtered`:
+The other 32 dummies of mult4q have their drain, gate and source on an inner net (a quad source or an fvf node) and stay. Of the wiring, iamp keeps 26133 resistors and 1102 capacitors, and the resistor count moves by a few tens from one extraction to the next. From `make filtered` at 6b8fb15, with mult4q in two rows:
 
 | figure | Magic's netlist | filtered |
 |---|---|---|
 | idd_ma | 2.34879 | 2.34879 |
 | drain_v | 3.7536 | 3.7536 |
 | correction_ua | 0.750718 | 0.750718 |
-| control_v | 0.32496 | 0.32496 |
+| control_v | 0.324962 | 0.324962 |
 | gain_drive | 9.93297 | 9.93297 |
 | gain_sense | 9.92889 | 9.92889 |
-| drive_sense_pct | 0.0388134 | 0.0388132 |
-| gain_10meg_ratio | 0.885412 | 0.885413 |
+| drive_sense_pct | 0.0388134 | 0.0388133 |
+| gain_10meg_ratio | 0.885421 | 0.885422 |
 
 `python -m sizing.timing` (sizing/timing.py) times single ngspice runs at tt 27 C on one core and writes build/timing/timing.md. It takes each deck from `signoff sim`, so the kit's models and the start-up file are signoff's own, and it fails when a run does not name the solver that it was meant to use or prints no figures. The tran run of the iamp bench is designs/transconductor/benches/iamp_tran.sp, the same circuit driven at 500 kHz and 1 mA p-p for three periods, which is used for this timing only. The transconductor is not laid out yet, so its benches run on the schematic with the extracted iamp, mult4q and rsense put in place of theirs, and cmfb and the top stay on the schematic. The figures below are from one pass under `taskset -c 7` while other simulations ran on the machine, and two earlier passes gave times within 25 % of them.
 
