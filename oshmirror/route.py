@@ -121,6 +121,7 @@ PAD = 750
 VIA3 = R["via3.1"]
 M4_STUB = VIA3 + 2 * R["m4.3"]
 M3_PAD = VIA2 + 2 * R["m3.4"]
+PAD_PITCH = max(M3_PAD + R["m3.2"], M4_STUB + R["m4.2"])
 PORT_LENGTH = 1000
 SIDES = ("left", "right")
 
@@ -138,11 +139,14 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     tied at the pin, through via 2 and via 3 arrays, to a rail of rail um on metal 4 that runs over the row's
     edge on the channel, so no supply current flows in a track; both rails are ports, labelled at x = 0. A VDD
     pin of the lower row (the drain of an nfet follower) runs on metal 2 of its own width straight across the
-    channel to the VDD rail, so no pin of the upper row may stand within reach of its x. Every
-    other net gets a metal 3 track in the channel, its own width from widths (um, 0.4 by default), with metal 2
-    stubs from the lower row's pins and metal 4 stubs from the upper row's. Nets that share no x share a track
-    level, and the two nets of each of pairs take one level where both fit. ports maps each signal net that is a port of
-    the block to the side, "left" or "right", where its track ends on the block's edge.
+    channel to the VDD rail, and a VSS pin of the upper row (the body of an nfet there) likewise down to the VSS
+    rail, so no pin of the other row may stand within reach of such a strap's x. Every other net gets a metal 3
+    track in the channel, its own width from widths (um, 0.4 by default), with metal 2 stubs from the lower
+    row's pins and metal 4 stubs from the upper row's. An upper pin closer to another upper signal pin than a
+    pad's pitch (a port of a channel row, such as the fvf's) drops to its track on metal 2 instead, under the
+    straps' rule. Nets that share no x share a track level, and the two nets of each of pairs take one level
+    where both fit. ports maps each signal net that is a port of the block to the side, "left" or "right", where
+    its track ends on the block's edge.
     """
     rail = nanometres("rail", rail, 10000, "the least supply rail")
     rows = {"lower": _row_list("lower", lower), "upper": _row_list("upper", upper)}
@@ -157,10 +161,9 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     for supply in ("VSS", "VDD"):
         if supply not in connections:
             raise ValueError(f"connections: no pin is on {supply}")
-    wrong = [f"{instance}.{port}" for instance, port in connections["VSS"] if row_of[instance] != "lower"]
-    if wrong:
-        raise ValueError(f"connections: {', '.join(wrong)} on VSS must stand in the lower row, under its rail")
-    straps = [(instance, port) for instance, port in connections["VDD"] if row_of[instance] == "lower"]
+    # supply pins that cross the channel to the other row's rail
+    straps = {"VDD": [(instance, port) for instance, port in connections["VDD"] if row_of[instance] == "lower"],
+              "VSS": [(instance, port) for instance, port in connections["VSS"] if row_of[instance] == "upper"]}
     signals = [net for net in connections if net not in ("VSS", "VDD")]
     for net, side in ports.items():
         if net not in signals:
@@ -222,14 +225,23 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
         half = max(box.width(), STUB, M3_PAD) // 2 + max(R["m2.2"], R["m3.2"])
         return box.center().x - half, box.center().x + half
 
-    upper_pins = [(instance, port) for pins in connections.values() for instance, port in pins if row_of[instance] == "upper"]
-    for instance, port in straps:
+    # upper pins too close together for a pad each
+    upper_signal = {(instance, port): pin_x(instance, port) for net in signals for instance, port in connections[net]
+                    if row_of[instance] == "upper"}
+    drops = {pin for pin, x in upper_signal.items()
+             if any(other != pin and abs(other_x - x) < PAD_PITCH for other, other_x in upper_signal.items())}
+
+    # metal 2 across the channel, clear of the other row's pins
+    crossings = [("the VDD strap of", pin, "upper") for pin in straps["VDD"]]
+    crossings += [("the VSS strap of", pin, "lower") for pin in straps["VSS"]]
+    crossings += [("the metal 2 stub of", pin, "lower") for pin in upper_signal if pin in drops]
+    for what, (instance, port), facing in crossings:
         low, high = reach(instance, port)
-        for other, other_port in upper_pins:
+        for other, other_port in [pin for pins in connections.values() for pin in pins if row_of[pin[0]] == facing]:
             other_low, other_high = reach(other, other_port)
             if low < other_high and other_low < high:
-                raise ValueError(f"connections: the VDD strap of {instance}.{port} would cross the channel within reach "
-                                 f"of {other}.{other_port} in the upper row; move one of the cells")
+                raise ValueError(f"connections: {what} {instance}.{port} would cross the channel within reach of "
+                                 f"{other}.{other_port} in the {facing} row; move one of the cells")
 
     # track levels, pairs first where both fit on one
     spans = {}
@@ -289,10 +301,7 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
     # supply ties and rails
     for supply, band in (("VSS", (0, TIE)), ("VDD", (tie_bottom, channel_top))):
         for instance, port in connections[supply]:
-            if (instance, port) in straps:
-                _strap(block, pin(instance, port), band)
-            else:
-                _tie(block, pin(instance, port), band, supply == "VDD")
+            _tie(block, pin(instance, port), band, row_of[instance] == "upper")
     lower_rail = block.rectangle("met4", left, TIE - rail, right, TIE)
     upper_rail = block.rectangle("met4", left, tie_bottom, right, tie_bottom + rail)
     for supply, rail_box in (("VSS", lower_rail), ("VDD", upper_rail)):
@@ -308,6 +317,8 @@ def channel_block(layout, name, lower, upper, connections, ports, widths=None, p
             box = pin(instance, port)
             if row_of[instance] == "lower":
                 _lower_stub(block, box, tracks[net])
+            elif (instance, port) in drops:
+                _drop_stub(block, box, tracks[net])
             else:
                 _upper_stub(block, box, tracks[net], pad_bottom)
         if net in ports:
@@ -336,8 +347,9 @@ def _row_list(name, row):
 
 
 def _tie(block, pin, band, upper):
-    """via 2 and via 3 arrays from a supply pin to its rail, in the band between the row and the channel;
-    the via 2 cuts stand in the half next to the row and the via 3 cuts in the other, never stacked"""
+    """via 2 and via 3 arrays from a supply pin to its rail, in the rail's band, and metal 2 from the pin to the
+    band, across the channel for a strap; the via 2 cuts stand in the half that the metal 2 enters and the via 3
+    cuts in the other, never stacked"""
     bottom, top = band
     middle = (bottom + top) // 2
     if upper:
@@ -353,22 +365,17 @@ def _tie(block, pin, band, upper):
     cut_array(block, "via3", far, VIA3, R["via3.2"], (R["m4.3"], R["via3.5"]))
 
 
-def _strap(block, pin, band):
-    """metal 2 from a lower-row pin across the channel into the VDD tie band, via 2 in the band's lower half and
-    via 3 to the rail in its upper half"""
-    bottom, top = band
-    middle = (bottom + top) // 2
-    block.rectangle("met2", pin.left, pin.bottom, pin.right, middle)
-    widen = max(0, M3_PAD - pin.width())
-    metal = block.rectangle("met3", pin.left - widen // 2, bottom, pin.right + widen - widen // 2, top)
-    cut_array(block, "via2", db.Box(pin.left, bottom, pin.right, middle), VIA2, R["via2.2"], (R["via2.4"], R["via2.4a"]))
-    cut_array(block, "via3", db.Box(metal.left, middle, metal.right, top), VIA3, R["via3.2"], (R["m4.3"], R["via3.5"]))
-
-
 def _lower_stub(block, pin, track):
     x = pin.center().x
     cuts = _cut_box(x, track)
     block.rectangle("met2", x - STUB // 2, pin.bottom, x + STUB - STUB // 2, cuts.top + R["via2.4a"])
+    cut_array(block, "via2", cuts, VIA2, R["via2.2"], 0)
+
+
+def _drop_stub(block, pin, track):
+    x = pin.center().x
+    cuts = _cut_box(x, track)
+    block.rectangle("met2", x - STUB // 2, cuts.bottom - R["via2.4a"], x + STUB - STUB // 2, pin.top)
     cut_array(block, "via2", cuts, VIA2, R["via2.2"], 0)
 
 

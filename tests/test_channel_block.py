@@ -4,7 +4,7 @@ from conftest import load_script
 
 import oshmirror
 from oshmirror import tech
-from oshmirror.route import channel_block
+from oshmirror.route import channel_block, channel_row
 
 LAYOUT = load_script("designs/transconductor/layout.py")
 PAIRS = [("NA", "NB"), ("Y", "X"), ("INP", "INN"), ("PX", "PY")]
@@ -60,6 +60,85 @@ def test_lower_row_vdd_pin_under_an_upper_pin_draws_nothing(layout):
     assert not layout.has_cell("block")
 
 
+def sink(layout, beside):
+    """small() with an nfet turned over in the upper row whose body is on VSS, beside the diode or alone"""
+    rows, connections = small(layout)
+    device = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, name="small_sink")
+    if beside:
+        rows = (rows[0], rows[1] + [("N", device)])
+        connections["A"].append(("N", "G"))
+        connections["OUT"].append(("N", "S"))
+        connections["VSS"].append(("N", "B"))
+        connections["VDD"].append(("N", "D"))
+        return rows, connections
+    # an nfet of the same drawing below, whose pins lie at the upper one's x once both are centred
+    below = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, name="small_below")
+    rows = ([("F", below)], [("N", device)])
+    connections = {"A": [("N", "G"), ("F", "G")], "OUT": [("N", "S"), ("F", "D")],
+                   "VSS": [("F", "S"), ("F", "B"), ("N", "B")], "VDD": [("N", "D")]}
+    return rows, connections
+
+
+def test_upper_row_vss_pin_crosses_the_channel_to_its_rail(layout):
+    rows, connections = sink(layout, beside=True)
+    block = channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "right"})
+    placed = next(instance for instance in block.cell.each_inst() if instance.cell.name == "small_sink")
+    box = rows[1][1][1].ports["B"].box.transformed(placed.trans)
+    metal = {name: db.Region(block.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))) for name in ("met2", "met3", "via3")}
+    strap = metal["met2"].interacting(db.Region(box)).merged()
+    assert strap.bbox().bottom < block.tracks["OUT"].bottom and strap.bbox().bottom > block.rails["VSS"].bottom
+    # via 3 joins the strap's metal 3 to the VSS rail
+    pad = metal["met3"].interacting(strap).merged()
+    assert not (metal["via3"] & pad & db.Region(block.rails["VSS"])).is_empty()
+    assert (metal["via3"] & pad & db.Region(block.rails["VDD"])).is_empty()
+
+
+def test_upper_row_vss_pin_over_a_lower_pin_draws_nothing(layout):
+    rows, connections = sink(layout, beside=False)
+    with pytest.raises(ValueError, match=r"the VSS strap of N\.B would cross the channel within reach of F\."):
+        channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "left"})
+    assert not layout.has_cell("block")
+
+
+def close_pins(layout):
+    """an nfet drawn as a channel row, whose four ports stand one stub pitch apart, closer than a pad's pitch"""
+    device = oshmirror.mos_finger(layout, kind="nfet", w=5.0, l=1.0, fingers=2, name="small_close_device")
+    connections = {"P": [("T", "D")], "Q": [("T", "G")], "R": [("T", "S")], "VSS": [("T", "B")]}
+    return channel_row(layout, "small_close", [("T", device)], connections, ["P", "Q", "R", "VSS"])
+
+
+def test_upper_row_pins_closer_than_a_pad_drop_to_their_tracks_on_metal_2(layout):
+    rows, connections = small(layout)
+    close = close_pins(layout)
+    rows = (rows[0], rows[1] + [("U", close)])
+    connections["A"].append(("U", "P"))
+    connections["OUT"].append(("U", "Q"))
+    connections["C"] = [("U", "R")]
+    connections["VSS"].append(("U", "VSS"))
+    block = channel_block(layout, "block", rows[0], rows[1], connections, {"OUT": "right"})
+    placed = next(instance for instance in block.cell.each_inst() if instance.cell.name == "small_close")
+    metal = {name: db.Region(block.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+             for name in ("met2", "via2", "met4")}
+    for port, net in (("P", "A"), ("Q", "OUT"), ("R", "C")):
+        box = close.ports[port].box.transformed(placed.trans)
+        stub = metal["met2"].interacting(db.Region(box)).merged()
+        track = db.Region(block.tracks[net])
+        assert block.tracks[net].bottom <= stub.bbox().bottom < block.tracks[net].top, port
+        assert not (metal["via2"] & stub & track).is_empty(), port
+        # no pad and no metal 4 stub in the channel above the pin
+        column = db.Box(box.left, block.rails["VSS"].top, box.right, block.rails["VDD"].bottom)
+        assert (metal["met4"] & db.Region(column)).is_empty(), port
+
+
+def test_upper_row_pin_closer_than_a_pad_over_a_lower_pin_draws_nothing(layout):
+    close = close_pins(layout)
+    connections = {"A": [("U", "P"), ("L", "P")], "B": [("U", "Q"), ("L", "Q")], "C": [("U", "R"), ("L", "R")],
+                   "VSS": [("L", "VSS")], "VDD": [("U", "VSS")]}
+    with pytest.raises(ValueError, match=r"the metal 2 stub of U\.P would cross the channel within reach of L\."):
+        channel_block(layout, "block", [("L", close)], [("U", close)], connections, {"A": "left"})
+    assert not layout.has_cell("block")
+
+
 @pytest.fixture(scope="module")
 def iamp():
     layout = db.Layout()
@@ -71,7 +150,6 @@ def iamp():
     (lambda rows, nets: nets["OUT"].append(("Q", "D")), "OUT names no instance Q"),
     (lambda rows, nets: nets["OUT"].append(("M", "CAS")), "M has no port CAS"),
     (lambda rows, nets: nets["OUT"].clear(), "M leaves OUT1 unconnected"),
-    (lambda rows, nets: nets["VSS"].append(nets["VDD"].pop()), "D.B on VSS must stand in the lower row"),
     (lambda rows, nets: nets.update(VCC=nets.pop("VDD")), "no pin is on VDD"),
     (lambda rows, nets: rows[0].append(rows[1][0]), "two instances are named D"),
     (lambda rows, nets: rows[0].append(("N", rows[0][0][1], "flipped")), "N is marked 'flipped'"),
@@ -143,3 +221,30 @@ def test_iamp_output_tracks_are_wide_and_pairs_share_levels(iamp):
         assert block.tracks[left].bottom == block.tracks[right].bottom, (left, right)
     area = block.bbox().width() * block.bbox().height() / 1e12
     print(f"\niamp: {block.bbox().width() / 1000:.2f} by {block.bbox().height() / 1000:.2f} um, {area:.4f} mm2")
+
+
+def test_mult4q_halves_are_mirror_images():
+    layout = db.Layout()
+    block = LAYOUT.mult4q(layout, LAYOUT.fvf(layout))
+    bbox = block.bbox()
+    axis = bbox.left + bbox.right
+    assert axis in (0, tech.GRID)
+
+    def mirrored(box):
+        return (axis - box.right, box.bottom, axis - box.left, box.top)
+
+    boxes = {}
+    for instance in block.cell.each_inst():
+        boxes.setdefault(instance.cell.name, []).append(instance.bbox())
+    followers = {(box.left, box.bottom, box.right, box.top) for box in boxes["fvf"]}
+    assert len(followers) == 4 and {mirrored(box) for box in boxes["fvf"]} == followers
+    for left, right in ((1, 2), (3, 4)):
+        (first,), (second,) = boxes[f"mult4q_q{left}"], boxes[f"mult4q_q{right}"]
+        assert (first.left, first.bottom, first.right, first.top) == mirrored(second), (left, right)
+    for left, right in (("I1", "I2"), ("I3", "I4"), ("S1", "S2"), ("S3", "S4")):
+        first, second = block.tracks[left], block.tracks[right]
+        assert (first.left, first.right) == (axis - second.right, axis - second.left), (left, right)
+        assert (first.bottom, first.top) == (second.bottom, second.top), (left, right)
+    assert block.tracks["I1"].left == block.tracks["I3"].left == bbox.left
+    assert block.tracks["I2"].right == block.tracks["I4"].right == bbox.right
+    print(f"\nmult4q: {bbox.width() / 1000:.2f} by {bbox.height() / 1000:.2f} um, {bbox.width() * bbox.height() / 1e12:.4f} mm2")

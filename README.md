@@ -64,6 +64,27 @@ R_S and the DAC's resistors share one unit segment, a 2.85 by 7.52 um res_high_p
 
 For positive V_AC and V_DC (VACP above VACN, VDCP above VDCN) the transconductor sources current out of OUTP into the load and out of SNSP into its sense resistor, and the rows drive_polarity and sense_polarity fail when either current is reversed. The sense resistors R_S are the signed-off cell rsense, drawn from the same res_high_po unit segment as the DAC's resistors, so that resistor spread cancels in I_peak = pi V_cont / R_S (the current driver paper, Section II, equation (1)). Every transconductor bench loads SNSP and SNSN with rsense and OUTP and OUTN with 400 ohm.
 
+### Multiplier layout
+
+designs/transconductor/layout.py draws mult4q with `route.channel_block` (see Library) in two rows that face one routing channel, each fvf buffer next to its own quad device. The fvf cell is the signed-off fvf, placed unchanged.
+
+| row | left to right |
+|---|---|
+| upper, turned over under the VDD rail | Q3 (mirrored), F3, F4 (mirrored), Q4 |
+| lower, on the VSS rail | F1 (mirrored), Q1, Q2 (mirrored), F2 |
+
+The half that carries I1 and I3 (Q1, Q3, F1 and F3), which join iamp's INP, and the half that carries I2 and I4 (Q2, Q4, F2 and F4), which join INN, are mirror images about the centre line (tests/test_channel_block.py checks the cells and these tracks on the drawn cell). Q1 and Q2 stand side by side at the centre of the lower row, 53.65 um apart centre to centre, and Q3 and Q4 at the ends of the upper row, 267.89 um apart. The quad devices cannot stand above one another, because the body of a quad turned over in the upper row crosses the channel to the VSS rail on metal 2 and would pass within reach of the body or gate pin of the quad below. Each buffer's OUT faces its quad's source across one well gap, so the tracks of the quad sources S1 to S4 are about 5 um long. The ports of the fvf cell stand one stub pitch apart, so in the upper row they drop to their tracks on metal 2.
+
+The drains and sources take the two lowest levels of the channel, I1 and I2 the first and I3, I4 and S1 to S4 the second, under VACN, which spans the block, so each of these tracks has the same neighbours as its partner in the other half. In Magic's netlist of mult4q from `make filtered`, the extracted capacitance is 25.8 fF on I1 and on I2, 15.1 fF on I3 and on I4, and 121.6 to 123.1 fF on the quad sources.
+
+| side | ports |
+|---|---|
+| left edge, metal 3 | I1, I3, VACN, VDCP, VBP |
+| right edge, metal 3 | I2, I4, VACP, VDCN, VBN |
+| centre line, metal 4 | VDD, VSS |
+
+The block is 319.54 by 51.35 um, against 638.48 by 33.75 um as the single channel row that it replaces. `signoff run signoff/transconductor.toml --only drc,lvs,pex` gives it an area of 16408 um2 (0.0164 mm2) and finds it clean in DRC, LVS and extraction.
+
 ### Current amplifier
 
 iamp amplifies only the difference D = (I1 + I3) - (I2 + I4), so that the quad's own current, which grows with the square of the inputs, is never multiplied by 10. Each input diode (4 pfet units of 20/1 um) holds its quad drains at 3.63 to 3.91 V over the corners and copies half of its sum into two difference nodes. X receives half of I1 + I3 and a fixed I0 of 40 uA and gives up half of I2 + I4 through the nfet diode NB, so it carries I0 + D/2, and Y carries I0 - D/2. X and Y are nfet diodes of one 10/2 um unit. Each feeds two legs of 10 units and, through a copy of 2 units, a pfet diode of 2 units (PX from X, PY from Y) that feeds two pfet legs of 10 units of 20/1 um. The pfet at OUTP thus carries 10 I0 + 5 D and the nfet at OUTP 10 I0 - 5 D, so OUTP sources 10 D, and every leg idles at 0.4 mA. The sense copy is built the same way on the same diodes.
@@ -298,7 +319,7 @@ The a468871 rows ran the same two scripts against the library as it was before t
 
 A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise, and `mirror --ratio 1:10:10:2 --cascode 5 2 --cascoded 1,2,3 --middles 1 --current 65` for a cascoded mirror), and a bad parameter exits with status 2 and one line.
 
-A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. A VDD pin of the lower row, such as the drain of an nfet source follower, runs on metal 2 of the pin's width straight across the channel into the VDD tie band, where via 2 and via 3 arrays join it to the rail. Its metal 2 crosses the tracks without touching them, so no pin of the upper row may stand within one pad and one spacing of its x, and such a placement is refused. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a VSS pin in the upper row, a VDD strap under a pin of the upper row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
+A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. A VDD pin of the lower row, such as the drain of an nfet source follower, runs on metal 2 of the pin's width straight across the channel into the VDD tie band, where via 2 and via 3 arrays join it to the rail. A VSS pin of the upper row, such as the body of an nfet turned over there, runs down into the VSS tie band in the same way. Such a strap crosses the tracks on metal 2 without touching them, so no pin of the other row may stand within one pad and one spacing of its x, and such a placement is refused. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. The metal 4 stub stands on a metal 3 pad, so a pin of the upper row that stands closer to another signal pin of that row than a pad and its spacing (the ports of a channel row such as fvf, one stub pitch apart) drops to its track on metal 2 instead, under the same rule as a strap. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a strap or a metal 2 drop within reach of a pin of the other row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
 
 `python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices but resistor_single, which is drawn without dummies. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a row of res_high_po segments (poly under polyres) does not start and end with a dummy segment (both heads on the net of its ring's tap), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a resistor segment is not inside a closed P-tap ring, when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A row of resistor segments holds the segments of one hole that run along one axis over the same span, side by side across it, and a segment's ends are the poly just beyond its body, which the check does not count as a conductor. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
@@ -368,18 +389,18 @@ Every simulation of signoff/transconductor.toml, and of signoff/cmfb.toml, which
 | iamp | 1059 | 579 | 480 | 240 |
 | mult4q | 104 | 24 | 80 | 28 |
 
-The other 32 dummies of mult4q have their drain, gate and source on an inner net (a quad source or an fvf node) and stay. Of the wiring, iamp keeps 26133 resistors and 1102 capacitors, and the resistor count moves by a few tens from one extraction to the next. From `make filtered`:
+The other 32 dummies of mult4q have their drain, gate and source on an inner net (a quad source or an fvf node) and stay. Of the wiring, iamp keeps 26133 resistors and 1102 capacitors, and the resistor count moves by a few tens from one extraction to the next. From `make filtered` at 6b8fb15, with mult4q in two rows:
 
 | figure | Magic's netlist | filtered |
 |---|---|---|
 | idd_ma | 2.34879 | 2.34879 |
 | drain_v | 3.7536 | 3.7536 |
 | correction_ua | 0.750718 | 0.750718 |
-| control_v | 0.32496 | 0.32496 |
+| control_v | 0.324962 | 0.324962 |
 | gain_drive | 9.93297 | 9.93297 |
 | gain_sense | 9.92889 | 9.92889 |
-| drive_sense_pct | 0.0388134 | 0.0388132 |
-| gain_10meg_ratio | 0.885412 | 0.885413 |
+| drive_sense_pct | 0.0388134 | 0.0388133 |
+| gain_10meg_ratio | 0.885421 | 0.885422 |
 
 `python -m sizing.timing` (sizing/timing.py) times single ngspice runs at tt 27 C on one core and writes build/timing/timing.md. It takes each deck from `signoff sim`, so the kit's models and the start-up file are signoff's own, and it runs each with the default solver, with KLU, and with KLU and rshunt, as the configuration has it. It fails when a run does not name the solver that it was meant to use or prints no figures. The tran run of the iamp bench is designs/transconductor/benches/iamp_tran.sp, the same circuit driven at 500 kHz and 1 mA p-p for three periods, which is used for this timing only. The transconductor is not laid out yet, so its benches run on the schematic with the extracted iamp, mult4q and rsense put in place of theirs, and cmfb and the top stay on the schematic. The figures below are from one pass at 4c57642 under `taskset -c 7` while other simulations ran on the machine.
 
