@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 import oshmirror
-from oshmirror.route import channel_block, channel_row
+from oshmirror.route import channel_block, channel_row, stack
 
 # fingers, width of one finger and length in um, as in the schematics
 FVF = {
@@ -191,16 +191,63 @@ def cmfb(layout):
     return channel_block(layout, "cmfb", lower, upper, connections, ports, pairs=pairs)
 
 
+# the top's bias: PBIAS and the fvf sources' VBP from iamp's IBIAS diode, and the level shifts' VBN from PBIAS
+BIAS = {"PB": ("nfet", 4, 5.0, 2.0), "VP": ("nfet", 1, 12.0, 2.0), "VND": ("nfet", 1, 5.0, 4.0),
+        "VN": ("pfet", 2, 10.0, 4.0), "VPD": ("pfet", 2, 10.0, 2.0)}
+
+
+def bias(layout, sides):
+    cells = {name: device(layout, f"bias_{name.lower()}", size) for name, size in BIAS.items()}
+    lower = [("PB", cells["PB"]), ("VP", cells["VP"]), ("VND", cells["VND"])]
+    upper = [("VN", cells["VN"]), ("VPD", cells["VPD"])]
+    connections = {
+        "IBIAS": [("PB", "G"), ("VP", "G")],
+        "PBIAS": [("PB", "D"), ("VN", "G")],
+        "VBN": [("VN", "D"), ("VND", "D"), ("VND", "G")],
+        "VBP": [("VP", "D"), ("VPD", "D"), ("VPD", "G")],
+        "VSS": [(name, port) for name in ("PB", "VP", "VND") for port in ("S", "B")],
+        "VDD": [(name, port) for name in ("VN", "VPD") for port in ("S", "B")],
+    }
+    return channel_block(layout, "transconductor_bias", lower, upper, connections, sides)
+
+
+def transconductor(layout, multiplier, amplifier, feedback):
+    sides = {"IBIAS": "left", "PBIAS": "left", "VBP": "left", "VBN": "right"}
+    tiers = [("MULT", multiplier), ("BIAS", bias(layout, sides)), ("AMP", amplifier), ("CMFB", feedback)]
+    connections = {
+        "VACP": [("MULT", "VACP")], "VACN": [("MULT", "VACN")], "VDCP": [("MULT", "VDCP")], "VDCN": [("MULT", "VDCN")],
+        "VBP": [("MULT", "VBP"), ("BIAS", "VBP")],
+        "VBN": [("MULT", "VBN"), ("BIAS", "VBN")],
+        "INP": [("MULT", "I1"), ("MULT", "I3"), ("AMP", "INP")],
+        "INN": [("MULT", "I2"), ("MULT", "I4"), ("AMP", "INN")],
+        "IBIAS": [("AMP", "IBIAS"), ("BIAS", "IBIAS")],
+        "PBIAS": [("CMFB", "PBIAS"), ("BIAS", "PBIAS")],
+        "OUTP": [("AMP", "OUTP"), ("CMFB", "OUTP")],
+        "OUTN": [("AMP", "OUTN"), ("CMFB", "OUTN")],
+        "CORP": [("AMP", "CORP"), ("CMFB", "CORP")],
+        "CORN": [("AMP", "CORN"), ("CMFB", "CORN")],
+        "SNSP": [("AMP", "SNSP")],
+        "SNSN": [("AMP", "SNSN")],
+        "VREF": [("CMFB", "VREF")],
+    }
+    ports = {"VACP": "right", "VACN": "left", "VDCP": "left", "VDCN": "right", "OUTP": "left", "OUTN": "right",
+             "SNSP": "left", "SNSN": "right", "VREF": "left", "IBIAS": "left"}
+    widths = {net: OUTPUT_TRACK for net in ("OUTP", "OUTN", "SNSP", "SNSN")}
+    return stack(layout, "transconductor", tiers, connections, ports, widths)
+
+
 def main(folder="build"):
     layout = db.Layout()
     follower = fvf(layout)
     follower.write(folder)
-    mult4q(layout, follower).write(folder)
+    multiplier = mult4q(layout, follower)
+    multiplier.write(folder)
     rsense(layout).write(folder)
     amplifier = iamp(layout)
     amplifier.write(folder)
     feedback = cmfb(layout)
     feedback.write(folder)
+    transconductor(layout, multiplier, amplifier, feedback).write(folder)
 
 
 if __name__ == "__main__":

@@ -204,6 +204,53 @@ cmfb is drawn by `cmfb()` in designs/transconductor/layout.py with `route.channe
 
 The followers' drains are on VDD in the lower row, so each runs on metal 2 straight across the channel to the VDD rail (see Library). The block is 259.38 by 109.03 um, 0.0283 mm2 (cmfb.area_um2 = 28280 in `signoff run signoff/transconductor.toml --only drc,lvs,pex`, which found it clean in DRC, LVS and extraction), and the structural check finds 23 rows, 272 devices and 12 rings in it.
 
+![cmfb layout](doc/transconductor/cmfb_layout.png)
+
+### Transconductor layout
+
+The whole block is drawn by `transconductor()` in designs/transconductor/layout.py with `route.stack`, as four blocks on one centre line. Each block is two rows facing one channel, drawn by `route.channel_block`, with its signal ports on metal 3 at its left or right edge and its VDD and VSS rails on metal 4.
+
+| tier, bottom to top | block | size |
+|---|---|---|
+| 1 | mult4q | 319.54 by 51.35 um |
+| 2 | the top's bias devices: PBIAS and VBP copies of IBIAS, the VBN copy of PBIAS and the diodes of VBN and VBP | 40.67 by 35.36 um |
+| 3 | iamp | 332.80 by 130.11 um |
+| 4 | cmfb | 259.38 by 109.03 um |
+
+Every signal net runs in a metal 2 column beside the stack, on the side where all its ports end, with a metal 3 stub from each port. The OUTP half (OUTP, SNSP, CORP, INP) runs on the left and the OUTN half on the right, so both see the same column length. The block's own ports (VACP, VACN, VDCP, VDCN, OUTP, OUTN, SNSP, SNSN, VREF, IBIAS) are labelled on their columns at the bottom edge. Each block's rails are widened on metal 4 to the widest block, and VDD and VSS each run on two 10 um metal 5 straps across all four, mirrored about the centre line, joined to every rail of their net by via 4 arrays and labelled at the bottom. The block is 349.60 by 337.85 um, 0.118 mm2 (transconductor.area_um2 = 1.1811e+05) with an aspect ratio of 1.03, against 0.15 mm2 and 3 to 1.
+
+`signoff run signoff/transconductor.toml --only drc,lvs,pex` with the drawn block (`-D top=build/gds/transconductor.gds`, as `make signoff` runs it) finds it clean in DRC, LVS and extraction, and the structural check finds 102 rows, 1455 devices and 58 rings. The whole run still judges every locked row on the schematic, because the benches on the extracted block take longer than CI allows (see CI time). `signoff sim signoff/transconductor.toml ac --corner tt_27C` with the drawn block in place meets every binding row of the ac bench at tt 27 C on Magic's netlist of the whole block.
+
+| figure | row | schematic, tt 27 C | extracted block, tt 27 C |
+|---|---|---|---|
+| idd_idle_ma | at most 3.5 mA | 2.817 mA | 2.842 mA |
+| vcm_idle_mv | -50 to 50 mV | -2.54 mV | -5.21 mV |
+| vcm_dc_mv | -50 to 50 mV | -2.94 mV | -5.83 mV |
+| gm_f3db_mhz | at least 10 MHz | 16.57 MHz | 13.37 MHz |
+| zout_10k_kohm | at least 1000 kohm | 4178 kohm | 4004 kohm |
+| zout_1meg_kohm | at least 100 kohm, stretch 1000 | 451.1 kohm | 218.2 kohm |
+| drive_sense_pct | -1 to 1 % | 0.019 % | 0.020 % |
+| g_drive_ua_per_v | at least 0 | 999.28 uA/V | 998.86 uA/V |
+| g_sense_ua_per_v | at least 0 | 999.09 uA/V | 998.65 uA/V |
+
+`signoff sim signoff/transconductor.toml tran --corner tt_27C` on the same netlist meets every binding row of the tran bench.
+
+| figure | row | schematic, tt 27 C | extracted block, tt 27 C |
+|---|---|---|---|
+| thd_pct | at most 1 % | 0.120 % | 0.138 % |
+| iout_pp_ma | 0.98 to 1.02 mA | 1.0025 mA | 1.0025 mA |
+| idd_ma | at most 3.5 mA | 2.890 mA | 2.913 mA |
+| vcm_err_mv | -50 to 50 mV | -3.15 mV | -6.09 mV |
+| sense_drive_pct | -1 to 1 % | -0.051 % | -0.054 % |
+| thd_pct at 1.8 mA p-p | stretch, at most 1 % | 4.46 % | 4.83 % |
+| sense_drive_pct at 1.8 mA p-p | stretch, -1 to 1 % | -0.192 % | -0.218 % |
+
+These single runs took about 2 minutes for the ac bench, 3 for the tran bench at 1 mA p-p and 5.4 for its two transients at 1.8 mA p-p, each on one core while other simulations shared the machine. The 51 ac runs, 22 tran runs and 11 fault runs of the whole sign-off would come to about 220 core-minutes at those times.
+
+![transconductor layout](doc/transconductor/transconductor_layout.png)
+
+The transconductor, rendered by `make pictures`: mult4q at the bottom, the bias block, iamp and cmfb, the signal columns at both sides and the four metal 5 straps.
+
 ### Transconductor
 
 designs/transconductor/transconductor.spice joins mult4q, iamp and cmfb. IBIAS enters iamp's bias diode (two 10/2 um nfet units), and the top's bias mirrors copy it: two nfet units into the pfet diode PBIAS (20/4 um at 20 uA, drawn in cmfb), whose units bias the cmfb and the fvf level shifts (a 5/4 um nfet diode at 20 uA), and a 12/2 um nfet into the fvf source diode (20/2 um pfet at 12 uA, the length of the fvf source itself). No ideal element is inside. Each fvf buffer draws 33.9 uA in the top, against 32 uA in the sizing study (12 uA in its source and 20 uA in its level shift), because the bias copies' drains sit higher than their diodes (supply bench).
@@ -253,7 +300,8 @@ The supply at idle at tt 27 C, branch by branch, from `signoff sim signoff/trans
 | cmfb pair tail | 0.021 |
 | cmfb fixed correction sources | 0.162 |
 | cmfb follower bias | 0.021 |
-| bias mirrors of the top | 0.054 |
+| cmfb PBIAS diode | 0.020 |
+| bias mirrors of the top | 0.033 |
 | total | 2.817, against 3.5 |
 
 ## Library
@@ -275,6 +323,7 @@ device.write("build")   # build/gds/NAME.gds, build/spice/NAME.spice, build/pins
 | `resistor_array(layout, width, length, count, dummies, ring, name, taps)` | count sky130_fd_pr__res_high_po segments of one width class (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body length in um, dummies at each end tied to the ring, ports A1, B1, A2, B2 and so on, and B, or with taps (a mapping of port name to a number of segments) one chain with ports A, Z, the taps and B |
 | `guard_ring(layout, kind, box, name)` | kind ptap or nwell, box (left, bottom, right, top) in um that the ring encloses |
 | `route.channel_block(layout, name, lower, upper, connections, ports, widths, pairs, rail)` | two rows of cells, (instance, cell) or (instance, cell, "mirrored") left to right, facing one channel; connections maps each net to its (instance, port) pins, ports each signal port to the side where its track ends, widths a track width in um for some nets, pairs the nets whose tracks share a level, rail the supply rails' width in um (12 by default, at least 10) |
+| `route.stack(layout, name, tiers, connections, ports, widths)` | blocks drawn by channel_block, (instance, cell) from the bottom up, on one centre line; connections maps each signal net to its (instance, port) pins, which all end on one side, ports each port of the stack to its side, widths a column width in um for some nets |
 
 The mirror places its units on the grid nearest to square on which every branch has its centroid at the centre: slots are taken in pairs mirrored through the centre, from the centre outwards, so that the branches interleave, and a branch with an odd count holds the centre slot. Only one branch can do so, so a ratio such as 1:3 is refused. Slots left empty become dummies at row ends. Its ports are IN (the input's drain and the common gate), OUT1, OUT2 and so on, S and B. The pair's ports are DA, DB, GA, GB, S and B. Both join their rows through metal 3 buses at their right edge, inside the ring. The pair draws each device as units of two fingers that share a drain. ABBA with 4, 8 or 12 fingers a device places whole units about the centre (A B B A for 4). With 2, 6 or 10 it splits one unit of A into its two fingers at the row's ends and alternates B and A units between them, so the fingers read A B B A for 2 and A B B A A B B A A B B A for 6. Both ends of such a row are A's drain, so its end dummies are tied to DA, which carries their junction capacitance. sample_pair_two (nfet, 2 fingers of 5/1 um a device) is held to a hand-written netlist, and pair_abba_6 and pair_abba_10 are signed off beside it.
 
@@ -320,6 +369,8 @@ The a468871 rows ran the same two scripts against the library as it was before t
 A bad parameter raises a ValueError that begins with the parameter's name and gives the rule, and nothing is drawn or written. From the command line, `python -m oshmirror mos_finger --kind pfet --w 2 --l 0.5 --fingers 3 --out build` writes the same three files (and `mirror --ratio 1:10` and `pair --pattern ABBA` likewise, and `mirror --ratio 1:10:10:2 --cascode 5 2 --cascoded 1,2,3 --middles 1 --current 65` for a cascoded mirror), and a bad parameter exits with status 2 and one line.
 
 A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. A VDD pin of the lower row, such as the drain of an nfet source follower, runs on metal 2 of the pin's width straight across the channel into the VDD tie band, where via 2 and via 3 arrays join it to the rail. A VSS pin of the upper row, such as the body of an nfet turned over there, runs down into the VSS tie band in the same way. Such a strap crosses the tracks on metal 2 without touching them, so no pin of the other row may stand within one pad and one spacing of its x, and such a placement is refused. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. The metal 4 stub stands on a metal 3 pad, so a pin of the upper row that stands closer to another signal pin of that row than a pad and its spacing (the ports of a channel row such as fvf, one stub pitch apart) drops to its track on metal 2 instead, under the same rule as a strap. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a strap or a metal 2 drop within reach of a pin of the other row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
+
+`route.stack` places blocks drawn by channel_block one above the other, 4 um apart, on their common centre line. Each signal net gets one metal 2 column beside the widest block, on the side where every one of its ports ends, and a metal 3 stub with a via 2 array from each port to it. Columns are ordered outwards by their lowest port, 0.4 um wide unless widths gives more. A port of the stack is a metal 2 pin on its column at the bottom edge. Each block's metal 4 rails are widened to the widest block, and two metal 5 straps of 10 um for each supply cross every block, joined by via 4 arrays to the rails of their own net only. A net with ports on both sides, a port on no side of its block, a block without rails and a stack too narrow for four straps are refused, and nothing is drawn.
 
 `python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices but resistor_single, which is drawn without dummies. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a row of res_high_po segments (poly under polyres) does not start and end with a dummy segment (both heads on the net of its ring's tap), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a resistor segment is not inside a closed P-tap ring, when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A row of resistor segments holds the segments of one hole that run along one axis over the same span, side by side across it, and a segment's ends are the poly just beyond its body, which the check does not count as a conductor. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
