@@ -61,11 +61,12 @@ pictures: layouts
 budgets: filtered
 	$(PY) -m sizing.budgets build/filtered/magic/iamp.spice --out build/budgets
 
-# V_DS - V_DSAT of every iamp device and the quad at idle and at the 1 and 1.8 mA p-p peaks, on the schematic
-# and then on Magic's own netlist of the drawn iamp, which make filtered extracts
+# V_DS - V_DSAT of every device of iamp, cmfb and the top's bias and of the quad at idle and at the 1 and 1.8 mA
+# p-p peaks, on the schematic and then on Magic's own netlists of the drawn iamp and cmfb, which make filtered
+# extracts
 headroom: filtered
 	$(PY) -m sizing.headroom --out build/headroom
-	$(PY) -m sizing.headroom --extracted build/filtered/magic/iamp.spice --out build/headroom_extracted
+	$(PY) -m sizing.headroom --extracted build/filtered/magic/iamp.spice build/filtered/magic/cmfb.spice --out build/headroom_extracted
 
 # phase margin of the output common-mode loop, idle and at the 1 mA p-p peak, on the schematic and then with the
 # extracted capacitance of OUTP, OUTN, VOC, DB and FR from Magic's netlists of iamp and cmfb

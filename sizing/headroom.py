@@ -17,9 +17,16 @@ BINDING = ("idle", "up_1p0", "down_1p0")
 PEAK = 0.5e-3
 ITERATIONS = 5
 QUAD = ("xq1", "xq2", "xq3", "xq4")
+BENCH = DESIGNS / "benches" / "ac.sp"
+TOP = "xdut"
 AMPLIFIER = "xamp"
 MULTIPLIER = "xmult"
+FEEDBACK = "xcmfb"
+# instances of the transconductor whose devices are read, and the prefix of their group names beside iamp's own
+INSTANCES = ((AMPLIFIER, "iamp", ""), (MULTIPLIER, "mult4q", "quad_"), (FEEDBACK, "cmfb", "cmfb_"))
+EXTRACTED_CELLS = ("iamp", "cmfb")
 NODES = {"R": 2, "C": 2, "L": 2, "D": 2, "M": 4}
+MOS = re.compile(r"sky130_fd_pr__([np])fet_g5v0d10v5", re.I)
 
 
 @dataclass(frozen=True)
@@ -92,42 +99,83 @@ def bench_nodes(circuit, instance, ports):
     raise StudyError(f"the bench has no instance {instance}")
 
 
-def devices(netlist, circuit=None):
-    """The first unit of every group of repeated instances in iamp, and the four quad devices, each with the bench
-    nodes of its drain and source."""
-    circuit = bench_circuit() if circuit is None else circuit
+def devices(netlist=None, circuit=None, cmfb=None):
+    """The first unit of every group of repeated MOS instances in iamp, in cmfb and in the transconductor's own bias,
+    and the four quad devices, each with the bench nodes of its drain and source. netlist and cmfb are the texts of
+    iamp and cmfb, the schematics by default. A MOS device with its drain on its source (the Miller capacitors)
+    works as a capacitor and is left out."""
+    circuit = bench_circuit(BENCH) if circuit is None else circuit
+    texts = {"iamp": (DESIGNS / "iamp.spice").read_text() if netlist is None else netlist,
+             "cmfb": (DESIGNS / "cmfb.spice").read_text() if cmfb is None else cmfb,
+             "mult4q": (DESIGNS / "mult4q.spice").read_text()}
+    top_ports, _, top_elements = subcircuit((DESIGNS / "transconductor.spice").read_text(), "transconductor",
+                                            "the transconductor schematic")
+    outside = bench_nodes(circuit, TOP, top_ports)
+
+    def top_node(net):
+        return outside.get(net.upper(), f"{TOP}.{net.lower()}")
+
     found = {}
-    for instance, cell, text in ((AMPLIFIER, "iamp", netlist),
-                                 (MULTIPLIER, "mult4q", (DESIGNS / "mult4q.spice").read_text())):
-        ports, _, elements = subcircuit(text, cell, f"the {cell} schematic")
-        outside = bench_nodes(circuit, instance, ports)
+
+    def add(group, name, path, fields, node):
+        model = MOS.fullmatch(fields[5]) if len(fields) > 5 else None
+        if model is None or fields[1].upper() == fields[3].upper():
+            return
+        polarity = 1 if model[1].lower() == "n" else -1
+        found.setdefault(group, Device(name, f"{path}.msky130_fd_pr__{model[1].lower()}fet_g5v0d10v5", polarity,
+                                       node(fields[1]), node(fields[3])))
+
+    for instance, cell, prefix in INSTANCES:
+        line = next((fields for fields in top_elements if fields[0].lower() == instance), None)
+        if line is None:
+            raise StudyError(f"the transconductor schematic has no instance {instance}")
+        ports, _, elements = subcircuit(texts[cell], cell, f"the {cell} schematic")
+        if len(line) != len(ports) + 2:
+            raise StudyError(f"{instance} has {len(line) - 2} nodes in the transconductor and {len(ports)} ports")
+        mapped = dict(zip(ports, line[1:-1]))
+
+        def node(net, instance=instance, mapped=mapped):
+            net = net.upper()
+            return top_node(mapped[net]) if net in mapped else f"{TOP}.{instance}.{net.lower()}"
+
         for fields in elements:
             name = fields[0].lower()
-            if not name.startswith("x") or len(fields) < 6 or (instance == MULTIPLIER and name not in QUAD):
+            if not name.startswith("x") or (instance == MULTIPLIER and name not in QUAD):
                 continue
-            kind = "pfet" if "pfet" in fields[5] else "nfet"
-            group = f"quad_{name}" if instance == MULTIPLIER else re.sub(r"\d+$", "", name)
-            drain, source = (outside.get(net.upper(), f"{instance}.{net.lower()}") for net in (fields[1], fields[3]))
-            found.setdefault(group, Device(group if instance == MULTIPLIER else name,
-                                           f"{instance}.{name}.msky130_fd_pr__{kind}_g5v0d10v5",
-                                           1 if kind == "nfet" else -1, drain, source))
+            group = name if instance == MULTIPLIER else re.sub(r"\d+$", "", name)
+            add(prefix + group, prefix + name if prefix else name, f"{TOP}.{instance}.{name}", fields, node)
+    for fields in top_elements:
+        name = fields[0].lower()
+        add("top_" + re.sub(r"\d+$", "", name), "top_" + name, f"{TOP}.{name}", fields, top_node)
     return list(found.values())
 
 
-def read_extracted(path):
-    """The extracted iamp's text, after checking its ports against the schematic's and that it holds every net of
+def extracted_cell(path):
+    """the cell, iamp or cmfb, whose subcircuit an extracted netlist holds"""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no extracted netlist at {path}")
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"), re.M | re.I)
+    cells = [name.lower() for name in names if name.lower() in EXTRACTED_CELLS]
+    if len(cells) != 1:
+        raise StudyError(f"{path} holds no complete subcircuit iamp or cmfb")
+    return cells[0]
+
+
+def read_extracted(path, cell="iamp"):
+    """The extracted cell's text, after checking its ports against the schematic's and that it holds every net of
     the schematic that a V_DS is read on."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"no extracted netlist at {path}")
     text = path.read_text(errors="replace")
-    schematic = (DESIGNS / "iamp.spice").read_text()
-    wanted, _, _ = subcircuit(schematic, "iamp", "the iamp schematic")
-    ports, nodes, _ = subcircuit(text, "iamp", path)
+    schematic = (DESIGNS / f"{cell}.spice").read_text()
+    wanted, _, _ = subcircuit(schematic, cell, f"the {cell} schematic")
+    ports, nodes, _ = subcircuit(text, cell, path)
     if ports != wanted:
-        raise StudyError(f"{path}: iamp's ports are {' '.join(ports)}, not the schematic's {' '.join(wanted)}")
-    prefix = f"{AMPLIFIER}."
-    nets = {node[len(prefix):].upper() for device in devices(schematic) for node in (device.drain, device.source)
+        raise StudyError(f"{path}: {cell}'s ports are {' '.join(ports)}, not the schematic's {' '.join(wanted)}")
+    prefix = f"{TOP}.{dict((cell, instance) for instance, cell, _ in INSTANCES)[cell]}."
+    nets = {node[len(prefix):].upper() for device in devices() for node in (device.drain, device.source)
             if node.startswith(prefix)}
     missing = sorted(nets - nodes)
     if missing:
@@ -139,17 +187,23 @@ def read_extracted(path):
 
 
 def headroom_run(corner, extracted=None, folder=None, settings=None):
-    """The deck at one corner on the iamp schematic or, given its text, on an extracted iamp, which has no device
-    probes and runs with KLU. settings holds the control settings in V (control and one for each amplitude),
-    found by the schematic's run, where the deck would otherwise search for them."""
+    """The deck at one corner on the schematics or, given {cell: text} of an extracted iamp or cmfb, on those, which
+    have no device probes and run with KLU and rshunt as the sign-off does. settings holds the control settings in V
+    (control and one for each amplitude), found by the schematic's run, where the deck would otherwise search for
+    them."""
     name, process, temp, passives = corner
     point = design_point()
-    netlists = {cell: (DESIGNS / cell).read_text() for cell in ("fvf.spice", "mult4q.spice", "rsense.spice", "iamp.spice")}
-    stacks = devices(netlists["iamp.spice"])
-    header = [f"iamp headroom at {name}", model_header(process, passives), f".temp {temp}", f".param vdd={VDD}"]
+    cells = ("fvf.spice", "mult4q.spice", "rsense.spice", "iamp.spice", "cmfb.spice", "transconductor.spice")
+    netlists = {cell: (DESIGNS / cell).read_text() for cell in cells}
+    stacks = devices()
+    header = [f"transconductor headroom at {name}", model_header(process, passives), f".temp {temp}",
+              f".param vdd={VDD}"]
     if extracted is not None:
-        netlists["iamp.spice"] = extracted
-        header.append(".options klu")
+        for cell, text in extracted.items():
+            if cell not in EXTRACTED_CELLS:
+                raise StudyError(f"no extracted {cell} can stand in the headroom check, only {' or '.join(EXTRACTED_CELLS)}")
+            netlists[f"{cell}.spice"] = text
+        header.append(".options klu rshunt=1e16")
     header += [f".include {cell}" for cell in netlists]
     control = templates.get_template("headroom.sp.j2").render(
         control=0.32, gain=PEAK / point["amplitude"], sine=point["amplitude"], iterations=ITERATIONS,
@@ -158,7 +212,7 @@ def headroom_run(corner, extracted=None, folder=None, settings=None):
                 for label, amplitude, sign in POINTS],
         devices=stacks, probes=extracted is None, settings=settings)
     return Run(name if folder is None else f"{folder}/{name}",
-               "\n".join(header) + "\n" + bench_circuit() + "\n" + control, netlists)
+               "\n".join(header) + "\n" + bench_circuit(BENCH) + "\n" + control, netlists)
 
 
 def margins(log, names, figure="margin"):
@@ -258,19 +312,26 @@ def largest_change(changes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="V_DS - V_DSAT of every iamp device and the quad at every corner, "
-                                                 "on the schematic or on an extracted iamp")
+    parser = argparse.ArgumentParser(description="V_DS - V_DSAT of every device of iamp, cmfb and the top's bias and of "
+                                                 "the quad at every corner, on the schematic or on an extracted iamp "
+                                                 "and cmfb")
     parser.add_argument("--out", default="build/headroom")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--corner", action="append", help="one corner name, repeatable; all by default")
-    parser.add_argument("--extracted", type=Path, help="extracted iamp netlist, judged against the schematic")
+    parser.add_argument("--extracted", type=Path, nargs="+", help="extracted iamp or cmfb netlists, or both, judged "
+                                                                   "against the schematic")
     arguments = parser.parse_args(argv)
     try:
         chosen = chosen_corners(arguments.corner)
-        names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
+        names = [device.name for device in devices()]
         if arguments.extracted:
             # the extracted runs take the schematic's settings, which saves them 12 of their 17 analyses
-            netlist = read_extracted(arguments.extracted)
+            netlist = {}
+            for path in arguments.extracted:
+                cell = extracted_cell(path)
+                if cell in netlist:
+                    raise StudyError(f"two extracted netlists of {cell}")
+                netlist[cell] = read_extracted(path, cell)
             folders = execute_all([headroom_run(corner, folder="schematic") for corner in chosen],
                                   Path(arguments.out), arguments.jobs)
             runs = [headroom_run(corner, netlist, "extracted", found_settings(folders[f"schematic/{corner[0]}"] / "ngspice.log"))

@@ -164,17 +164,27 @@ def test_model_header_of_ss_with_high_passives():
 
 def test_devices_are_the_first_unit_of_each_group_and_the_quad():
     found = devices((CASES / "repeated.spice").read_text())
-    quad = [Device(f"quad_xq{n}", f"xmult.xq{n}.msky130_fd_pr__nfet_g5v0d10v5", 1, f"i{n}", f"xmult.s{n}")
-            for n in range(1, 5)]
-    assert found == [Device("xa1", "xamp.xa1.msky130_fd_pr__nfet_g5v0d10v5", 1, "xamp.a", "0"),
-                     Device("xac1", "xamp.xac1.msky130_fd_pr__nfet_g5v0d10v5", 1, "xamp.c", "xamp.a"),
-                     Device("xb", "xamp.xb.msky130_fd_pr__nfet_g5v0d10v5", 1, "xamp.b", "0"),
-                     Device("xp", "xamp.xp.msky130_fd_pr__pfet_g5v0d10v5", -1, "xamp.c", "vdd"),
-                     Device("xpc1", "xamp.xpc1.msky130_fd_pr__pfet_g5v0d10v5", -1, "xamp.b", "vdd")] + quad
-    names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
-    assert len(names) == len(set(names)) == 55 + 4
+    quad = [Device(f"quad_xq{n}", f"xdut.xmult.xq{n}.msky130_fd_pr__nfet_g5v0d10v5", 1,
+                   "xdut.inp" if n % 2 else "xdut.inn", f"xdut.xmult.s{n}") for n in range(1, 5)]
+    assert found[:9] == [Device("xa1", "xdut.xamp.xa1.msky130_fd_pr__nfet_g5v0d10v5", 1, "xdut.xamp.a", "0"),
+                         Device("xac1", "xdut.xamp.xac1.msky130_fd_pr__nfet_g5v0d10v5", 1, "xdut.xamp.c", "xdut.xamp.a"),
+                         Device("xb", "xdut.xamp.xb.msky130_fd_pr__nfet_g5v0d10v5", 1, "xdut.xamp.b", "0"),
+                         Device("xp", "xdut.xamp.xp.msky130_fd_pr__pfet_g5v0d10v5", -1, "xdut.xamp.c", "vdd"),
+                         Device("xpc1", "xdut.xamp.xpc1.msky130_fd_pr__pfet_g5v0d10v5", -1, "xdut.xamp.b", "vdd")] + quad
+    names = [device.name for device in devices()]
+    assert len(names) == len(set(names)) == 55 + 4 + 20 + 5
     assert {"xda1", "xdac1", "xxd", "xxo1", "xxoc1", "xpxo1", "xpb", "xpbn1", "xcasn"} <= set(names)
     assert not {"xda2", "xxo2", "xxo10", "xpxo2"} & set(names)
+    # cmfb and the top's bias, the Miller capacitors and resistors left out
+    assert {"cmfb_xfp1", "cmfb_xpa1", "cmfb_xkp1", "cmfb_xcasp1", "cmfb_xpbiasd", "top_xpbias1", "top_xvbpd"} <= set(names)
+    assert not {"cmfb_xmp", "cmfb_xmn", "cmfb_xr1", "cmfb_xfp2", "top_xpbias2"} & set(names)
+
+
+def test_a_mos_device_with_its_drain_on_its_source_is_left_out():
+    cmfb = (DESIGNS / "cmfb.spice").read_text()
+    assert "XMP DB OUTP DB DB " in cmfb
+    names = [device.name for device in devices(cmfb=cmfb.replace("XMP DB OUTP DB DB ", "XMP DB OUTP TAIL DB "))]
+    assert "cmfb_xmp" in names and "cmfb_xmn" not in names
 
 
 # the real check
@@ -194,7 +204,7 @@ def test_check_at_tt_27C_passes_and_prints_the_table(tt_run):
     assert lines[0].startswith("least V_DS - V_DSAT")
     rows = {line.split()[0]: line.split()[1:] for line in lines[2:]
             if not line.startswith(("least", "short", "load current"))}
-    names = [device.name for device in devices((DESIGNS / "iamp.spice").read_text())]
+    names = [device.name for device in devices()]
     assert list(rows) == names and all(len(row) == 2 * len(POINTS) for row in rows.values())
     assert all(row[1::2] == ["tt_27C"] * len(POINTS) for row in rows.values())
     table = margins(folder / "ngspice.log", names)
@@ -237,8 +247,8 @@ def test_unknown_corner_beside_a_known_one_fails(tmp_path):
 # the reported margin against a lone device
 
 # device: (model, iamp line's drain and gate, drain, gate and source node at the top of the bench)
-LONE = {"xxo1": ("nfet", "XXO1 CORN X VSS VSS", "corn", "xamp.x", "0"),
-        "xpxo1": ("pfet", "XPXO1 PXO PX VDD VDD", "xamp.pxo", "xamp.px", "vdd")}
+LONE = {"xxo1": ("nfet", "XXO1 CORN X VSS VSS", "xdut.corn", "xdut.xamp.x", "0"),
+        "xpxo1": ("pfet", "XPXO1 PXO PX VDD VDD", "xdut.xamp.pxo", "xdut.xamp.px", "vdd")}
 
 
 @pytest.fixture(scope="module")
@@ -251,7 +261,7 @@ def operating(tt_run, tmp_path_factory):
     assert deck.count(marker) == 1
     prints = []
     for device, (kind, _, drain, gate, source) in LONE.items():
-        path = f"@m.xamp.{device}.msky130_fd_pr__{kind}_g5v0d10v5"
+        path = f"@m.xdut.xamp.{device}.msky130_fd_pr__{kind}_g5v0d10v5"
         below = "" if source == "0" else f" - v({source})"
         for name, value in (("vds", f"v({drain}){below}"), ("vgs", f"v({gate}){below}"),
                             ("vdsat", f"abs({path}[vdsat])"), ("id", f"abs({path}[id])")):
@@ -345,7 +355,7 @@ def with_series_resistor(ohm):
 
 def extracted_tables(folder):
     """(margins, changes) at tt_27C from the two run folders of an extracted check"""
-    names = [device.name for device in devices(SCHEMATIC.read_text())]
+    names = [device.name for device in devices()]
     schematic, extracted = (folder / run / "tt_27C" / "ngspice.log" for run in ("schematic", "extracted"))
     return extracted_margins(margins(schematic, names), margins(schematic, names, "vds"),
                              margins(extracted, names, "vds"))
@@ -368,13 +378,15 @@ def test_extracted_margin_just_past_the_limit_fails_and_at_it_passes(point):
 
 
 def test_lost_v_ds_lowers_the_margin_of_nfet_and_pfet_alike():
-    nfet = Device("xxo1", "xamp.xxo1.msky130_fd_pr__nfet_g5v0d10v5", 1, "corn", "0")
-    pfet = Device("xpxs1", "xamp.xpxs1.msky130_fd_pr__pfet_g5v0d10v5", -1, "xamp.pxs", "vdd")
-    assert nfet.vds == "1 * (v(corn) - 0)" and pfet.vds == "-1 * (v(xamp.pxs) - v(vdd))"
-    found = {device.name: device for device in devices(SCHEMATIC.read_text())}
+    nfet = Device("xxo1", "xdut.xamp.xxo1.msky130_fd_pr__nfet_g5v0d10v5", 1, "xdut.corn", "0")
+    pfet = Device("xpxs1", "xdut.xamp.xpxs1.msky130_fd_pr__pfet_g5v0d10v5", -1, "xdut.xamp.pxs", "vdd")
+    assert nfet.vds == "1 * (v(xdut.corn) - 0)" and pfet.vds == "-1 * (v(xdut.xamp.pxs) - v(vdd))"
+    found = {device.name: device for device in devices()}
     assert found["xxo1"] == nfet and found["xpxs1"] == pfet
-    assert (found["xyoc1"].drain, found["xyoc1"].source) == ("outp", "corp")
-    assert (found["quad_xq1"].drain, found["quad_xq1"].source) == ("i1", "xmult.s1")
+    assert (found["xyoc1"].drain, found["xyoc1"].source) == ("outp", "xdut.corp")
+    assert (found["quad_xq1"].drain, found["quad_xq1"].source) == ("xdut.inp", "xdut.xmult.s1")
+    assert (found["cmfb_xcasp1"].drain, found["cmfb_xcasp1"].source) == ("xdut.corp", "xdut.xcmfb.casp")
+    assert (found["top_xvbn"].drain, found["top_xvbn"].source) == ("xdut.vbn", "vdd")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -441,7 +453,7 @@ def test_log_without_v_ds_lines_fails():
 def test_missing_node_in_the_deck_fails_in_ngspice(tmp_path):
     # past the netlist check, a node that is not there must still void the run and never read as zero
     text = re.sub(r"\bPXS\b", "PXS__1", SCHEMATIC.read_text())
-    run = headroom_run(chosen_corners(["tt_27C"])[0], text, "extracted")
+    run = headroom_run(chosen_corners(["tt_27C"])[0], {"iamp": text}, "extracted")
     with pytest.raises(StudyError, match="ngspice failed"):
         execute(run, tmp_path)
 
@@ -459,8 +471,8 @@ def test_schematic_as_its_own_extraction_changes_no_v_ds(self_run):
     status, text, err, out = self_run
     assert status == 0, err
     extracted_deck = (out / "extracted" / "tt_27C" / "deck.sp").read_text()
-    assert ".options klu" in extracted_deck and "@m." not in extracted_deck
-    assert "@m.xamp.xpxs1" in (out / "schematic" / "tt_27C" / "deck.sp").read_text()
+    assert ".options klu rshunt=1e16" in extracted_deck and "@m." not in extracted_deck
+    assert "@m.xdut.xamp.xpxs1" in (out / "schematic" / "tt_27C" / "deck.sp").read_text()
     # the extracted run solves with KLU and finds its own settings, so only solver tolerance is left
     table, changes = extracted_tables(out)
     assert len(changes) == len(POINTS) * len(printed_rows(text))
@@ -515,3 +527,37 @@ def test_settings_come_from_the_schematic_run_and_a_missing_one_fails(tmp_path):
     log.write_text("control_v = 0.32496\nsetting_v_1p0 = 0.3251\n")
     with pytest.raises(StudyError, match="no setting_v_1p8"):
         headroom.found_settings(log)
+
+
+# extracted cmfb
+
+def test_an_extracted_netlist_is_named_by_its_subcircuit(tmp_path):
+    cmfb = tmp_path / "cmfb.spice"
+    cmfb.write_text((DESIGNS / "cmfb.spice").read_text())
+    assert headroom.extracted_cell(cmfb) == "cmfb" and headroom.extracted_cell(SCHEMATIC) == "iamp"
+    other = tmp_path / "other.spice"
+    other.write_text((DESIGNS / "mult4q.spice").read_text())
+    with pytest.raises(StudyError, match="no complete subcircuit iamp or cmfb"):
+        headroom.extracted_cell(other)
+    both = tmp_path / "both.spice"
+    both.write_text(SCHEMATIC.read_text() + (DESIGNS / "cmfb.spice").read_text())
+    with pytest.raises(StudyError, match="no complete subcircuit iamp or cmfb"):
+        headroom.extracted_cell(both)
+
+
+def test_two_netlists_of_one_cell_fail(tmp_path):
+    status, _, err = run_both(["--extracted", str(SCHEMATIC), str(SCHEMATIC), "--out", str(tmp_path / "out")])
+    assert status == 1 and "two extracted netlists of iamp" in err
+    assert not (tmp_path / "out").exists()
+
+
+def test_extracted_cmfb_without_a_net_of_the_schematic_fails(tmp_path):
+    netlist = tmp_path / "cmfb.spice"
+    netlist.write_text(re.sub(r"\bCASP\b", "CASP__1", (DESIGNS / "cmfb.spice").read_text()))
+    with pytest.raises(StudyError, match=r"lacks the schematic's net CASP, .*only the pieces CASP__\*"):
+        read_extracted(netlist, "cmfb")
+
+
+def test_only_iamp_and_cmfb_can_stand_in_extracted():
+    with pytest.raises(StudyError, match="no extracted mult4q can stand in"):
+        headroom_run(chosen_corners(["tt_27C"])[0], {"mult4q": (DESIGNS / "mult4q.spice").read_text()}, "extracted")
