@@ -105,7 +105,7 @@ iamp's own rows are in signoff/transconductor.toml: the gain of each copy within
 | correction_ua, idle | none | 0.74 to 1.18 uA | 0.90 uA | -8.1 to 9.6 uA |
 | drain_v, idle | none | 3.63 (sf 0 C) to 3.91 V (fs 70 C) | 3.76 V | |
 
-`make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of every iamp device and the four quad devices at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner, each peak held quasi-statically with V_AC at plus or minus 0.5 V and V_DC set so that the load current is 0.5 or 0.9 mA within 1 %. It fails when any margin at idle or 1 mA p-p is below 0.1 V, or when a peak misses its load current. The least margin is 0.129 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least of a pfet leg device is 0.138 V at ss 0 C. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero (-0.444 V at fs 70 C), the pfet leg devices keep only 0.019 V at ss 0 C, the NA and NB sinks fall to -0.035 V at sf 70 C, and the nfet sense cascodes to -0.193 V at ss 70 C, where R_S is high. The quad devices keep at least 1.99 V.
+`make headroom` (`python -m sizing.headroom`) prints V_DS - V_DSAT of one unit of every group of MOS devices in iamp, in cmfb and in the top's bias, and of the four quad devices, at idle and at both peaks of 1 mA and 1.8 mA p-p at every corner. It runs the ac bench's circuit, so the cmfb holds the output common mode, and holds each peak quasi-statically with V_AC at plus or minus 0.5 V and V_DC set so that the load current is 0.5 or 0.9 mA within 1 %. The Miller capacitors, whose drain is their source, are left out. It fails when any margin at idle or 1 mA p-p is below 0.1 V, or when a peak misses its load current. From `make headroom` at edb2398, the least margin is 0.129 V, on the cascode of the pfet diode PY at the positive 1 mA p-p peak at fs 70 C, and the least of a pfet leg device is 0.138 V at ss 0 C. Every device of cmfb and of the top's bias keeps at least 0.530 V, the fixed correction sources at sf 0 C, and the quad devices at least 1.99 V. At 1.8 mA p-p the cascodes of the pfet diodes PX and PY leave saturation at the peak where their current nears zero (-0.442 V at fs 70 C), the pfet leg devices keep only 0.018 V at ss 0 C, the NA and NB sinks fall to -0.034 V at sf 70 C, and the nfet sense cascodes to -0.193 V at ss 70 C, where R_S is high.
 
 ### Current amplifier layout
 
@@ -152,7 +152,7 @@ The layout lowers the gain by 0.24 to 0.28 % and moves drive_sense_pct by 0.001 
 
 The gate capacitance budget is missed inside the mirror cells. Extracted alone, the X mirror carries 147.0 fF on its IN node (51.2 fF to the substrate, 41.9 fF to its own sources and 22.2 fF to its cascode gates), the PX mirror 136.4 fF and the INP mirror 66.7 fF, before any track. These were exploration extractions of the three cells, not kept. The tests compare one track and one node with hand figures: the OUTP track reads 3.685 ohm against 3.684 ohm from 78.4 squares of 1 um metal 3 at 0.047 ohm a square, and IBIAS reads 72.9 fF against 69.9 fF from the kit's area, perimeter and sidewall figures in its Magic technology file.
 
-`make headroom` runs the headroom check twice. After the schematic pass it takes Magic's own netlist of the drawn iamp, which `make filtered` extracts, and runs with `--extracted`, which simulates every corner on the schematic and then with the extracted iamp in its place, at the control settings that the schematic's run found, and holds every peak of the extracted run to its load current within 1 %. Device probes exist on the schematic only, so a device's extracted margin is its schematic margin plus the change of its V_DS between the two runs, read between the schematic names of its drain and source nets (v(xamp.pxs), v(vdd)) with the sign that makes a lost V_DS lower the margin. The check fails when such a margin at idle or 1 mA p-p is below 0.1 V at any corner, and when the extracted netlist lacks one of those nets. In the .ci/run at ff95303 the least extracted margin is 0.114 V, on the cascode of the PY diode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic), the pfet legs keep 0.144 V at ss 0 C (0.138 V), and the largest change of V_DS is -24.6 mV, on the cascode of the fixed source FX at the negative 1.8 mA p-p peak at ss 70 C. Only a drop that moves the named piece of a net is seen, and the drop between that piece and a unit's own source terminal is left to the drop budgets above.
+`make headroom` runs the headroom check twice. After the schematic pass it takes Magic's own netlists of the drawn iamp and cmfb, which `make filtered` extracts, and runs with `--extracted`, which simulates every corner on the schematic and then with the extracted iamp and cmfb in their place, with KLU and rshunt as the sign-off, at the control settings that the schematic's run found, and holds every peak of the extracted run to its load current within 1 %. Device probes exist on the schematic only, so a device's extracted margin is its schematic margin plus the change of its V_DS between the two runs, read between the schematic names of its drain and source nets (v(xdut.xamp.pxs), v(vdd)) with the sign that makes a lost V_DS lower the margin. The check fails when such a margin at idle or 1 mA p-p is below 0.1 V at any corner, and when the extracted netlist lacks one of those nets. From `make headroom` at edb2398, the least extracted margin is 0.115 V, on the cascode of the PY diode at the positive 1 mA p-p peak at fs 70 C (0.129 V on the schematic), the pfet legs keep 0.144 V at ss 0 C (0.138 V), every cmfb and bias device keeps at least 0.534 V (the fixed correction sources at sf 0 C), and the largest change of V_DS is -29.9 mV, on the cascode of the fixed source FY at the positive 1.8 mA p-p peak at ss 70 C. The top's bias devices stay on the schematic until the whole block's extracted netlist runs in the check. Only a drop that moves the named piece of a net is seen, and the drop between that piece and a unit's own source terminal is left to the drop budgets above.
 
 ### Common-mode feedback
 
@@ -191,7 +191,7 @@ The cmfb bench (designs/transconductor/benches/cmfb.sp) reads the correction fro
 | vcm_sink_60_mv | none | 115 to 139 mV (ss 70 C) | 124 mV | 90 to 167 mV |
 | vcm_source_60_mv | none | -124 to -152 mV (ss 70 C) | -135 mV | -104 to -205 mV |
 
-The pair works in weak inversion and saturates early, so 60 uA of forced current moves the common mode by 115 to 152 mV over the corners, while the largest correction over the 40 samples, 11.0 uA, keeps vcm_idle_mv within -25.1 to 16.7 mV (see the ac figures below). With the cmfb in place of the iamp bench's ideal stand-in, drive_sense_pct moves by -0.018 % at every corner (-0.0175 to -0.0194 %), because the correction sinks' output conductance at CORP lowers the drive legs' output resistance a little. In one exploration run, not kept, every cmfb device and every bias device of the top kept at least 0.53 V of V_DS - V_DSAT at idle and at both 1 mA p-p peaks at every corner (the fixed sources, at sf 0 C). The headroom check covers iamp only.
+The pair works in weak inversion and saturates early, so 60 uA of forced current moves the common mode by 115 to 152 mV over the corners, while the largest correction over the 40 samples, 11.0 uA, keeps vcm_idle_mv within -25.1 to 16.7 mV (see the ac figures below). With the cmfb in place of the iamp bench's ideal stand-in, drive_sense_pct moves by -0.018 % at every corner (-0.0175 to -0.0194 %), because the correction sinks' output conductance at CORP lowers the drive legs' output resistance a little. The headroom check covers every cmfb device and every bias device of the top (see Current amplifier).
 
 ### Common-mode feedback layout
 
@@ -420,7 +420,7 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 | tests | `make test` | 350 s | 471 s |
 | structural check | `make structure` | 6 s | 6 s |
 | source drop of the cascoded sample | `make drop` | 9 s | 9 s |
-| iamp headroom, schematic and extracted | `make headroom` | 94 s | 221 s |
+| headroom, schematic and extracted | `make headroom` | 94 s | 221 s |
 | cmfb loop | `make cmfb` | 8 s | 23 s |
 | iamp and cmfb rows on the schematic | `make schematic` | 26 s | 77 s |
 | netlists less the supply dummies, with the four-digit comparison | `make filtered` | 77 s | 62 s |
