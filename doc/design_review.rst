@@ -1,7 +1,7 @@
 Design review
 =============
 
-The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners. C1 to C3 come from a review of the current amplifier and the cmfb at the operating point that the sizing study fixed, by a reviewer who had only the request, the plan and the built cells and who ran single devices and small cells at tt, ss, sf and ff. L1 to L5 come from a review of the landed primitives, which drew random parameter sets that the tests never saw, ran them through signoff's DRC and LVS, and probed the structural check with edited copies of the built cells. L6 was found while mending L1, by a second random draw. The layout plan's L1 to L4, written with the words layout plan to keep them apart from those, come from a review of the transconductor's layout plan before any layout, by a reviewer who had only the request, the plan with its Transconductor layout section and the schematics, who solved the mirrors' source networks as drawn, timed runs of a finger-level copy of the schematic and measured the drawn cells.
+The oshmirror architecture was reviewed before any design work began, by reviewers who had only the request and the plan. Each fault they report is shown by a concrete case, worked by hand calculation or by a short ngspice run of a single device on the kit's models. Findings R1 to R9 come from that review. Cases S1 and S2 come from a second review of the plan that was made by reading it, with nothing simulated, and P1 from a reading of the sign-off configuration after the first cells were drawn. F1 to F3 come from a review of the level-shifted fvf buffer that the sizing study introduced, by a reviewer who had only the plan, the request and the cell, and who ran the cell in ngspice at all eleven corners. C1 to C3 come from a review of the current amplifier and the cmfb at the operating point that the sizing study fixed, by a reviewer who had only the request, the plan and the built cells and who ran single devices and small cells at tt, ss, sf and ff. L1 to L5 come from a review of the landed primitives, which drew random parameter sets that the tests never saw, ran them through signoff's DRC and LVS, and probed the structural check with edited copies of the built cells. L6 was found while mending L1, by a second random draw. The layout plan's L1 to L4, written with the words layout plan to keep them apart from those, come from a review of the transconductor's layout plan before any layout, by a reviewer who had only the request, the plan with its Transconductor layout section and the schematics, who solved the mirrors' source networks as drawn, timed runs of a finger-level copy of the schematic and measured the drawn cells. The whole block's T1 to T5 come from a review of the solver option, the netlist reduction, the cmfb layout and the stacked floorplan, by a reviewer who had only the request, the plan and the project, who extracted the stacked block and solved its supply and output networks at idle and at the peaks. The cases that held there were rshunt, which hid no floating node and gave the default solver's ac figures of the whole block to six digits (zout_10k_kohm 4003.53 against 4003.43 kohm), the cmfb's matching and range, and the area and aspect.
 
 Where the test or run that covers a finding is not built yet, the table names the step of the plan's order of work that adds it (the oshmirror architecture, Order of work). In order, the steps are the skeleton with fvf and mult4q (1), the sizing study (2), the remaining primitives and the structural check (3), the transconductor schematics and benches (4), the transconductor layout and extraction with the spec faults (5), dac4 (6), and characterisation with the crossing runs (7).
 
@@ -153,6 +153,26 @@ Where the test or run that covers a finding is not built yet, the table names th
      - As drawn before the cascoded mirror, iamp's rows were 300 to 324 um (pfet) and 209 um (nfet) wide and cmfb's 261 and 292 um, 0.102 to 0.118 mm2 with their channels before the cascodes' own area, against the plan's 0.1 mm2.
      - Medium
      - The budget is 0.15 mm2 with an aspect ratio of at most 3 to 1, and the floorplan is fixed again from the drawn cells once the library additions land.
-     - ``pytest -s tests/test_cascode_mirror.py`` draws every cascoded mirror of iamp and prints its size: INP and INN 51.17 by 36.84 um, PX and PY 69.39 by 53.91 um, X and Y 61.21 by 53.78 um and PB 49.45 by 60.88 um, 0.0208 mm2 together. iamp as laid out is 332.80 by 130.11 um (iamp.area_um2 = 43300 in ``signoff run signoff/transconductor.toml``), an aspect of 2.56. The whole block's area and aspect follow with the transconductor's layout (step 5).
+     - ``pytest -s tests/test_cascode_mirror.py`` draws every cascoded mirror of iamp and prints its size: INP and INN 51.17 by 36.84 um, PX and PY 69.39 by 53.91 um, X and Y 61.21 by 53.78 um and PB 49.45 by 60.88 um, 0.0208 mm2 together. iamp as laid out is 332.80 by 130.11 um (iamp.area_um2 = 43300 in ``signoff run signoff/transconductor.toml``), an aspect of 2.56. The whole block, stacked as mult4q, the top's bias, iamp and cmfb, is 349.60 by 337.85 um (transconductor.area_um2 = 1.1811e+05 in ``make signoff``'s run of drc, lvs and pex), 0.118 mm2 at an aspect of 1.03.
+   * - Whole block T1, supply drop from the block's pins to iamp
+     - On Magic's netlist of the stacked block at 67c3a21, at idle at tt 27 C, the largest drop from the VDD pin to a source of iamp is 6.02 mV, against 4.30 mV from iamp's own pin and the 5 mV budget. The pin sat at the foot of the left metal 5 strap, and the VDD straps stood at plus and minus 159 um, so the mirrors at the centre were fed through up to 160 um of 12 um metal 4 rail. The peaks read 8.15 and 8.25 mV and VSS 4.75 mV at idle, within their budgets.
+     - Medium
+     - ``route.stack`` draws a third VDD strap on the centre line. The supply pins stay at the bottom edge.
+     - Not closed. The drop was not measured again after the centre strap, and ``make budgets`` reads iamp alone, so no check holds the whole block to the budget yet.
+   * - Whole block T2, output columns from the bottom edge
+     - With the output ports labelled at the stack's bottom edge, the 1 um metal 2 columns of OUTP, OUTN, SNSP and SNSN ran about 150 um past mult4q and the bias block. At the 0.487 mA peak the drop from the pin to the farthest cascode drain was 33.5 mV on OUTP against 30 mV, and OUTP carried 335 fF of wiring and junction against the 0.3 pF budget. zout_1meg_kohm read 217.9 kohm at tt 27 C, which still meets 100 kohm.
+     - Medium
+     - Every port of the stack is labelled at its column's lowest end, so the output columns span iamp and cmfb only.
+     - Not closed. Drop and capacitance were not measured again, and the 0.24 um space between the OUTP and SNSP columns is unchanged.
+   * - Whole block T3, drops at typical metal only
+     - signoff extracts with Magic's typical style at every corner. The same stack extracted with the kit's hrhc style reads 10.14 mV from the VDD pin to iamp's sources at idle and 13.98 mV at the peaks, against 6.02 and 8.25 mV with the typical style.
+     - Medium
+     - None yet.
+     - Not closed. An hrhc extraction of iamp and of the block, with ``make budgets`` and the extracted headroom check at the slow corners, is still to be built.
+   * - Whole block T4 and T5, the netlist reduction
+     - Dropping wire resistors alone keeps every node, so it saved at most 27 % of an iamp bench run, and four significant digits are too tight a test for figures near zero: K = 1000 already moved drive_sense_pct from 0.0388134 to 0.0387999 %.
+     - High
+     - A reduction that also eliminates inner nodes exactly (K = 1e5, where every figure of the iamp and ac benches agreed in five or six digits) was built and timed outside main: an ac run of the transconductor on the extracted iamp went from 64.7 to 46.7 s. It did not land, because that cannot bring the extracted runs under the two cores' 120 core-minutes and one reduced netlist with its resistor lines reordered failed its operating point.
+     - Not closed. The extracted benches of the whole block stay outside the whole run (see the README, CI time).
 
 Later work that changes the architecture gets the same kind of review, and its findings are added to this table.

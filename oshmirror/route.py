@@ -414,9 +414,10 @@ def stack(layout, name, tiers, connections, ports, widths=None):
     signal net to its (instance, port) pins, which must all end on one side of the stack; each net gets a metal 2
     column on that side, its own width from widths (um, 0.4 by default), and a metal 3 stub from each pin out to it.
     ports maps each signal net that is a port of the stack to the side of its column, where a metal 2 pin is
-    labelled at the stack's bottom edge. VDD and VSS each get two 10 um metal 5 straps, mirrored about the centre
-    line, VSS halfway in from VDD, joined by via 4 arrays to every rail of their net, each widened on metal 4 to the
-    widest tier, and labelled at the bottom.
+    labelled at the column's lowest end, so that no column runs past the tiers below its own. VDD gets three 10 um
+    metal 5 straps, one on the centre line and two mirrored about it, and VSS two, halfway in from VDD's outer
+    ones; each is joined by via 4 arrays to every rail of its net, widened on metal 4 to the widest tier, and
+    labelled at the bottom.
     """
     cells = dict(tiers)
     if len(cells) != len(tiers):
@@ -500,7 +501,7 @@ def stack(layout, name, tiers, connections, ports, widths=None):
     inner = outer // 2 - (outer // 2) % tech.GRID
     if inner - STRAP // 2 < STRAP // 2 + R["m5.2"] or outer - inner < STRAP + R["m5.2"]:
         raise ValueError(f"tiers: the widest tier reaches {reach} nm from the centre line, too little for two straps a side")
-    straps = {"VDD": [-outer, outer], "VSS": [-inner, inner]}
+    straps = {"VDD": [-outer, 0, outer], "VSS": [-inner, inner]}
 
     block = new_cell(layout, name)
     for instance, child in tiers:
@@ -510,8 +511,8 @@ def stack(layout, name, tiers, connections, ports, widths=None):
     for net, pins in connections.items():
         low, high = columns[net]
         boxes = [pin(instance, port) for instance, port in pins]
-        bottom = 0 if net in ports else min(box.bottom for box in boxes)
-        column = block.rectangle("met2", low, bottom, high, max(box.top for box in boxes))
+        bottom = min(box.bottom for box in boxes)
+        column = block.rectangle("met2", low, bottom, high, max([box.top for box in boxes] + [bottom + PORT_LENGTH]))
         for box in boxes:
             if sides[net] == "left":
                 stub = block.rectangle("met3", column.left, box.bottom, box.left + box.height(), box.top)
@@ -520,7 +521,7 @@ def stack(layout, name, tiers, connections, ports, widths=None):
             cut_array(block, "via2", db.Box(column.left, stub.bottom, column.right, stub.top), VIA2, R["via2.2"],
                       (R["via2.4a"], R["via2.4a"]))
         if net in ports:
-            block.port(net, "met2", db.Box(low, 0, high, PORT_LENGTH))
+            block.port(net, "met2", db.Box(low, bottom, high, bottom + PORT_LENGTH))
 
     # every rail widened to the widest tier, and supply straps over them
     rails = {}

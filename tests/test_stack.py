@@ -41,8 +41,8 @@ def test_columns_join_the_ports_of_both_tiers(layout):
     assert column.bbox().right < lowest and column.bbox().width() == 1000
     joined = (via2 & column).sized(tech.RULES["via2.2"]).merged().count()
     assert joined == 2
-    # the port is labelled at the bottom edge
-    assert top.ports["A"].box.bottom == top.bbox().bottom == 0
+    # the port is labelled at the column's lowest end, the lower tier's port
+    assert top.ports["A"].box.bottom == column.bbox().bottom > 0
 
 
 def test_straps_join_only_their_own_rails(layout):
@@ -100,3 +100,26 @@ def test_a_stack_too_narrow_for_its_straps_draws_nothing(layout):
     with pytest.raises(ValueError, match="too little for two straps a side"):
         stack(layout, "top", narrow, {"A": [("NARROW", "A")], "OUT": [("NARROW", "OUT")]}, {})
     assert not layout.has_cell("top")
+
+
+def test_vdd_has_a_strap_on_the_centre_line(layout):
+    tiers, connections = two(layout)
+    top = stack(layout, "top", tiers, connections, {"A": "left"})
+    line = db.Region(db.Box(-5, 0, 5, top.bbox().top))
+    centre = region(top, "met5").interacting(line).merged()
+    placed = {instance.cell.name: instance.trans.disp for instance in top.cell.each_inst()}
+    cuts = region(top, "via4") & centre
+    for _, child in tiers:
+        assert not (cuts & db.Region(child.rails["VDD"].moved(placed[child.name]))).is_empty()
+        assert (cuts & db.Region(child.rails["VSS"].moved(placed[child.name]))).is_empty()
+
+
+def test_every_port_label_stands_on_its_column(layout):
+    # OUT has one pin, so its column is no longer than the port's own track but for the label
+    tiers, connections = two(layout)
+    top = stack(layout, "top", tiers, connections, {"A": "left", "OUT": "left"})
+    metal = region(top, "met2").merged()
+    for name in ("A", "OUT"):
+        box = top.ports[name].box
+        assert (db.Region(box) - metal).is_empty(), name
+        assert metal.interacting(db.Region(db.Box(box.center(), box.center()).enlarged(1, 1))).count() == 1

@@ -217,9 +217,9 @@ The whole block is drawn by `transconductor()` in designs/transconductor/layout.
 | 3 | iamp | 332.80 by 130.11 um |
 | 4 | cmfb | 259.38 by 109.03 um |
 
-Every signal net runs in a metal 2 column beside the stack, on the side where all its ports end, with a metal 3 stub from each port. The OUTP half (OUTP, SNSP, CORP, INP) runs on the left and the OUTN half on the right, so both see the same column length. The block's own ports (VACP, VACN, VDCP, VDCN, OUTP, OUTN, SNSP, SNSN, VREF, IBIAS) are labelled on their columns at the bottom edge. Each block's rails are widened on metal 4 to the widest block, and VDD and VSS each run on two 10 um metal 5 straps across all four, mirrored about the centre line, joined to every rail of their net by via 4 arrays and labelled at the bottom. The block is 349.60 by 337.85 um, 0.118 mm2 (transconductor.area_um2 = 1.1811e+05) with an aspect ratio of 1.03, against 0.15 mm2 and 3 to 1.
+Every signal net runs in a metal 2 column beside the stack, on the side where all its ports end, with a metal 3 stub from each port. The OUTP half (OUTP, SNSP, CORP, INP) runs on the left and the OUTN half on the right, so both see the same column length. The block's own ports (VACP, VACN, VDCP, VDCN, OUTP, OUTN, SNSP, SNSN, VREF, IBIAS) are labelled on their columns at the column's lowest end, so the output columns span iamp and cmfb only. Each block's rails are widened on metal 4 to the widest block. VDD runs on three 10 um metal 5 straps across all four, one on the centre line and two mirrored about it, and VSS on two, each joined to every rail of its net by via 4 arrays, with the supply pins at the bottom. The design review (doc/design_review.rst, whole block T1 to T3) found the drop from the VDD pin to iamp's sources at 6.02 mV against the 5 mV budget and the OUTP drop and capacitance past theirs while the output ports and the supply pin stood at the bottom edge with two VDD straps. The centre strap and the port labels answer that, and neither figure has been measured again. The block is 349.60 by 337.85 um, 0.118 mm2 (transconductor.area_um2 = 1.1811e+05) with an aspect ratio of 1.03, against 0.15 mm2 and 3 to 1.
 
-`signoff run signoff/transconductor.toml --only drc,lvs,pex` with the drawn block (`-D top=build/gds/transconductor.gds`, as `make signoff` runs it) finds it clean in DRC, LVS and extraction, and the structural check finds 102 rows, 1455 devices and 58 rings. The whole run still judges every locked row on the schematic, because the benches on the extracted block take longer than CI allows (see CI time). `signoff sim signoff/transconductor.toml ac --corner tt_27C` with the drawn block in place meets every binding row of the ac bench at tt 27 C on Magic's netlist of the whole block.
+`signoff run signoff/transconductor.toml --only drc,lvs,pex` with the drawn block (`-D top=build/gds/transconductor.gds`, as `make signoff` runs it) finds it clean in DRC, LVS and extraction, and the structural check finds 102 rows, 1455 devices and 58 rings. The whole run still judges every locked row on the schematic, because the benches on the extracted block take longer than CI allows (see CI time). `signoff sim signoff/transconductor.toml ac --corner tt_27C -D top=build/gds/transconductor.gds`, on the layout of 350fc46 (output ports at the bottom edge, two VDD straps), meets every binding row of the ac bench at tt 27 C on Magic's netlist of the whole block.
 
 | figure | row | schematic, tt 27 C | extracted block, tt 27 C |
 |---|---|---|---|
@@ -370,7 +370,7 @@ A bad parameter raises a ValueError that begins with the parameter's name and gi
 
 A block is drawn by `route.channel_block` as two rows that face one routing channel. The nfet cells stand in the lower row with their ports on its top edge, and the pfet cells in the upper row, turned over so that their ports face the channel from above. A cell marked mirrored is also flipped left to right, and each row is centred on one centre line, so a row that reads the same from both ends, with the right half mirrored, is a mirror image about that line. VSS and VDD run on metal 4 rails, at least 10 um wide, over each row's edge on the channel. Every S and B port on a supply is tied to its rail at the pin, through a via 2 array and a via 3 array in a band between the row and the channel, so that no supply current flows in a channel track. A VDD pin of the lower row, such as the drain of an nfet source follower, runs on metal 2 of the pin's width straight across the channel into the VDD tie band, where via 2 and via 3 arrays join it to the rail. A VSS pin of the upper row, such as the body of an nfet turned over there, runs down into the VSS tie band in the same way. Such a strap crosses the tracks on metal 2 without touching them, so no pin of the other row may stand within one pad and one spacing of its x, and such a placement is refused. Every other net has one metal 3 track in the channel, 0.4 um wide unless widths gives more, with a metal 2 stub from each pin of the lower row and a metal 4 stub from each pin of the upper row, so no two nets meet on one layer. The metal 4 stub stands on a metal 3 pad, so a pin of the upper row that stands closer to another signal pin of that row than a pad and its spacing (the ports of a channel row such as fvf, one stub pitch apart) drops to its track on metal 2 instead, under the same rule as a strap. Nets whose tracks share no x share a level, and the nets of a pair take one level where both fit. A signal port ends its track on the block's left or right edge, where a metal 3 pin is labelled, and the rails are labelled on metal 4 at the centre line. A pin on no net, a strap or a metal 2 drop within reach of a pin of the other row, a track below 0.4 um and a rail below 10 um are refused, and nothing is drawn.
 
-`route.stack` places blocks drawn by channel_block one above the other, 4 um apart, on their common centre line. Each signal net gets one metal 2 column beside the widest block, on the side where every one of its ports ends, and a metal 3 stub with a via 2 array from each port to it. Columns are ordered outwards by their lowest port, 0.4 um wide unless widths gives more. A port of the stack is a metal 2 pin on its column at the bottom edge. Each block's metal 4 rails are widened to the widest block, and two metal 5 straps of 10 um for each supply cross every block, joined by via 4 arrays to the rails of their own net only. A net with ports on both sides, a port on no side of its block, a block without rails and a stack too narrow for four straps are refused, and nothing is drawn.
+`route.stack` places blocks drawn by channel_block one above the other, 4 um apart, on their common centre line. Each signal net gets one metal 2 column beside the widest block, on the side where every one of its ports ends, and a metal 3 stub with a via 2 array from each port to it. Columns are ordered outwards by their lowest port, 0.4 um wide unless widths gives more, and each runs from its lowest port to its highest. A port of the stack is a metal 2 pin at its column's lowest end. Each block's metal 4 rails are widened to the widest block, and 10 um metal 5 straps cross every block, three for VDD (one on the centre line) and two for VSS, joined by via 4 arrays to the rails of their own net only. A net with ports on both sides, a port on no side of its block, a block without rails and a stack too narrow for four straps are refused, and nothing is drawn.
 
 `python -m oshmirror.structure GDS...` checks drawn cells from their GDS alone, in any of the eight orientations, and `make structure` runs it on every cell that holds devices but resistor_single, which is drawn without dummies. It fails, naming the cell and the place, when a diffusion row with active gates does not start and end with a dummy (a gate tied to both its sides), when a row of res_high_po segments (poly under polyres) does not start and end with a dummy segment (both heads on the net of its ring's tap), when a gate is not inside a closed P-tap ring (nfet) or N-tap ring in an N-well (pfet), when a resistor segment is not inside a closed P-tap ring, when a pfet's N-well does not reach its ring's N-tap (so that nothing ties its body), when that ring has no contact beyond one of the four sides of one of its holes, or when an array lacks a dummy row at either end. A row runs from gate to gate across their source and drain sides, and rows stack the other way. A row of resistor segments holds the segments of one hole that run along one axis over the same span, side by side across it, and a segment's ends are the poly just beyond its body, which the check does not count as a conductor. A ring is closed only through overlap or abutment along an edge, never at a corner point. A ring with tap strips across it is one tap polygon with several holes, and counts as one ring. An array is a ring holding two or more rows with active gates, or a mirror (active gates on one gate net with three or more source and drain nets); its lowest and highest rows over all the ring's holes must hold only dummies and span the active rows. A missing or unreadable file, or a cell without devices, fails too. oshmirror/tech.py holds the GDS layers and every rule value that the drawing uses, under the names of the kit's periphery rules (HugeM, the width above which metal counts as huge, is named in the kit's table of assumptions).
 
