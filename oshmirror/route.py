@@ -425,22 +425,10 @@ def stack(layout, name, tiers, connections, ports, widths=None):
     for instance, child in tiers:
         if not getattr(child, "rails", None) or set(child.rails) != {"VDD", "VSS"}:
             raise ValueError(f"tiers: {instance} has no VDD and VSS rails")
-    pinned = {}
-    for net, pins in connections.items():
-        if net in ("VDD", "VSS"):
+    for net in ("VDD", "VSS"):
+        if net in connections:
             raise ValueError(f"connections: {net} joins through the straps, not through a column")
-        for instance, port in pins:
-            if instance not in cells:
-                raise ValueError(f"connections: {net} names no instance {instance}")
-            if port not in cells[instance].ports:
-                raise ValueError(f"connections: {instance} has no port {port}")
-            if (instance, port) in pinned:
-                raise ValueError(f"connections: {instance}.{port} is on {pinned[instance, port]} and {net}")
-            pinned[instance, port] = net
-    for instance, child in cells.items():
-        loose = [port for port in child.ports if port not in ("VDD", "VSS") and (instance, port) not in pinned]
-        if loose:
-            raise ValueError(f"connections: {instance} leaves {', '.join(loose)} unconnected")
+    _check_pins(cells, connections | {net: [(instance, net) for instance in cells] for net in ("VDD", "VSS")})
     for net, side in ports.items():
         if net not in connections:
             raise ValueError(f"ports: {net} is not a net of connections")

@@ -429,6 +429,8 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 | sign-off | `signoff run signoff/primitives.toml` | 31 s | 71 s |
 | all | `bash .ci/run` | 830 s | 1542 s |
 
+The whole .ci/run under `taskset -c 0,1` took 1729 s at c5bc3e8 and 2687 s at 67c3a21, which adds the cmfb and whole-block extractions to `make filtered`, the cmfb loop's pass with the extracted capacitance, the headroom check on the transconductor with the extracted cmfb, and `make signoff`'s run of drc, lvs and pex on the whole block. In that run the tests took 791 s (299 s of it the sizing proofs' sweep), the transconductor sign-off's spec check 620 s and the whole block's drc, lvs and pex about 150 s. The single steps in the table were not measured again.
+
 The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checked 22 cells at 53a8fba (25 since sample_pair_two, pair_abba_6 and pair_abba_10, and 27 since sample_chain and resistor_chain_odd), runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
 
 ### Extracted netlists
