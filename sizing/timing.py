@@ -128,7 +128,7 @@ def measure(out, cpu):
             seconds, _ = run(out, "models only", source, start, variant(deck, MODELS_ONLY), "klu, rshunt", cpu, ["one_v"])
             block.append(("the kit's models and one resistor, op", seconds, []))
 
-    # the cmfb and the top stay on the schematic, since neither is laid out yet
+    # the cmfb and the top stay on the schematic
     for name, (bench, options) in BLOCK.items():
         source, start = signoff_deck(out, f"block {name}", bench, ["--schematic", *options])
         deck, cells = (source / "run.sp").read_text(), (source / "cells.spice").read_text()

@@ -44,7 +44,7 @@ Ports of the cells:
 | transconductor | OUTP, OUTN | drive copy, to the floating 400 ohm load |
 | transconductor | SNSP, SNSN | sense copy, to rsense |
 | transconductor | VREF | 2.5 V mid-rail reference, drawing no DC current |
-| transconductor | IBIAS | 20 uA into iamp's bias diode, from which every bias of the block is mirrored |
+| transconductor | IBIAS | 20 uA into iamp's bias diode, from which every bias of the block is mirrored. Every row is specified with IBIAS at 20 uA. Every bias current of the block, and with it the supply current, scales with IBIAS; with IBIAS 30 % high the idle supply current reads 3.642 to 3.706 mA on the schematic and misses the 3.5 mA row (design review, R8) |
 
 The sizes come from the sizing study (doc/sizing.rst), which chose L = 8 um for the quad and the followers from the slope of sqrt(I_D). Its figures at tt 27 C unless the row says otherwise, from `make sizing` with the quad drains held at 3.7 V, 12 uA in each fvf current source and 20 uA in each level-shift sink:
 
@@ -178,7 +178,7 @@ From `make cmfb`. At tt 27 C and idle the loop gain at 1 kHz is 0.8 % under its 
 | fs 0 C | 62.1 and 57.9 dB | 10.05 MHz | 75.6 and 75.6 degrees |
 | fs 70 C | 60.4 and 56.2 dB | 8.41 MHz | 76.2 and 76.2 degrees |
 
-After its schematic pass, `make cmfb` runs again with `--extracted`, which adds to the opened cmfb a capacitor to VSS on OUTP, OUTN, VOC, DB and FR (the pair's gates are VOC and FR) holding the wiring capacitance that Magic's netlists of the drawn iamp and cmfb carry on that net, and the zero-bias junction capacitance of every drain and source on it whose body is on another net. The Miller capacitors, whose drains, sources and well are all on DB, add no junction. From `make cmfb` on the layouts at 41fb9bc, the capacitance is 278.7 fF on OUTP, 279.6 fF on OUTN, 24.3 fF on VOC, 297.6 fF on DB and 95.9 fF on FR. The crossover falls to 8.03 (ss 70 C) to 9.77 MHz (ff 0 C), and the least phase margin is 71.1 degrees, at ss 0 C at the peak, against 74.6 degrees on the schematic. The capacitance of the top's wiring between iamp and cmfb is not in these figures yet, because the top is not laid out. tests/test_cmfb_loop.py sums the capacitance of two cut-down extracted netlists by hand and fails on a missing net, a garbled line and a capacitance that is not positive.
+After its schematic pass, `make cmfb` runs again with `--extracted`, which adds to the opened cmfb a capacitor to VSS on OUTP, OUTN, VOC, DB and FR (the pair's gates are VOC and FR) holding the wiring capacitance that Magic's netlists of the drawn iamp and cmfb carry on that net, and the zero-bias junction capacitance of every drain and source on it whose body is on another net. The Miller capacitors, whose drains, sources and well are all on DB, add no junction. From `make cmfb` on the layouts at 41fb9bc, the capacitance is 278.7 fF on OUTP, 279.6 fF on OUTN, 24.3 fF on VOC, 297.6 fF on DB and 95.9 fF on FR. The crossover falls to 8.03 (ss 70 C) to 9.77 MHz (ff 0 C), and the least phase margin is 71.1 degrees, at ss 0 C at the peak, against 74.6 degrees on the schematic. The capacitance of the top's wiring between iamp and cmfb is not in these figures. tests/test_cmfb_loop.py sums the capacitance of two cut-down extracted netlists by hand and fails on a missing net, a garbled line and a capacitance that is not positive.
 
 The cmfb bench (designs/transconductor/benches/cmfb.sp) reads the correction from the device currents of the sinks and the fixed sources, so it runs on the schematic only, and its rows are in signoff/cmfb.toml, judged by `make schematic` (`signoff sim signoff/cmfb.toml cmfb --schematic`). It forces a common-mode current into both outputs, 60 uA either way and 150 uA either way, which is past the range. The range is the lesser of the two outputs at 150 uA. The correction at idle must stay within half of the architecture's 60 uA.
 
@@ -255,7 +255,7 @@ The transconductor, rendered by `make pictures`: mult4q at the bottom, the bias 
 
 designs/transconductor/transconductor.spice joins mult4q, iamp and cmfb. IBIAS enters iamp's bias diode (two 10/2 um nfet units), and the top's bias mirrors copy it: two nfet units into the pfet diode PBIAS (20/4 um at 20 uA, drawn in cmfb), whose units bias the cmfb and the fvf level shifts (a 5/4 um nfet diode at 20 uA), and a 12/2 um nfet into the fvf source diode (20/2 um pfet at 12 uA, the length of the fvf source itself). No ideal element is inside. Each fvf buffer draws 33.9 uA in the top, against 32 uA in the sizing study (12 uA in its source and 20 uA in its level shift), because the bias copies' drains sit higher than their diodes (supply bench).
 
-The ac bench (designs/transconductor/benches/ac.sp) holds every operating-point and small-signal row. The 400 ohm load stays for every operating point, is opened with ac=1T for the output impedance only, and is put back with `alter` to ac=400 for the transconductance and the drive and sense gains. The control setting for 1 mA p-p comes from the load current per volt of V_AC at 500 kHz, found twice. The rows are held on the schematic by `signoff run signoff/transconductor.toml` while the block has no layout, and remain open in signoff/pending for the extracted netlist. From `signoff sim signoff/transconductor.toml ac --schematic`, which runs the same decks:
+The ac bench (designs/transconductor/benches/ac.sp) holds every operating-point and small-signal row. The 400 ohm load stays for every operating point, is opened with ac=1T for the output impedance only, and is put back with `alter` to ac=400 for the transconductance and the drive and sense gains. The control setting for 1 mA p-p comes from the load current per volt of V_AC at 500 kHz, found twice. The rows are held on the schematic by `signoff run signoff/transconductor.toml`, because the benches on the extracted block take longer than CI allows, and remain open in signoff/pending for the extracted netlist. From `signoff sim signoff/transconductor.toml ac --schematic`, which runs the same decks:
 
 | figure | row | over the eleven corners | tt 27 C | 40 samples at tt 27 C |
 |---|---|---|---|---|
@@ -393,7 +393,7 @@ The Makefile installs the package and its test extra into build/venv, and `make 
 | configuration | cells |
 |---|---|
 | signoff/primitives.toml | sample_nfet, sample_pfet, sample_mirror (nfet 1:10, units of 2 x 5/2 um), sample_cascode_mirror (PX's shape, pfet 2:10:10 of 2 x 10/1 um units under 10/1 um cascode fingers), sample_pair (pfet ABBA, 4 x 4/1 um each), sample_pair_two (nfet ABBA, 2 x 5/1 um each), sample_resistors (two unit segments), sample_ptap_ring and sample_nwell_ring, sample_chain (40 unit segments in series with VOC after 20), and ten resistor_array cases (every width class, the least length of 0.51 um, one segment without dummies, eight with two, six long 5.73 um segments whose straps are huge metal 1, and resistor_chain_odd, a chain of five with three taps), two large mirror cases (mirror_copies, nfet 1:10:10 of 2 x 10/2 um units, and mirror_pfet, pfet 1:10 of 2 x 7/2 um units, drawn before iamp chose its units) the other three cascoded mirrors of iamp's table above (cascode_input, cascode_legs and cascode_bias) and two ABBA pairs with one unit of A split over the row's ends (pair_abba_6, pfet 6 x 4/1 um each, and pair_abba_10, nfet 10 x 2/0.5 um each with two dummies at each end), each case held to the netlist its primitive writes. The two mirror samples and cascode_input are extracted with the resistance of their wiring, so the ratio rows include the layout's own error. LVS refuses a cell without devices, so a test that the ring is one net under its pin stands in for it on the two ring samples. The match bench prints the pair's offset, the difference of two neighbouring resistor segments, and the ratio errors of both mirror samples with their outputs held at the input's voltage and 1 V from it, and three planted faults (poly_diff_spacing, guard_ring_missing and dummy_row_missing) must be caught by DRC and the structural check |
-| signoff/transconductor.toml | fvf, mult4q, rsense, iamp and cmfb, the ac and tran benches, which hold the schematic to every locked row while the transconductor has no layout, the iamp bench with iamp's own rows on the extracted iamp, the supply bench, which no row uses, and the fault ibias_raised (IBIAS raised by 30 % in the ac bench), which supply_current_idle must catch |
+| signoff/transconductor.toml | fvf, mult4q, rsense, iamp and cmfb, the ac and tran benches, which hold the schematic to every locked row, the iamp bench with iamp's own rows on the extracted iamp, the supply bench, which no row uses, and the fault ibias_raised (IBIAS raised by 30 % in the ac bench), which supply_current_idle must catch |
 | signoff/cmfb.toml | the transconductor configuration with the cmfb bench and its own rows, for `signoff sim` on the schematic only |
 
 The limits files beside them are locked copies and are never edited.
@@ -431,7 +431,7 @@ CI must end within 60 minutes on two cores. Each figure below is the wall time o
 
 The whole .ci/run under `taskset -c 0,1` took 1729 s at c5bc3e8 and 2687 s at 67c3a21, which adds the cmfb and whole-block extractions to `make filtered`, the cmfb loop's pass with the extracted capacitance, the headroom check on the transconductor with the extracted cmfb, and `make signoff`'s run of drc, lvs and pex on the whole block. In that run the tests took 791 s (299 s of it the sizing proofs' sweep), the transconductor sign-off's spec check 620 s and the whole block's drc, lvs and pex about 150 s. The single steps in the table were not measured again.
 
-The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, while the transconductor is not laid out and the row is judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checked 22 cells at 53a8fba (25 since sample_pair_two, pair_abba_6 and pair_abba_10, and 27 since sample_chain and resistor_chain_odd), runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
+The tests hold the sizing proofs, 21 ngspice runs of the multiplier and its buffer on the schematic, five runs of the match deck, one extraction and two operating points for the source drop, the sense resistors at three corners, the headroom and cmfb loop checks, the budgets of the drawn iamp (one extraction and one run at three points), the router's cases on small blocks, the dummy filter and the solver timing on small netlists, the hand checks of iamp and of the transconductor at tt 27 C, and the cases on patched copies of the transconductor. At 31c5854 they also held the R8 case (IBIAS raised by 30 %), which ran `signoff run --only spec` and took 239 s of the tests on two cores. The case is now the [[fault]] entry ibias_raised of signoff/transconductor.toml, which must fail spec:supply_current_idle and which signoff simulates for that row alone, 11 ac runs. In `signoff run signoff/transconductor.toml --only faults` the patched copy took 12 s on 4 cores, with the row judged on the schematic. A whole run takes the clean result from its own spec check, where `--only faults` ran the spec check once more (331 s on 4 cores). The other cases, among them the tran bench against ngspice's own fourier, run single corners. The headroom check runs eleven corners on the schematic and again on the extracted iamp, the cmfb loop check eleven corners at two points, and the iamp and cmfb rows run their benches at eleven corners and 40 samples. The primitives sign-off checked 22 cells at 53a8fba (25 since sample_pair_two, pair_abba_6 and pair_abba_10, and 27 since sample_chain and resistor_chain_odd), runs the match deck at eleven corners and 40 samples and plants its three faults, and the transconductor sign-off runs the ac bench at eleven corners and 40 samples and the tran bench at eleven corners and both amplitudes on the schematic, and the iamp bench at eleven corners and 40 samples on the extracted iamp, mult4q and rsense. The tran bench row above is not a step of CI; it is the part of the sign-off that the tran bench takes. The plan's estimate for the finished project is about 45 core-minutes of simulation.
 
 ### Extracted netlists
 
@@ -455,7 +455,7 @@ The other 32 dummies of mult4q have their drain, gate and source on an inner net
 | drive_sense_pct | 0.0388134 | 0.0388133 |
 | gain_10meg_ratio | 0.885421 | 0.885422 |
 
-`python -m sizing.timing` (sizing/timing.py) times single ngspice runs at tt 27 C on one core and writes build/timing/timing.md. It takes each deck from `signoff sim`, so the kit's models and the start-up file are signoff's own, and it runs each with the default solver, with KLU, and with KLU and rshunt, as the configuration has it. It fails when a run does not name the solver that it was meant to use or prints no figures. The tran run of the iamp bench is designs/transconductor/benches/iamp_tran.sp, the same circuit driven at 500 kHz and 1 mA p-p for three periods, which is used for this timing only. The transconductor is not laid out yet, so its benches run on the schematic with the extracted iamp, mult4q and rsense put in place of theirs, and cmfb and the top stay on the schematic. The figures below are from one pass at 4c57642 under `taskset -c 7` while other simulations ran on the machine.
+`python -m sizing.timing` (sizing/timing.py) times single ngspice runs at tt 27 C on one core and writes build/timing/timing.md. It takes each deck from `signoff sim`, so the kit's models and the start-up file are signoff's own, and it runs each with the default solver, with KLU, and with KLU and rshunt, as the configuration has it. It fails when a run does not name the solver that it was meant to use or prints no figures. The tran run of the iamp bench is designs/transconductor/benches/iamp_tran.sp, the same circuit driven at 500 kHz and 1 mA p-p for three periods, which is used for this timing only. The transconductor's benches run on the schematic with the extracted iamp, mult4q and rsense put in place of theirs, and cmfb and the top stay on the schematic. The figures below are from one pass at 4c57642 under `taskset -c 7` while other simulations ran on the machine.
 
 | iamp bench, ac run | solver | seconds | against the schematic with the default solver |
 |---|---|---|---|
