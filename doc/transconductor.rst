@@ -3,7 +3,7 @@ Transconductor
 
 The transconductor is the output stage of the bioimpedance current driver. A square-law four-quadrant multiplier, mult4q, takes the product of the sine V_AC and the control voltage V_DC. The current amplifier iamp forms the difference of the quad sums at unit scale and copies it by 10 into two class A push-pull copies: the drive copy at OUTP and OUTN into the floating load, and the sense copy at SNSP and SNSN into the two sense resistors R_S. The common-mode feedback cmfb holds the middle of OUTP and OUTN at VREF. All biases are mirrored from the 20 uA that enters IBIAS, and the block holds no ideal element. It runs from 5.0 V at 1 mA p-p into 400 ohm at 500 kHz, with V_AC at 0.5 V differential peak.
 
-This page is the start of the datasheet. Every figure on it comes from the schematic, and every row stays open in signoff/pending until it is met on the extracted block.
+This page is the start of the datasheet. Every figure on it comes from the schematic, and every binding row stays open in signoff/pending until it is met on the extracted block.
 
 Ports
 -----

@@ -44,7 +44,7 @@ Ports of the cells:
 | transconductor | OUTP, OUTN | drive copy, to the floating 400 ohm load |
 | transconductor | SNSP, SNSN | sense copy, to rsense |
 | transconductor | VREF | 2.5 V mid-rail reference, drawing no DC current |
-| transconductor | IBIAS | 20 uA into iamp's bias diode, from which every bias of the block is mirrored. Every row is specified with IBIAS at 20 uA. Every bias current of the block, and with it the supply current, scales with IBIAS; with IBIAS 30 % high the idle supply current reads 3.642 to 3.706 mA on the schematic and misses the 3.5 mA row (design review, R8) |
+| transconductor | IBIAS | 20 uA into iamp's bias diode, from which every bias of the block is mirrored, so every bias current, and with it the supply current, scales with IBIAS. Every row is specified with IBIAS at 20 uA; with IBIAS 30 % high the idle supply current reads 3.642 to 3.706 mA on the schematic and misses the 3.5 mA row (design review, R8) |
 
 The sizes come from the sizing study (doc/sizing.rst), which chose L = 8 um for the quad and the followers from the slope of sqrt(I_D). Its figures at tt 27 C unless the row says otherwise, from `make sizing` with the quad drains held at 3.7 V, 12 uA in each fvf current source and 20 uA in each level-shift sink:
 
